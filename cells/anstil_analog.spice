@@ -1,0 +1,15 @@
+.subckt anstil_analog in out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision vdd vss
+* BLOCKS
+xbias ibias en nbias pbias dbias vdd vss bias_mirror
+xcore in ref out out nbias vdd vss tia_core
+xdac in code0 code1 code2 code3 code4 code5 pbias dbias vdd vss trim_dac
+xcomparator out ref clk en_cmp decision vdd vss comparator
+
+* ESTIMATED WIRE LOADS
+cwire_in in vss 15f
+cwire_out out vss 20f
+cwire_ref ref vss 10f
+cwire_nbias nbias vss 10f
+cwire_dbias dbias vss 10f
+cwire_pbias pbias vdd 10f
+.ends
