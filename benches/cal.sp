@@ -1,0 +1,26 @@
+offset after the start-up trim
+.include ../cells/anstil.spice
+.param idark=0
+.param enable_at=110n
+
+.include whole_circuit.spice
+
+.tran 0.1n 1.15u
+
+* The reset code sits on the DAC until the first decision; 424 ns is the end of the high half of the last settling cycle.
+.meas tran untrimmed_out find v(out) at=424n
+.meas tran untrimmed_ref find v(ref) at=424n
+.meas tran untrimmed_mv param='(untrimmed_out - untrimmed_ref) * 1e3'
+.meas tran trimmed_out find v(out) at='enable_at + 1u'
+.meas tran trimmed_ref find v(ref) at='enable_at + 1u'
+.meas tran offset_mv param='(trimmed_out - trimmed_ref) * 1e3'
+.meas tran done_at when v(done)='vdd / 2' rise=1
+.meas tran done_ns param='(done_at - enable_at) * 1e9'
+.meas tran bit5 find v(code5) at='enable_at + 1u'
+.meas tran bit4 find v(code4) at='enable_at + 1u'
+.meas tran bit3 find v(code3) at='enable_at + 1u'
+.meas tran bit2 find v(code2) at='enable_at + 1u'
+.meas tran bit1 find v(code1) at='enable_at + 1u'
+.meas tran bit0 find v(code0) at='enable_at + 1u'
+.meas tran trim_code param='(bit5 > vdd / 2 ? 32 : 0) + (bit4 > vdd / 2 ? 16 : 0) + (bit3 > vdd / 2 ? 8 : 0) + (bit2 > vdd / 2 ? 4 : 0) + (bit1 > vdd / 2 ? 2 : 0) + (bit0 > vdd / 2 ? 1 : 0)'
+.end

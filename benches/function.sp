@@ -1,0 +1,20 @@
+transimpedance after the start-up trim
+.include ../cells/anstil.spice
+.param idark=0
+.param enable_at=110n
+.param tone_at=1.2u
+.include whole_circuit.spice
+
+* TONE AFTER THE TRIM, 40 UA PEAK-TO-PEAK ON 30 UA
+iphoto_mean in vss pwl(0 0 {tone_at} 0 {tone_at + 1n} 30u)
+iphoto_tone in vss sin(0 20u 10meg {tone_at})
+
+.tran 0.1n 1.7u
+
+.meas tran swing_pp pp v(out) from=1.5u to=1.7u
+.meas tran zt_db param='20 * log10(swing_pp / 40u)'
+.meas tran supply avg i(vsupply) from=1.5u to=1.7u
+.meas tran idd_ma param='-supply * 1e3'
+.meas tran done_at when v(done)='vdd / 2' rise=1
+.meas tran done_ns param='(done_at - enable_at) * 1e9'
+.end

@@ -1,0 +1,68 @@
+loop gain of the transimpedance stage
+* BLOCKS AS IN ANSTIL_ANALOG, LOOP OPEN BETWEEN OUT AND FB
+* Keep these instances and wire loads equal to cells/anstil_analog.spice.
+xbias ibias en nbias pbias dbias vdd vss bias_mirror
+xcore in ref out fb nbias vdd vss tia_core
+xdac in vss vss vss vss vss vdd pbias dbias vdd vss trim_dac
+xcomparator out ref clk en_cmp decision vdd vss comparator
+cwire_in in vss 15f
+cwire_out out vss 20f
+cwire_ref ref vss 10f
+cwire_nbias nbias vss 10f
+cwire_dbias dbias vss 10f
+cwire_pbias pbias vdd 10f
+
+* PROBE
+* Tian's method: one run injects a voltage in series, the other a current into fb.
+vprobe fb out dc 0 ac 1
+iprobe vss fb dc 0 ac 0
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vground vss 0 0
+ibias vdd ibias 20u
+rbias vdd ibias 1meg
+vreference reference_source vss 0.6
+rreference reference_source ref 200
+
+* LOGIC LEVELS, CODE 100000, COMPARATOR IDLE
+venable enable_source vss {vdd}
+renable enable_source en 50
+vclock clock_source vss 0
+rclock clock_source clk 50
+vcompare compare_source vss 0
+rcompare compare_source en_cmp 50
+
+* PHOTODIODE
+cdiode in vss 300f
+rdiode in vss 10meg
+idark in vss 0
+
+* SLICER
+cslicer out vss 100f
+
+.control
+set num_threads=1
+ac dec 100 1k 10g
+let voltage_fb = v(fb)
+let voltage_current = i(vprobe)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 100 1k 10g
+let current_fb = v(fb)
+let current_current = i(vprobe)
+let loop = -1 / (1 - 1 / (2 * (ac1.voltage_current * current_fb - ac1.voltage_fb * current_current) + ac1.voltage_fb + current_current))
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac crossover when loop_db=0 fall=1
+meas ac crossover_deg find loop_deg at=crossover
+meas ac dc_gain_db find loop_db at=1k
+meas ac gain_10mhz_db find loop_db at=10meg
+meas ac phase_180 when loop_deg=-180 fall=1
+meas ac gain_180_db find loop_db at=phase_180
+let pm_deg = 180 + crossover_deg
+let crossover_mhz = crossover / 1e6
+let gain_margin_db = -gain_180_db
+print pm_deg crossover_mhz dc_gain_db gain_10mhz_db gain_margin_db
+.endc
+.end

@@ -1,0 +1,23 @@
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vground vss 0 0
+ibias vdd ibias 20u
+rbias vdd ibias 1meg
+vreference reference_source vss 0.6
+rreference reference_source ref 200
+
+* PHOTODIODE
+cdiode in vss 300f
+rdiode in vss 10meg
+idark in vss {idark}
+
+* CLOCK AND ENABLE
+vclock clock_source vss pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
+rclock clock_source clk 50
+venable enable_source vss pulse(0 {vdd} {enable_at} 0.5n 0.5n 10u 20u)
+renable enable_source en 50
+
+* SLICER
+cslicer out vss 100f
+
+xdut in out ref ibias clk en done code0 code1 code2 code3 code4 code5 vdd vss anstil

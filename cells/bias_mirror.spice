@@ -1,0 +1,25 @@
+.subckt bias_mirror ibias en nbias pbias dbias vdd vss
+* ENABLE INVERTER
+xinv_p en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinv_n en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* ENABLE SWITCHES
+* While disabled the bench current is sunk at ibias, so the pin never floats up.
+xsw_input ibias en nbias vss sg13_lv_nmos w=2u l=0.13u
+xsw_ibias ibias en_b vss vss sg13_lv_nmos w=1u l=0.13u
+xsw_nbias nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u
+xsw_dbias dbias en_b vss vss sg13_lv_nmos w=1u l=0.13u
+xsw_pbias pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* INPUT DIODE
+xmn_diode nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=10  ; 20 uA, 2 uA a finger
+
+* PMOS BRANCH
+xmn_pbias pbias nbias vss vss sg13_lv_nmos w=14u l=1u ng=7  ; 14 uA, 7 fingers of the diode
+xmp_diode pbias pbias vdd vdd sg13_lv_pmos w=7u l=5u ng=14  ; 1 uA a finger, the fixed source takes 7
+* The PMOS fingers run near 4 uS/uA for low thermal noise. A longer channel lowers fT into the band and raises the noise above 20 MHz.
+
+* DAC REFERENCE BRANCH
+xmp_dbias dbias pbias vdd vdd sg13_lv_pmos w=2u l=5u ng=4  ; 4 uA
+xmn_dbias dbias dbias vss vss sg13_lv_nmos w=8.4u l=10u ng=21  ; 21 DAC units, 4 uA / 21 = 190.5 nA
+.ends

@@ -1,0 +1,38 @@
+.subckt tia_opamp inn inp out nbias vdd vss
+* INPUT PAIR
+* M1 and M2 lie in one row of 2 um fingers, interleaved ABBA, with a shorted dummy finger at each end.
+* A 1 um channel brings Vth below its pocket-implant value, which leaves the tail saturated at ss -20 C.
+xm1 x1 inn tail vss sg13_lv_nmos w=24u l=1u ng=12  ; gm 0.7 mS at 50 uA
+xm2 x2 inp tail vss sg13_lv_nmos w=24u l=1u ng=12
+xmdummy1 vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmdummy2 vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+
+* MIRROR LOAD
+* Short and wide for a high mirror pole, and for a Vsg that leaves M1 saturated at ss 85 C.
+xm3 x1 x1 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xm4 x2 x1 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+
+* TAIL
+xm5 tail nbias vss vss sg13_lv_nmos w=100u l=1u ng=50  ; 100 uA
+
+* SECOND STAGE
+xm6 out x2 vdd vdd sg13_lv_pmos w=180u l=0.15u ng=45  ; gm 12 mS at 1.2 mA
+xm7 out nload vss vss sg13_lv_nmos w=46u l=1u ng=23  ; 23 times M11
+
+* LOAD BIAS
+xm8 pload nbias vss vss sg13_lv_nmos w=20u l=1u ng=10  ; 26 uA at tt
+xm9 pload pload vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xm10 nload pload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8  ; twice M9
+xm11 nload nload vss vss sg13_lv_nmos w=2u l=1u ng=1
+
+* COMPENSATION
+xrz x2 miller vss rppd w=1u l=5u  ; 1.35 kohm, left-half-plane zero near 1.3 GHz
+xcc miller out cap_cmim w=8u l=8u  ; 97 fF
+
+* ESTIMATED WIRE LOADS
+cwire_x1 x1 vss 3f
+cwire_x2 x2 vss 5f
+cwire_tail tail vss 3f
+cwire_nload nload vss 3f
+cwire_pload pload vss 2f
+.ends
