@@ -2,9 +2,30 @@ NGSPICE ?= ngspice
 COSIM_DIR := build/cosim
 RTL := rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 
-.PHONY: all cosim comparator clean
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/anstil.toml
+
+.PHONY: all cosim test signoff check typical comparator trim_dac clean
 
 all: cosim
+
+# TESTS AND SIGN-OFF
+# check is the project's test command: unit tests of the measurement code, then the whole sign-off.
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+check: cosim test
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# WHOLE FRONT END AT TYPICAL
+typical: cosim
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
 
 # CO-SIMULATION LIBRARY
 # vlnggen names its library after the first .v file on its command line.
@@ -34,6 +55,13 @@ comparator-%: benches/comparator.sp cells/comparator.spice
 		$(corner_$*) > build/comparator/$*/corner.spice
 	cd build/comparator/$* && PDK=ihp-sg13g2 $(NGSPICE) -b $(CURDIR)/benches/comparator.sp > run.log 2>&1
 	grep -E '^[a-z_]+ = ' build/comparator/$*/run.log | sed 's/^/$* /'
+
+# TRIM DAC BENCH
+trim_dac: benches/trim_dac.sp cells/bias_mirror.spice cells/trim_dac.spice
+	mkdir -p build/trim_dac
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/trim_dac/
+	cd build/trim_dac && PDK=ihp-sg13g2 $(NGSPICE) -b $(CURDIR)/benches/trim_dac.sp > run.log 2>&1
+	grep -E '^[a-z_0-9]+ += ' build/trim_dac/run.log
 
 clean:
 	rm -rf build

@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each note is a design failure met while building the first cut, with its cause and the fix. All were found on the schematic.
+
+Op-amp phase margin of 36 degrees at fast
+-----------------------------------------
+
+The first cut had an 8u/0.5u PMOS mirror (about 56 fF on its diode node), 165 fF of Cf and a 330 ohm nulling resistor. The mirror pole sat near 700 MHz, close to the crossover. A shorter mirror (8u/0.25u), Cf of 200 fF and a 1.35 kohm nulling resistor brought the margin to 51 degrees or more at every corner.
+
+Input device at the triode edge at slow
+---------------------------------------
+
+A 4u/0.25u mirror needed 0.69 V of Vsg at ss and 85 C, which left M1 3 mV of margin and gave 8 mV of systematic offset. Widening the mirror to 8u lowered Vsg to 0.60 V, for 100 mV of margin and 1.4 mV of offset.
+
+Degenerated mirror lost the bandwidth at slow
+---------------------------------------------
+
+rppd source resistors under the mirror lowered the noise at typical, but at slow they took the headroom and the bandwidth fell to 84 to 114 MHz. We removed them and raised gm1 with more tail current (50 uA a side instead of 35 uA).
+
+DC loop gain of 43 dB at slow
+-----------------------------
+
+The NMOS load of the second stage limited the output resistance (gm/gds of about 24 at L of 1 um). M7 stays at 1 um, which adds no overlap capacitance on ``out``, and M6 went to 0.15 um. The DC loop gain is now 47 dB or more.
+
+Output load of the second stage from nbias
+------------------------------------------
+
+Mirroring nbias straight into the second stage at L of 1 um would have put about 1.2 mm of NMOS width on ``out``. The op-amp makes its own load bias from a mirrored 20 uA (M8 to M11), so M7 runs at a higher current density.
+
+Noise densities read by sweep index
+-----------------------------------
+
+ngspice's ``meas`` does not read the noise plot. The noise bench takes the spot densities at 10 and 100 MHz by the index of the sweep point instead, and says so beside the lines.
+
+DAC capacitance on the input grew with the code
+-----------------------------------------------
+
+With the steering switches driven to vdd, the on switch sat in triode and the input saw every unit drain of the bits that were on: 10.5 fF at code 0, 25 fF at 32 and 39 fF at 63. Driving the on switch to a cascode level (``vcas``) keeps it saturated, which holds the capacitance to 7 to 11 fF at every code.
+
+Cascode level could not come from pbias
+---------------------------------------
+
+A PMOS mirrored from pbias has a vdss near 0.34 V at every length, so it would fall into triode at 1.08 V with ``vcas`` near 0.78 V. The cascode stack is fed from an rppd resistor, and the level depends only logarithmically on that current.
+
+Mid-code DNL of -0.34 LSB with equal switches
+---------------------------------------------
+
+The bit 5 switch, carrying 32 times the current of bit 0, pulled its tail lower than the others. Sizing the switches for equal current density removed it, leaving 0.02 LSB at typical.
+
+Steady 157 nA error in a transient of the DAC
+---------------------------------------------
+
+Under ngspice's default trapezoidal integration, the current into ``out`` read 157 nA above the operating point after the enable step, while every node voltage agreed with the operating point. With ``method=gear`` it agrees, so every bench runs with ``method=gear reltol=1e-4``.
+
+Comparator repeated its last decision
+-------------------------------------
+
+Driving the NAND SR latch straight from the StrongARM outputs loaded the two sides unequally, depending on the latch's state. The latch tended to repeat its last decision, so +1 mV read as 0 and the trip points sat about 2 mV apart. Two inverters on each side now give equal loads, and the first inverter is skewed (threshold about 0.5 V) so that the shared dip at the start of evaluation never sets and resets the SR latch together.
+
+Latch clock kicked the comparator inputs
+----------------------------------------
+
+The latch clock's edge moved the preamplifier outputs by hundreds of millivolts, which reached ``inp`` and ``inn`` through the pair's overlap capacitance as 7.1 mV peak to peak. A 54 fF cap_cmim on each preamplifier output cut the kick to 2.5 mV, at a cost of about 1 ns of preamplifier settling.
+
+False trip point from a decision glitch
+---------------------------------------
+
+Reading the trip point from the time ``decision`` crossed mid-rail caught a short pulse and gave a false reading of 2 mV. The comparator bench now samples ``decision`` at each rising clock edge, as the logic does.
+
+Co-simulation library named .so
+-------------------------------
+
+``vlnggen`` names its library after the first ``.v`` file on its command line, so with only ``.sv`` files it wrote a file called ``.so``. The Makefile renames it to ``cal_sar_cosim.so``.
+
+Whole-circuit decks without the analog level
+--------------------------------------------
+
+The first cal run stopped with ``unknown subckt anstil_analog``, because ``cells/anstil.spice`` did not include the level below it. It now includes ``anstil_analog.spice``.
+
+Saturation bench without the comparator
+---------------------------------------
+
+The ``sat`` bench listed only the three checked cells, so its netlist lacked the comparator that ``anstil_analog`` instantiates, and the device list could not be built. The bench now lists all four leaf cells, and the script still checks only the devices below ``tia_core``, ``bias_mirror`` and ``trim_dac``.
