@@ -11,42 +11,16 @@ KIT_PASSIVE = re.compile(r"rppd|rsil|rhigh|cap_cmim|cap_rfcmim|ptap1|ntap1|dante
 CHECKED = ("tia_core", "bias_mirror", "trim_dac")
 PHOTOCURRENTS = (10e-6, 50e-6)
 RAIL_SHARE = 0.05
-TOP_PORTS = "in out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision vdd vss".split()
-
 BENCH = """saturation at both ends of the tone
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
+.include "{front_end}"
 .param iph={first}
 
-* SUPPLY AND BIAS
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-ibias vdd ibias 20u
-rbias vdd ibias 1meg
-vreference reference_source vss 0.6
-rreference reference_source ref 200
-
-* PHOTODIODE
-cdiode in vss 300f
-rdiode in vss 10meg
+* PHOTOCURRENT
 iphoto in vss {{iph}}
 
-* LOGIC LEVELS, CODE 100000, COMPARATOR IDLE
-ven en vdd 0
-vclk clk vss 0
-ven_cmp en_cmp vss 0
-vcode5 code5 vdd 0
-vcode4 code4 vss 0
-vcode3 code3 vss 0
-vcode2 code2 vss 0
-vcode1 code1 vss 0
-vcode0 code0 vss 0
-
-* SLICER
-cslicer out vss 100f
-
-xdut {ports} anstil_analog
 .control
 {points}
 .endc
@@ -54,11 +28,14 @@ xdut {ports} anstil_analog
 """
 
 
-def devices(netlist_text, top_text):
+def devices(netlist_text, top_text, bench_text):
     """(probe, gate net) of every MOS device below the checked cells, with nets named as ngspice flattens them."""
     cells = subcircuits(netlist_text) | subcircuits(top_text)
     if "anstil_analog" not in cells:
         raise NetlistError("no subcircuit anstil_analog")
+    tops = [(instance, nodes) for instance, nodes, master in subcircuits(bench_text)[""][1] if master == "anstil_analog"]
+    if len(tops) != 1:
+        raise NetlistError(f"the bench has {len(tops)} instances of anstil_analog, not one")
     found = []
 
     def walk(name, prefix, nets, inside):
@@ -78,7 +55,7 @@ def devices(netlist_text, top_text):
             else:
                 raise NetlistError(f"{instance} in {name} is an instance of {master}, which no file defines")
 
-    walk("anstil_analog", "xdut.", TOP_PORTS, False)
+    walk("anstil_analog", tops[0][0] + ".", tops[0][1], False)
     if not found:
         raise NetlistError(f"no MOS device below {', '.join(CHECKED)}")
     return found
@@ -133,10 +110,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     top = Path("cells/anstil_analog.spice").resolve()
+    front_end = Path("benches/analog_front_end.spice").resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    found = devices(netlist.read_text(), top.read_text())
-    deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, top=top, first=f"{PHOTOCURRENTS[0]:g}",
-                        ports=" ".join(TOP_PORTS), points=control(found))
+    found = devices(netlist.read_text(), top.read_text(), front_end.read_text())
+    deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, top=top, front_end=front_end,
+                        first=f"{PHOTOCURRENTS[0]:g}", points=control(found))
     (folder / "sat.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "sat.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr

@@ -21,8 +21,11 @@ def logical_lines(text):
 
 
 def subcircuits(text):
-    """{name: (ports, [(instance, nodes, master)])} of the .subckt blocks in a netlist, all in lower case."""
-    found, current = {}, None
+    """{name: (ports, [(instance, nodes, master)])} of the .subckt blocks in a netlist, all in lower case.
+
+    The instances outside every .subckt stand under the name "".
+    """
+    found, current = {"": ([], [])}, None
     for line in logical_lines(text.lower()):
         words = line.split()
         if words[0] == ".subckt":
@@ -35,11 +38,11 @@ def subcircuits(text):
             if current is None:
                 raise NetlistError(".ends with no .subckt")
             current = None
-        elif current is not None and words[0][0] == "x":
+        elif words[0][0] == "x":
             plain = [word for word in words[1:] if "=" not in word and word != "params:"]
             if len(plain) < 2:
-                raise NetlistError(f"instance {words[0]} in {current} names no subcircuit")
-            found[current][1].append((words[0], plain[:-1], plain[-1]))
+                raise NetlistError(f"instance {words[0]} in {current or 'the top level'} names no subcircuit")
+            found[current or ""][1].append((words[0], plain[:-1], plain[-1]))
     if current is not None:
         raise NetlistError(f".subckt {current} has no .ends")
     return found

@@ -1,31 +1,10 @@
 transimpedance and bandwidth
 .include ../cells/anstil_analog.spice
 
-* SUPPLY AND BIAS
-vsupply vdd 0 {vdd}
-vground vss 0 0
-ibias vdd ibias 20u
-rbias vdd ibias 1meg
-vreference reference_source vss 0.6
-rreference reference_source ref 200
+.include analog_front_end.spice
 
-* LOGIC LEVELS, CODE 100000, COMPARATOR IDLE
-venable enable_source vss {vdd}
-renable enable_source en 50
-vclock clock_source vss 0
-rclock clock_source clk 50
-vcompare compare_source vss 0
-rcompare compare_source en_cmp 50
-
-* PHOTODIODE
-cdiode in vss 300f
-rdiode in vss 10meg
+* PHOTOCURRENT
 iphoto in vss dc 0 ac 1
-
-* SLICER
-cslicer out vss 100f
-
-xdut in out ref ibias en clk en_cmp vss vss vss vss vss vdd decision vdd vss anstil_analog
 
 .control
 set num_threads=1

@@ -17,21 +17,8 @@ cwire_pbias pbias vdd 10f
 vprobe fb out dc 0 ac 1
 iprobe vss fb dc 0 ac 0
 
-* SUPPLY AND BIAS
-vsupply vdd 0 {vdd}
-vground vss 0 0
-ibias vdd ibias 20u
-rbias vdd ibias 1meg
-vreference reference_source vss 0.6
-rreference reference_source ref 200
-
-* LOGIC LEVELS, CODE 100000, COMPARATOR IDLE
-venable enable_source vss {vdd}
-renable enable_source en 50
-vclock clock_source vss 0
-rclock clock_source clk 50
-vcompare compare_source vss 0
-rcompare compare_source en_cmp 50
+.include supply.spice
+.include idle_logic.spice
 
 * PHOTODIODE
 cdiode in vss 300f

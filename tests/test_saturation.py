@@ -8,8 +8,12 @@ from anstil.spice import NetlistError
 CASES = Path(__file__).parent / "cases"
 
 
+def read(name):
+    return (CASES / name).read_text()
+
+
 def found():
-    return devices((CASES / "saturation_cells.spice").read_text(), (CASES / "saturation_top.spice").read_text())
+    return devices(read("saturation_cells.spice"), read("saturation_top.spice"), read("saturation_bench.spice"))
 
 
 def log(rows):
@@ -26,7 +30,7 @@ def test_devices_below_checked_cells_with_flattened_gate_nets():
         ("@n.xdut.xcore.xopamp.xm1.nsg13_lv_nmos", "in"),
         ("@n.xdut.xcore.xopamp.xtail.nsg13_lv_nmos", "xdut.nbias"),
         ("@n.xdut.xcore.xopamp.xdummy.nsg13_lv_nmos", "vss"),
-        ("@n.xdut.xdac.xswitch.nsg13_lv_nmos", "code5"),
+        ("@n.xdut.xdac.xswitch.nsg13_lv_nmos", "vdd"),
         ("@n.xdut.xdac.xunit.nsg13_lv_nmos", "xdut.dbias"),
     ]
 
@@ -41,7 +45,7 @@ def rows(tail_vds):
         ("@n.xdut.xcore.xopamp.xdummy.nsg13_lv_nmos[vds]", 0.0), ("@n.xdut.xcore.xopamp.xdummy.nsg13_lv_nmos[vdss]", 0.1),
         ("v(vss)", 0.0),
         ("@n.xdut.xdac.xswitch.nsg13_lv_nmos[vds]", 0.002), ("@n.xdut.xdac.xswitch.nsg13_lv_nmos[vdss]", 0.1),
-        ("v(code5)", 1.08),
+        ("v(vdd)", 1.08),
         ("@n.xdut.xdac.xunit.nsg13_lv_nmos[vds]", 0.45), ("@n.xdut.xdac.xunit.nsg13_lv_nmos[vdss]", -0.11),
         ("v(xdut.dbias)", 0.35),
     ]
@@ -80,11 +84,16 @@ def test_garbled_value_fails():
 
 
 def test_unknown_subcircuit_fails():
-    cells = (CASES / "saturation_cells.spice").read_text().replace(".subckt tia_feedback ", ".subckt tia_feedback_renamed ")
+    cells = read("saturation_cells.spice").replace(".subckt tia_feedback ", ".subckt tia_feedback_renamed ")
     with pytest.raises(NetlistError, match="tia_feedback, which no file defines"):
-        devices(cells, (CASES / "saturation_top.spice").read_text())
+        devices(cells, read("saturation_top.spice"), read("saturation_bench.spice"))
 
 
 def test_missing_top_fails():
-    with pytest.raises(NetlistError, match="anstil_analog"):
-        devices((CASES / "saturation_cells.spice").read_text(), "")
+    with pytest.raises(NetlistError, match="no subcircuit anstil_analog"):
+        devices(read("saturation_cells.spice"), "", read("saturation_bench.spice"))
+
+
+def test_bench_without_the_front_end_fails():
+    with pytest.raises(NetlistError, match="0 instances"):
+        devices(read("saturation_cells.spice"), read("saturation_top.spice"), "vsupply vdd 0 1.08\n")
