@@ -82,3 +82,14 @@ Saturation bench without the comparator
 ---------------------------------------
 
 The ``sat`` bench listed only the three checked cells, so its netlist lacked the comparator that ``anstil_analog`` instantiates, and the device list could not be built. The bench now lists all four leaf cells, and the script still checks only the devices below ``tia_core``, ``bias_mirror`` and ``trim_dac``.
+
+Open against the budgets
+------------------------
+
+These figures miss a budget of the architecture but no row of the specification. They come from hand runs of the block benches on the schematic (``make trim_dac`` and scratch decks of the op-amp) at tt, ss and ff.
+
+- The fixed source runs from 6.26 to 8.31 uA and the DAC full scale from 10.7 to 14.3 uA over tt, ss at -20 C and 1.08 V, and ff at -20 C and 1.32 V, against 7 and 12 uA. The 14 uA mirror of nbias in ``bias_mirror`` has its drain at pbias, 0.27 to 0.57 V, while its diode sits at 0.28 to 0.37 V, and at L of 1 um its DIBL moves the ratio from 0.645 to 0.844. A cascode on that mirror is the planned fix. The trim range still covers about -22 to +22 mV of op-amp offset at every corner.
+- The DAC and the fixed source give 16 to 20 nA rms of noise from 1 to 120 MHz against 13 nA. The front end's total is 38.6 to 50.1 nA against the 60 nA limit.
+- After enable the DAC takes 270 to 316 ns to settle within half an LSB, because the 4 uA dbias branch charges the gates of all 63 units. The first decision comes about 315 ns after enable, so an error of up to half an LSB can reach the most significant bit and the untrimmed reading.
+- The input pair runs at 50 uA a side (gm1 0.70 mS) instead of 35 uA, to bring the op-amp's noise down, at a cost of 30 uA of supply. The noise at tt is 43.5 nA against a 35 nA budget.
+- Cf is 200 fF, at the top of its range, and the phase margin at fast is 50.7 degrees, so the extraction has about 5 degrees to take.

@@ -17,7 +17,7 @@ The input pair is one instance a side in 2 um fingers, interleaved ABBA with a s
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the run `signoff run signoff/anstil.toml` of 2026-12-21 on this revision's netlists. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). Rows that the specification states at extraction are met on the schematic only; they bind once `tia_core` is drawn and extracted.
+Every figure below is from the schematic (no block is drawn yet), from `signoff run signoff/anstil.toml` as `.ci/run` makes it in a fresh clone, on 2026-12-21. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). Rows that the specification states at extraction are met on the schematic only; they bind once `tia_core` is drawn and extracted.
 
 | row | limit | min | tt | max | worst at | view |
 |---|---|---|---|---|---|---|
@@ -92,4 +92,4 @@ The tests (unit tests of the measurement code, then the whole sign-off, then the
 
 ## Run times
 
-One `cal` run takes 78 s of CPU in one ngspice thread (tt, 0 uA dark, ngspice's total analysis time, in the run above). The whole sign-off took 73 CPU-minutes and 9 minutes 52 seconds of wall time on 8 cores.
+One `cal` run takes 78 s of CPU in one ngspice thread (tt, 0 uA dark, ngspice's total analysis time in the sign-off run above). The whole CI run, `.ci/run` in a fresh clone with an empty HOME, took 10 minutes 7 seconds of wall time and 72 CPU-minutes on 8 cores, of which the sign-off's specification check took 586 s.
