@@ -33,12 +33,12 @@ First review
    * - DR4
      - The comparator pair needed for its offset loads ``out`` with 57 to 86 fF, and kickback into ``out`` and ``ref`` adds 4 to 13 mV of systematic offset.
      - high
-     - A preamplifier with an 8 um2 pair, on only while ``en_cmp`` is high, isolates both inputs from the StrongARM latch. Its input capacitance is 41 to 48 fF and the kick on ``inp`` 1.8 to 3.5 mV peak to peak (``make comparator``).
+     - A preamplifier with an 8 um2 pair, on only while ``en_cmp`` is high, isolates both inputs from the StrongARM latch. Its input capacitance is 41 to 48 fF and the kick on ``inp`` 1.8 to 3.5 mV peak to peak (``make comparator`` at tt, cold and fast, schematic).
      - Nominal ``offset`` row at tt (no mismatch) in ``signoff run``, which holds the systematic part; ``make comparator`` at tt, cold and fast.
    * - DR5
      - An input pair of 0.39 um puts the tail in triode at cold, and a pair of 2 um loses the bandwidth at slow.
      - medium
-     - The pair is 24u/1u in 12 fingers a side, chosen from Vth against L at ss and -20 C (0.385 V at 0.5 um, 0.350 V at 1 um). The tail keeps 56 mV of margin at cold.
+     - The pair is 24u/1u in 12 fingers a side, chosen from Vth against L at ss and -20 C (0.385 V at 0.5 um, 0.350 V at 1 um, from a hand-run deck of one device at 35 uA). The tail keeps 56 mV of margin at cold (``sat`` bench run by hand, schematic).
      - ``saturation`` at cold and ``bw`` at slow on the schematic in ``signoff run``.
    * - DR6
      - Faults aimed at the mismatch row would add about an hour of CPU to CI.

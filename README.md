@@ -92,4 +92,4 @@ The tests (unit tests of the measurement code, then the whole sign-off, then the
 
 ## Run times
 
-One `cal` run takes 78 s of CPU in one ngspice thread (tt, 0 uA dark, ngspice's total analysis time in the sign-off run above). The whole CI run, `.ci/run` in a fresh clone with an empty HOME, took 10 minutes 7 seconds of wall time and 72 CPU-minutes on 8 cores, of which the sign-off's specification check took 586 s.
+One `cal` run takes 75 to 78 s of CPU in one ngspice thread (tt, 0 uA dark, ngspice's total analysis time in two sign-off runs). The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 10 minutes 7 seconds of wall time and 72 CPU-minutes in one run, and 11 minutes 22 seconds and 81 CPU-minutes in the next, of which the sign-off's specification check took 586 s and 658 s.
