@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/anstil.toml
 
-.PHONY: all cosim test signoff check typical comparator trim_dac clean
+.PHONY: all cosim test check typical comparator trim_dac clean
 
 all: cosim
 
@@ -14,9 +14,6 @@ all: cosim
 # check is the project's test command: unit tests of the measurement code, then the whole sign-off.
 test:
 	$(PYTHON) -m pytest -q tests
-
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
 
 check: cosim test
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \

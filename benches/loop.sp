@@ -1,16 +1,8 @@
 loop gain of the transimpedance stage
-* BLOCKS AS IN ANSTIL_ANALOG, LOOP OPEN BETWEEN OUT AND FB
-* Keep these instances and wire loads equal to cells/anstil_analog.spice.
-xbias ibias en nbias pbias dbias vdd vss bias_mirror
-xcore in ref out fb nbias vdd vss tia_core
-xdac in vss vss vss vss vss vdd pbias dbias vdd vss trim_dac
-xcomparator out ref clk en_cmp decision vdd vss comparator
-cwire_in in vss 15f
-cwire_out out vss 20f
-cwire_ref ref vss 10f
-cwire_nbias nbias vss 10f
-cwire_dbias dbias vss 10f
-cwire_pbias pbias vdd 10f
+.include ../cells/anstil_analog.spice
+
+* BLOCKS WITH THE LOOP OPEN BETWEEN OUT AND FB
+xdut in out fb ref ibias en clk en_cmp vss vss vss vss vss vdd decision vdd vss anstil_analog_open
 
 * PROBE
 * Tian's method: one run injects a voltage in series, the other a current into fb.
