@@ -5,18 +5,20 @@ RTL := rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/anstil.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim test check typical comparator trim_dac clean
 
 all: cosim
 
 # TESTS AND SIGN-OFF
-# check is the project's test command: unit tests of the measurement code, then the whole sign-off.
-test:
+# check is the project's test command: the layout and the co-simulation library from source, the unit
+# tests, then the whole sign-off of every configuration in signoff/.
+test: layout
 	$(PYTHON) -m pytest -q tests
 
-check: cosim test
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+check: cosim layout test
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # WHOLE FRONT END AT TYPICAL
@@ -40,25 +42,60 @@ $(COSIM_DIR)/cal_sar_cosim.so: $(RTL)
 # the corner's models, temperature and supply for the deck to include.
 COMPARATOR_CORNERS := tt cold fast
 corner_tt := mos_tt res_typ cap_typ 27 1.2
+corner_slow := mos_ss res_wcs cap_wcs 85 1.08
 corner_cold := mos_ss res_wcs cap_wcs -20 1.08
 corner_fast := mos_ff res_bcs cap_bcs -20 1.32
+CORNER_FORMAT := '.lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n.param vdd=%s\n.options method=gear reltol=1e-4\n'
 
 comparator: $(addprefix comparator-,$(COMPARATOR_CORNERS))
 
 comparator-%: benches/comparator.sp cells/comparator.spice
 	mkdir -p build/comparator/$*
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/comparator/$*/
-	printf '.lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n.param vdd=%s\n.options method=gear reltol=1e-4\n' \
-		$(corner_$*) > build/comparator/$*/corner.spice
+	printf $(CORNER_FORMAT) $(corner_$*) > build/comparator/$*/corner.spice
 	cd build/comparator/$* && PDK=ihp-sg13g2 $(NGSPICE) -b $(CURDIR)/benches/comparator.sp > run.log 2>&1
 	grep -E '^[a-z_]+ = ' build/comparator/$*/run.log | sed 's/^/$* /'
 
 # TRIM DAC BENCH
-trim_dac: benches/trim_dac.sp cells/bias_mirror.spice cells/trim_dac.spice
-	mkdir -p build/trim_dac
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/trim_dac/
-	cd build/trim_dac && PDK=ihp-sg13g2 $(NGSPICE) -b $(CURDIR)/benches/trim_dac.sp > run.log 2>&1
-	grep -E '^[a-z_0-9]+ += ' build/trim_dac/run.log
+TRIM_DAC_CORNERS := tt slow cold fast
+
+trim_dac: $(addprefix trim_dac-,$(TRIM_DAC_CORNERS))
+
+trim_dac-%: benches/trim_dac.sp cells/bias_mirror.spice cells/trim_dac.spice
+	mkdir -p build/trim_dac/$*
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/trim_dac/$*/
+	printf $(CORNER_FORMAT) $(corner_$*) > build/trim_dac/$*/corner.spice
+	cd build/trim_dac/$* && PDK=ihp-sg13g2 $(NGSPICE) -b $(CURDIR)/benches/trim_dac.sp > run.log 2>&1
+	grep -E '^[a-z_0-9]+ += ' build/trim_dac/$*/run.log | sed 's/^/$* /'
+
+# CORNER CROSSINGS
+# Outside CI. Each block's shortest bench runs once at each crossing of the ranges: the front end's
+# through crossings/anstil.toml, the block benches here at the same corners (hbt follows res).
+# A failed run is reported as failed, so every step goes on past it.
+CROSSINGS := ss_low_hot_bcs ff_high_cold_wcs ff_low_hot_bcs ss_high_cold_typ sf_low_hot_typ fs_low_cold_typ
+corner_ss_low_hot_bcs := mos_ss res_bcs cap_bcs 85 1.08
+corner_ff_high_cold_wcs := mos_ff res_wcs cap_wcs -20 1.32
+corner_ff_low_hot_bcs := mos_ff res_bcs cap_bcs 85 1.08
+corner_ss_high_cold_typ := mos_ss res_typ cap_typ -20 1.32
+corner_sf_low_hot_typ := mos_sf res_typ cap_typ 85 1.08
+corner_fs_low_cold_typ := mos_fs res_typ cap_typ -20 1.08
+
+.PHONY: crossings
+crossings: cosim layout
+	rm -rf build/crossings $(addprefix build/trim_dac/,$(CROSSINGS)) $(addprefix build/comparator/,$(CROSSINGS))
+	mkdir -p build/crossings runs
+	-$(SIGNOFF) sim crossings/anstil.toml ac loop noise sat thd -j 2 --out build/crossings/front_end > build/crossings/front_end.log 2>&1
+	-$(SIGNOFF) sim crossings/anstil.toml cal --at idark=0,2e-6 -j 2 --out build/crossings/cal > build/crossings/cal.log 2>&1
+	-$(MAKE) -k -j 2 $(addprefix trim_dac-,$(CROSSINGS)) $(addprefix comparator-,$(CROSSINGS)) > build/crossings/blocks.log 2>&1
+	$(PYTHON) crossings/report.py > runs/crossings.md
+
+# LAYOUT OF THE CORE
+# Magic and the kit's generators draw the core, and KLayout adds EXTBlock over the rppd bodies.
+.PHONY: layout
+layout: build/layout/tia_core.gds
+
+build/layout/tia_core.gds: layout/tia_core.py
+	$(PYTHON) layout/tia_core.py
 
 clean:
 	rm -rf build

@@ -7,7 +7,8 @@ offset after the start-up trim
 
 .tran 0.1n 1.15u
 
-* The reset code sits on the DAC until the first decision; 424 ns is the end of the high half of the last settling cycle.
+* The reset code sits on the DAC until the first decision at 500 ns. 424 ns is the end of the high half of
+* the last settling cycle, more than 100 ns after the DAC bias has settled to half an LSB at every corner.
 .meas tran untrimmed_out find v(out) at=424n
 .meas tran untrimmed_ref find v(ref) at=424n
 .meas tran untrimmed_mv param='(untrimmed_out - untrimmed_ref) * 1e3'

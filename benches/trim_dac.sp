@@ -1,12 +1,7 @@
 trim dac transfer, bias and noise
 
-* MODELS AND CONDITIONS
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
-.options method=gear reltol=1e-4
+* Run from a folder that holds .spiceinit and corner.spice (make trim_dac).
+.include corner.spice
 
 .include ../cells/bias_mirror.spice
 .include ../cells/trim_dac.spice
@@ -204,7 +199,7 @@ let tracking = (i(vsense)[0] - i(vsense)[1]) / $fullscale_value
 echo "fullscale_ratio_at_22ua = $&tracking"
 
 * SETTLING FROM ENABLE
-* The band is half an LSB, because the search makes its first decision about 300 ns after enable.
+* The band is half an LSB. The first evaluation that the search uses starts 325 to 375 ns after enable.
 alter ibench dc = 20u
 alter vselect dc = 32
 alter @venable[pulse] = [ 0 $supply_level 100n 0.5n 0.5n 10u 20u ]

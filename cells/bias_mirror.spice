@@ -20,6 +20,7 @@ xmp_diode pbias pbias vdd vdd sg13_lv_pmos w=7u l=5u ng=14  ; 1 uA a finger, the
 * The PMOS fingers run near 4 uS/uA for low thermal noise. A longer channel lowers fT into the band and raises the noise above 20 MHz.
 
 * DAC REFERENCE BRANCH
-xmp_dbias dbias pbias vdd vdd sg13_lv_pmos w=2u l=5u ng=4  ; 4 uA
-xmn_dbias dbias dbias vss vss sg13_lv_nmos w=8.4u l=10u ng=21  ; 21 DAC units, 4 uA / 21 = 190.5 nA
+* After enable the 63 unit gates settle through this diode's gm, so the branch runs at the DAC's full scale.
+xmp_dbias dbias pbias vdd vdd sg13_lv_pmos w=6u l=5u ng=12  ; 12 uA
+xmn_dbias dbias dbias vss vss sg13_lv_nmos w=25.2u l=10u ng=63  ; 63 DAC units, 12 uA / 63 = 190.5 nA
 .ends

@@ -4,13 +4,14 @@
 * A 1 um channel brings Vth below its pocket-implant value, which leaves the tail saturated at ss -20 C.
 xm1 x1 inn tail vss sg13_lv_nmos w=24u l=1u ng=12  ; gm 0.7 mS at 50 uA
 xm2 x2 inp tail vss sg13_lv_nmos w=24u l=1u ng=12
-xmdummy1 vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1
-xmdummy2 vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+* Each end dummy shares the outer drain diffusion of M1, so its drain is on x1 as drawn.
+xmdummy1 x1 vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmdummy2 x1 vss vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * MIRROR LOAD
 * Short and wide for a high mirror pole, and for a Vsg that leaves M1 saturated at ss 85 C.
-xm3 x1 x1 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
-xm4 x2 x1 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xm3 x1 x1 vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4  ; mirror pole near 3 GHz at tt
+xm4 x2 x1 vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4
 
 * TAIL
 xm5 tail nbias vss vss sg13_lv_nmos w=100u l=1u ng=50  ; 100 uA
@@ -26,13 +27,8 @@ xm10 nload pload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8  ; twice M9
 xm11 nload nload vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * COMPENSATION
-xrz x2 miller vss rppd w=1u l=5u  ; 1.35 kohm, left-half-plane zero near 1.3 GHz
-xcc miller out cap_cmim w=8u l=8u  ; 97 fF
-
-* ESTIMATED WIRE LOADS
-cwire_x1 x1 vss 3f
-cwire_x2 x2 vss 5f
-cwire_tail tail vss 3f
-cwire_nload nload vss 3f
-cwire_pload pload vss 2f
+* Rz sets a left-half-plane zero near 320 MHz, whose lead at the crossover holds the margin with best-case
+* passives once the mirror node carries its drawn wiring.
+xrz x2 miller vss rppd w=1u l=30u  ; 7.8 kohm
+xcc miller out cap_cmim w=6.5u l=6.5u  ; 64 fF
 .ends

@@ -83,6 +83,66 @@ Saturation bench without the comparator
 
 The ``sat`` bench listed only the three checked cells, so its netlist lacked the comparator that ``anstil_analog`` instantiates, and the device list could not be built. The bench now lists all four leaf cells, and the script still checks only the devices below ``tia_core``, ``bias_mirror`` and ``trim_dac``.
 
+Layout notes
+------------
+
+These failures were met while drawing ``tia_core`` with ``layout/tia_core.py``. They were found by the kit's KLayout deck and the LVS match of ``signoff run --only drc,lvs`` and ``signoff extract`` on scratch configurations of the core and of the feedback network alone.
+
+Rails merged into guard rings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A wide Metal1 rail merged into a ring's side sat 0.185 um from the generator's gate strap inside, under the 0.22 um that rule M1.e asks beside wide lines. Narrow necks of 0.26 um now join each ring to its rail.
+
+Gate strap against long gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``conn_gates 1``, full source and drain vias and a gate of 0.42 um or more, the generator's Metal2 strap landed 0.105 um from the strip ends (M2.b). Those devices use ``viasrc 80 viadrn 80``, or pads on each finger joined by a Metal3 bus.
+
+Notches at strap ends
+~~~~~~~~~~~~~~~~~~~~~
+
+The generator's gate strap is 0.2 um tall at its ends against 0.29 um pads, so a wire butted to its end left a 0.045 um notch (M2.b). Wires now overlap the strap by 0.3 um.
+
+Via2 cuts too close
+~~~~~~~~~~~~~~~~~~~
+
+Magic's 0.2 um via boxes at a 0.4 um pitch gave cuts 0.21 um apart, under V2.b (0.22 um). Vias are placed at a pitch of 0.42 um or more.
+
+Via at a track's end
+~~~~~~~~~~~~~~~~~~~~
+
+A Via2 flush with a Metal3 track's end and side failed the end-cap rule M3.c1. Tracks run 0.1 um past their last via.
+
+Placement by the generator's boundary
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``gencell`` puts a device's boundary box, not its drawn extent, at the lower-left corner of the box. For a MOS with ``guard 1`` that is the ring's centre line. The script computes each device's half size from the generator's rules and places it by that box.
+
+Separate rppd strips at the generator's spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Strips 0.48 um apart, as the generator packs them, left pSD 0.12 um and SalBlock 0.08 um apart (pSD.b 0.31 um, Sal.b 0.42 um). The Rf strips stand 1.0 um apart.
+
+Cf missed the via stack of in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 12 um strips and a smaller Cf, the Metal5 plate missed the via stack of ``in`` and LVS reported a cap_cmim with no bottom plate on ``in``. Cf now moves down wherever it must cover that stack.
+
+Top plate of Cf
+~~~~~~~~~~~~~~~
+
+The Metal5 plate lies under the whole TopMetal1 plate, so ``fb`` cannot come down inside the capacitor. The TopMetal1 plate reaches past the Metal5 plate to a Metal5 island of its own, with TopVia1 there.
+
+No EXTBlock from Magic
+~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes rppd without EXTBlock (111/0), and then DRC passes while LVS finds no rppd. The script adds EXTBlock over each resistor's poly, grown by 0.18 um, after ``gds write``.
+
+The mirror node loaded by its neighbours
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn core lost about 4 degrees of phase margin against the schematic (49.6 against 53.6 degrees at tt, ``signoff sim`` of ``loop`` on the extraction). Removing the extracted capacitors of one net at a time showed that most of it came from the mirror node ``x1`` (24.6 fF of wiring against 3 fF estimated, 3.5 degrees), coupled to ``x2``, ``tail`` and ``vdd``. Spacing the tail and ``x2`` tracks 0.4 um from the ``x1`` track over the pair gained 0.4 degrees. The rest was taken up on the schematic, which is now tuned against the extraction.
+
 Open against the budgets
 ------------------------
 

@@ -1,0 +1,191 @@
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = Path("crossings/anstil.toml")
+LIMITS = Path("signoff/anstil.limits.toml")
+FRONT_END_LOG = Path("build/crossings/front_end.log")
+CALIBRATION_LOG = Path("build/crossings/cal.log")
+DARK_CURRENTS = (0.0, 2e-6)
+
+# FIGURES
+FRONT_END = [
+    ("loop", "pm_deg", "pm (deg)"),
+    ("ac", "zt_db", "zt (dBohm)"),
+    ("ac", "bw_mhz", "bw (MHz)"),
+    ("noise", "in_rms_na", "noise (nA)"),
+    ("thd", "thd_db", "THD (dBc)"),
+    ("sat", "margin_mv", "saturation margin (mV)"),
+]
+CALIBRATION = [
+    ("offset_mv", "offset (mV)"),
+    ("untrimmed_mv", "untrimmed (mV)"),
+    ("trim_code", "code"),
+    ("done_ns", "done (ns)"),
+]
+TRIM_DAC = [
+    ("settle_from_enable_ns", "settling (ns)"),
+    ("source_ua", "source (uA)"),
+    ("fullscale_ua", "full scale (uA)"),
+    ("dnl_worst_lsb", "worst DNL (LSB)"),
+    ("margin_mv", "margin (mV)"),
+    ("switch_margin_mv", "switch margin (mV)"),
+    ("noise_rms_code63_na", "noise at 63 (nA)"),
+]
+COMPARATOR = [
+    ("decision_pos", "+1 mV"),
+    ("decision_neg", "-1 mV"),
+    ("offset_mv", "offset (mV)"),
+    ("hysteresis_mv", "hysteresis (mV)"),
+    ("resolve_ns", "resolve (ns)"),
+    ("kick_inp_mv", "kick on inp (mV)"),
+]
+
+# LIMITS OUTSIDE THE SPECIFICATION
+# The first evaluation that the search uses starts 325 ns after enable at the earliest, and the bias
+# must have settled 100 ns before it.
+OWN_LIMITS = {
+    "cal.done_ns": (None, 800, "done within 800 ns of enable"),
+    "trim_dac.settle_from_enable_ns": (None, 225, "bias settled 100 ns before the first evaluation"),
+    "trim_dac.margin_mv": (0, None, "every biased DAC device saturated"),
+    "comparator.decision_pos": (1, 1, "decision 1 for +1 mV"),
+    "comparator.decision_neg": (0, 0, "decision 0 for -1 mV"),
+}
+
+
+def specification_limits():
+    """Binding and stretch limits of each figure, from the specification's rows."""
+    limits = {}
+    for row in tomllib.loads(LIMITS.read_text()).get("spec", []):
+        if row.get("min") is None and row.get("max") is None:
+            continue
+        kind = "stretch" if row.get("stretch") else "binding"
+        limits.setdefault(row["figure"], []).append((row.get("min"), row.get("max"), kind, row["name"]))
+    for figure, (low, high, reason) in OWN_LIMITS.items():
+        limits.setdefault(figure, []).append((low, high, "binding", reason))
+    return limits
+
+
+def signoff_results(log):
+    """{(bench, corner, point): figures or an error text} from the lines that signoff sim prints."""
+    results = {}
+    if not log.exists():
+        return results
+    for line in log.read_text().splitlines():
+        match = re.match(r"(\w+) (\w+)((?: [\w.]+=[-\w.+]+)*): (.*)$", line)
+        if not match:
+            continue
+        bench, corner, body = match[1], match[2], match[4]
+        point = tuple(sorted((name, float(value)) for name, value in re.findall(r"(\w+)=([-+\w.]+)", match[3])))
+        if re.fullmatch(r"\w+=[-+\w.]+(, \w+=[-+\w.]+)*", body):
+            results[bench, corner, point] = {name: float(value) for name, value in re.findall(r"(\w+)=([-+\w.]+)", body)}
+        else:
+            results[bench, corner, point] = body
+    return results
+
+
+def block_results(log):
+    """Figures that a block bench prints as name = value, or None when it left no log."""
+    if not log.exists():
+        return None
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = re.match(r"([a-z_0-9]+)\s+=\s+(\S+)\s*$", line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return figures
+
+
+def cell(figures, name, key, limits):
+    """One table cell: the figure, marked where it breaks a limit, or why it is missing."""
+    if figures is None:
+        return "failed (no result)"
+    if isinstance(figures, str):
+        return f"failed: {figures}"
+    if name not in figures:
+        return "failed (not printed)"
+    value = figures[name]
+    text = f"{value:.4g}" if abs(value) > 1e-9 else "0"
+    for low, high, kind, _ in limits.get(key, []):
+        if (low is not None and value < low) or (high is not None and value > high):
+            text = f"**{text} miss**" if kind == "binding" else f"{text} (stretch missed)"
+            if kind == "binding":
+                break
+    return text
+
+
+def table(headings, rows):
+    lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g}" if low == high else f"{low:g} to {high:g}"
+    return f"{low:g} or more" if low is not None else f"{high:g} or less"
+
+
+def views(log):
+    """The front end's views as signoff sim names them: the cells it lists are schematics, the rest extracted."""
+    if log.exists():
+        for line in log.read_text().splitlines():
+            if line.startswith("Not a sign-off."):
+                listed = line.removeprefix("Not a sign-off.").split(";")[0].strip()
+                return f"{listed}; every other cell from its extracted layout."
+    return "The front end did not report its views."
+
+
+def main():
+    corners = tomllib.loads(CONFIG.read_text())["corner"]
+    limits = specification_limits()
+    front_end = signoff_results(FRONT_END_LOG)
+    calibration = signoff_results(CALIBRATION_LOG)
+
+    out = [f"Made by `make crossings`. {views(FRONT_END_LOG)} **Bold** marks a figure that breaks a binding limit "
+           "(the limits are listed at the end).", ""]
+
+    out += ["## Corners", ""]
+    rows = [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c["res"], c["cap"], c["hbt"]] for c in corners]
+    out += [table(["corner", "process", "vdd (V)", "temp (C)", "res", "cap", "hbt"], rows), ""]
+
+    out += ["## Front end", "", "ac, loop, noise, thd and sat of `anstil_analog`, each once at the corner's own supply and temperature.", ""]
+    rows = []
+    for c in corners:
+        rows.append([c["name"]] + [cell(front_end.get((bench, c["name"], ())), name, f"{bench}.{name}", limits)
+                                   for bench, name, _ in FRONT_END])
+    out += [table(["corner"] + [heading for _, _, heading in FRONT_END], rows), ""]
+
+    out += ["## Calibration", "", "cal of `anstil` with the logic, at 0 and 2 uA of dark current.", ""]
+    rows = []
+    for c in corners:
+        for dark in DARK_CURRENTS:
+            figures = calibration.get(("cal", c["name"], (("idark", dark),)))
+            rows.append([c["name"], f"{dark * 1e6:g}"] + [cell(figures, name, f"cal.{name}", limits) for name, _ in CALIBRATION])
+    out += [table(["corner", "dark (uA)"] + [heading for _, heading in CALIBRATION], rows), ""]
+
+    for bench, figures_list, title in (("trim_dac", TRIM_DAC, "Trim DAC"), ("comparator", COMPARATOR, "Comparator")):
+        out += [f"## {title}", "", f"`make {bench}-CORNER`, the block bench alone.", ""]
+        rows = []
+        for c in corners:
+            figures = block_results(Path(f"build/{bench}/{c['name']}/run.log"))
+            rows.append([c["name"]] + [cell(figures, name, f"{bench}.{name}", limits) for name, _ in figures_list])
+        out += [table(["corner"] + [heading for _, heading in figures_list], rows), ""]
+
+    out += ["## Limits", ""]
+    shown = [f"{bench}.{name}" for bench, name, _ in FRONT_END] + [f"cal.{name}" for name, _ in CALIBRATION]
+    shown += [f"trim_dac.{name}" for name, _ in TRIM_DAC] + [f"comparator.{name}" for name, _ in COMPARATOR]
+    rows = []
+    for key in shown:
+        for low, high, kind, source in limits.get(key, []):
+            rows.append([key, limit_text(low, high), kind, source])
+    out += [table(["figure", "limit", "kind", "row or reason"], rows)]
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,613 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import klayout.db as kdb
+
+# DEVICE SIZES (one finger's width, length, fingers; from cells/tia_opamp.spice)
+PAIR_W, PAIR_L, PAIR_FINGERS = 2.0, 1.0, 12  # M1 and M2, fingers a side, even
+MIRROR_W, MIRROR_L, MIRROR_FINGERS = 2.0, 0.2, 4  # M3 and M4, fingers a side, even
+TAIL_W, TAIL_L, TAIL_FINGERS = 2.0, 1.0, 50  # M5, drawn as two rows, so even
+M6_W, M6_L, M6_FINGERS = 4.0, 0.15, 45
+M7_W, M7_L, M7_FINGERS = 2.0, 1.0, 23
+M8_W, M8_L, M8_FINGERS = 2.0, 1.0, 10
+M9_W, M9_L, M9_FINGERS = 2.0, 0.5, 4  # M9 and M10 share one row, so W and L agree; even
+M10_W, M10_L, M10_FINGERS = 2.0, 0.5, 8  # even
+M11_W, M11_L, M11_FINGERS = 2.0, 1.0, 1
+RZ_W, RZ_L = 1.0, 30.0
+CC_W, CC_L = 6.5, 6.5
+
+# FEEDBACK NETWORK SIZES
+STRIP_WIDTH = 2.0  # um, as the schematic
+STRIP_LENGTH = 6.18  # um, 833 ohm at 260 ohm/sq
+STRIP_SPACE = 1.0  # um between bodies: SalBlock 0.42 and pSD 0.31 apart without merging
+STRIPS = 6
+CF_SIDE = 11.5  # um, cap_cmim w = l, 200 fF
+
+# FLOORPLAN (um)
+FEEDBACK_X, FEEDBACK_Y, FEEDBACK_W, FEEDBACK_H = 0.0, 2.0, 30.0, 20.0
+RAIL_TOP = 1.2  # vss rail, Metal1 and Metal2 from y = 0
+RING_BOTTOM = 1.8  # centre line of the lowest NMOS rings
+ROW_GAP = 3.0  # between the two NMOS rows, for the nbias and nload buses
+PAIR_GAP = 1.0  # between the tail row and the pair
+CHANNEL = 3.0  # between the pair and the n-well, for x1, x2, pload and nload
+TRACK = 0.7  # tail and x2 tracks from x1 over the pair, 0.4 um apart to keep the mirror node light
+GRID = 0.005
+
+# FEEDBACK GENERATOR GEOMETRY
+# The rppd generator's Magic box is its poly, body plus a 0.43 um head at each end.
+# Its terminal Metal2 lies 0.005 to 0.375 um inside each poly end, Metal1 0.045 to 0.335.
+POLY_HEAD = 0.43
+M2_HEAD = (0.005, 0.375)
+M1_HEAD = (0.045, 0.335)
+CF_PLATE_MARGIN = 0.6  # Metal5 plate beyond the MIM
+CF_TOP_MARGIN = 0.2  # MIM beyond the TopMetal1 plate
+
+# FEEDBACK CELL GEOMETRY
+RING = 0.15  # half width of the substrate ring's diffusion
+RING_CLEAR = 1.2  # ring centre line to strip poly
+BOTTOM_ROOM = 2.2  # ring centre line to strip poly below, for the via stacks
+WIRE = 0.6  # port wires on Metal2
+PAD = 0.5  # metal around a stacked via
+ISLAND = 1.2  # Metal5 under fb's TopVia1
+METAL5_SPACE = 0.21
+PLATE_INSET = 1.0  # in's via stack inside the Metal5 plate
+VIA = 0.2  # one cut of Via1 to Via4
+TOP_VIA = 0.62  # one TopVia1 cut with its Metal5 surround
+TOP_PAD = 1.64  # least TopMetal1 width
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+GDS = BUILD / "tia_core.gds"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Tcl:
+    """Magic commands for the top cell. Vias are painted last, so that no metal paint covers them."""
+
+    def __init__(self, children=()):
+        self.lines = ["drc off", "snap internal", *children, "load tia_core"]
+        self.vias = []
+
+    def box(self, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        return f"box {x1}um {y1}um {x2}um {y2}um"
+
+    def paint(self, layer, x1, y1, x2, y2):
+        self.lines += [self.box(x1, y1, x2, y2), f"paint {layer}"]
+
+    def via(self, layer, x, y, width=0.2, height=0.2):
+        self.vias += [self.box(x - width / 2, y - height / 2, x + width / 2, y + height / 2), f"paint {layer}"]
+
+    def gencell(self, device, name, x, y, parameters):
+        self.lines += [self.box(x, y, x, y), f"magic::gencell sg13g2::{device} {name} {parameters}"]
+
+    def port(self, name, layer, x, y):
+        self.lines += [self.box(x, y, x, y), f"label {name} c {layer}", "port make"]
+
+    def text(self, gds):
+        write = ["select top cell", f"gds write {gds}", "quit -noprompt"]
+        return "\n".join(self.lines + self.vias + write) + "\n"
+
+
+class Mos:
+    """A generated MOS row with a guard ring: its centre and the places of its strips and gates."""
+
+    def __init__(self, tcl, name, device, w, l, fingers, options=""):
+        self.tcl, self.name, self.device = tcl, name, device
+        self.w, self.l, self.fingers, self.options = w, l, fingers, options
+        # Offsets from the generator's rules: 0.19 um gate to contact centre, 0.16 um contacts, 0.28 um to the ring.
+        self.pitch = l + 0.38
+        core = (fingers - 1) * self.pitch + l + 0.68
+        self.hx = core / 2 + 0.36  # to the centre line of the guard ring
+        self.hy = w / 2 + 0.59
+        self.outer = 0.46 if "pmos" in device else 0.18  # n-well or pSD beyond that line
+        self.pad = w / 2 + 0.22  # gate contacts, above and below
+        self.x = self.y = 0.0
+
+    def place(self, x, y):
+        self.x, self.y = snap(x), snap(y)
+        parameters = f"w {self.w} l {self.l} nf {self.fingers} guard 1 doports 0 {self.options}"
+        self.tcl.gencell(self.device, self.name, self.x - self.hx, self.y - self.hy, parameters)
+        return self
+
+    def strip(self, j):
+        return self.x + (j - self.fingers / 2) * self.pitch
+
+    def gate(self, i):
+        return self.x + (i - (self.fingers - 1) / 2) * self.pitch
+
+    @property
+    def left(self):
+        return self.x - self.hx - self.outer
+
+    @property
+    def right(self):
+        return self.x + self.hx + self.outer
+
+    @property
+    def top(self):
+        return self.y + self.hy + self.outer
+
+
+def strip_vias(tcl, mos, strips, offsets):
+    for j in strips:
+        for dy in offsets:
+            tcl.via("via2", mos.strip(j), mos.y + dy)
+
+
+def riser(tcl, mos, strips, offsets, y_end, width=0.2):
+    """Metal3 from strip vias to y_end, one line a strip."""
+    for j in strips:
+        x = mos.strip(j)
+        inner = mos.y + (min(offsets) - 0.15 if y_end > mos.y else max(offsets) + 0.15)
+        tcl.paint("m3", x - width / 2, inner, x + width / 2, y_end)
+    strip_vias(tcl, mos, strips, offsets)
+
+
+def ring_stub(tcl, mos, x_spine):
+    """Metal1 from a guard ring's side to a spine."""
+    side = mos.x - mos.hx if x_spine < mos.x else mos.x + mos.hx
+    tcl.paint("m1", x_spine, mos.y - 0.3, side, mos.y + 0.3)
+
+
+def necks(tcl, x1, x2, y1, y2, width=0.26, pitch=3.0):
+    count = max(2, int((x2 - x1) / pitch) + 1)
+    for k in range(count):
+        x = x1 + 0.3 + k * (x2 - x1 - 0.6) / (count - 1)
+        tcl.paint("m1", x - width / 2, y1, x + width / 2, y2)
+
+
+def build():
+    assert PAIR_FINGERS % 2 == 0 and MIRROR_FINGERS % 2 == 0, "A B B A rows need an even count a side"
+    assert TAIL_FINGERS % 2 == 0 and M9_FINGERS % 2 == 0 and M10_FINGERS % 2 == 0
+    assert (M9_W, M9_L) == (M10_W, M10_L), "M9 and M10 share one row"
+    assert MIRROR_L < 0.42 and M6_L < 0.42, "longer gates leave no room for the generator's Metal2 strap"
+    feedback = feedback_tcl()
+    tcl = Tcl(feedback.tcl)
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    reduced = "conn_gates 1 viasrc 80 viadrn 80"  # shorter strips leave room for the Metal2 gate strap
+
+    pair = Mos(tcl, "pair", nmos, PAIR_W, PAIR_L, 2 * PAIR_FINGERS + 2)
+    tail_a = Mos(tcl, "tail_a", nmos, TAIL_W, TAIL_L, TAIL_FINGERS // 2, reduced)
+    tail_b = Mos(tcl, "tail_b", nmos, TAIL_W, TAIL_L, TAIL_FINGERS // 2, reduced)
+    mirror = Mos(tcl, "mirror", pmos, MIRROR_W, MIRROR_L, 2 * MIRROR_FINGERS, "conn_gates 1")
+    load = Mos(tcl, "load_bias", pmos, M9_W, M9_L, M9_FINGERS + M10_FINGERS, reduced)
+    # Drain Metal2 on the lower half of each strip and source Metal2 on the upper half, so out and vdd
+    # strips face each other only on Metal1.
+    m6 = Mos(tcl, "m6", pmos, M6_W, M6_L, M6_FINGERS, "conn_gates 1 viadrn +50 viasrc -50")
+    m7 = Mos(tcl, "m7", nmos, M7_W, M7_L, M7_FINGERS, "viadrn -50 viasrc +50")  # as M6, gates joined on Metal3
+    m8 = Mos(tcl, "m8", nmos, M8_W, M8_L, M8_FINGERS, reduced)
+    m11 = Mos(tcl, "m11", nmos, M11_W, M11_L, M11_FINGERS)
+
+    # PLACEMENT
+    left = FEEDBACK_X + FEEDBACK_W + 5.4  # pair's pSD edge, with the spine, ref and x1 to its left
+    centre = left + pair.hx + pair.outer
+    tail_b.place(centre, RING_BOTTOM + tail_b.hy)
+    tail_a.place(centre, tail_b.top + ROW_GAP + tail_a.outer + tail_a.hy)
+    pair.place(centre, tail_a.top + PAIR_GAP + pair.outer + pair.hy)
+    right = pair.right
+
+    channel = pair.top
+    well_bottom = channel + CHANNEL
+    ring_top = well_bottom + m6.outer + 2 * m6.hy
+    mirror.place(centre, ring_top - mirror.hy)
+    load.place(mirror.x + mirror.hx + 1.0 + load.hx, ring_top - load.hy)
+
+    # Vertical lines beside the pair, then the second column
+    x1_line, ref_line, spine_left = left - 1.0, left - 2.0, left - 3.3
+    x2_line = snap(max(right + 1.0, load.x + load.hx + 0.8))
+    tail_line, pload_line, nload_line = x2_line + 1.0, x2_line + 2.4, x2_line + 3.4
+    column_b = x2_line + 4.6
+    m6.place(x2_line + 0.8 + m6.hx, ring_top - m6.hy)
+
+    m7.place(column_b + m7.outer + m7.hx, tail_a.y)
+    m8.place(column_b + m8.outer + m8.hx, tail_b.y)
+    m11.place(m8.right + 1.0 + m11.outer + m11.hx, tail_b.y)
+    spine_right = max(m7.right, m11.right) + 1.0
+
+    out_line = m6.x + m6.hx + 1.1
+    strap_y = m6.y + m6.pad
+    rz_hx, rz_hy, rz_term = RZ_W / 2 + 0.56, RZ_L / 2 + 0.99, RZ_L / 2 + 0.24
+    rz_x, rz_y = snap(out_line + 0.3 + 0.8 + rz_hx + 0.18), snap(strap_y + rz_term)
+    tcl.gencell("rppd", "rz", rz_x - rz_hx, rz_y - rz_hy, f"w {RZ_W} l {RZ_L} bar 0 doports 0")
+    cc_h = CC_W / 2 + 0.6
+    cc_x, cc_y = snap(rz_x + rz_hx + 0.18 + 1.0 + cc_h), snap(rz_y + rz_term)
+    tcl.gencell("cap_cmim", "cc", cc_x - cc_h, cc_y - CC_L / 2 - 0.6, f"w {CC_W} l {CC_L} doports 0")
+
+    # N-WELL AND SUPPLY RAILS
+    tcl.paint("nwell", mirror.left, well_bottom, m6.right, ring_top + 0.46)
+    cell_right = spine_right + 1.0
+    tcl.paint("m1", FEEDBACK_X, 0, cell_right, RAIL_TOP)
+    tcl.paint("m2", FEEDBACK_X, 0, cell_right, RAIL_TOP)
+    for x in range(int(FEEDBACK_X) + 1, int(cell_right), 2):
+        tcl.via("via1", x, RAIL_TOP / 2)
+    # A rail merged into a ring's side would sit 0.185 um from the gate strap inside, under M1.e's 0.22 um
+    # for wide lines, so narrow necks join each ring to its rail.
+    for mos in (tail_b, m8, m11):
+        necks(tcl, mos.x - mos.hx, mos.x + mos.hx, RAIL_TOP, RING_BOTTOM)
+    vdd_left, vdd_right = mirror.x - mirror.hx - 0.08, m6.x + m6.hx + 0.08
+    vdd_bottom, vdd_top = ring_top + 0.4, ring_top + 1.8
+    for layer in ("m1", "m2", "m3"):
+        tcl.paint(layer, vdd_left, vdd_bottom, vdd_right, vdd_top)
+    for mos in (mirror, load, m6):
+        necks(tcl, mos.x - mos.hx, mos.x + mos.hx, vdd_bottom, ring_top)
+    x = vdd_left + 0.5
+    while x < vdd_right - 0.4:
+        tcl.via("via1", x, vdd_bottom + 0.7)
+        tcl.via("via2", x + 0.25, vdd_bottom + 0.7)
+        x += 1.0
+
+    # VSS SPINES
+    tcl.paint("m2", spine_left - 1.0, 0, spine_left, pair.y + 0.5)
+    tcl.paint("m2", spine_right, 0, spine_right + 1.0, rz_y + 0.5)
+    for xs in (spine_left - 0.5, spine_right + 0.5):
+        for y in (0.4, 0.9):
+            tcl.via("via1", xs, y)
+    for mos in (pair, tail_a, tail_b):
+        ring_stub(tcl, mos, spine_left - 1.0)
+        tcl.via("via1", spine_left - 0.5, mos.y)
+    ring_stub(tcl, m7, spine_right + 1.0)
+    tcl.via("via1", spine_right + 0.5, m7.y)
+    tcl.paint("m1", rz_x + rz_hx - 0.08, rz_y - 0.3, spine_right + 1.0, rz_y + 0.3)
+    tcl.via("via1", spine_right + 0.5, rz_y)
+
+    # INPUT PAIR
+    # Fingers 0 and last are the dummies, and the rest run A B B A with M1 (A) at both ends.
+    last = pair.fingers - 1
+    a_fingers = [i for i in range(1, last) if (i - 1) % 4 in (0, 3)]
+    b_fingers = [i for i in range(1, last) if (i - 1) % 4 in (1, 2)]
+    x1_strips = [j for j in range(1, pair.fingers, 2) if (j - 1) // 2 % 2 == 0]
+    x2_strips = [j for j in range(1, pair.fingers, 2) if (j - 1) // 2 % 2 == 1]
+    tail_strips = list(range(2, pair.fingers - 1, 2))
+    for i in a_fingers:
+        tcl.via("via2", pair.gate(i), pair.y + pair.pad)
+    for i in b_fingers:
+        tcl.via("via2", pair.gate(i), pair.y - pair.pad)
+    for i in (0, last):
+        for sign in (1, -1):
+            tcl.paint("m1", pair.gate(i) - 0.2, pair.y + sign * (pair.pad + 0.08), pair.gate(i) + 0.2, pair.y + sign * (pair.hy - 0.04))
+    for j, side in ((0, -1), (pair.fingers, 1)):
+        tcl.paint("m1", pair.strip(j), pair.y - 0.3, pair.x + side * pair.hx, pair.y + 0.3)
+    # The tail track lies next to in, which it follows, and x1 keeps away from in.
+    strip_vias(tcl, pair, tail_strips, [TRACK])
+    strip_vias(tcl, pair, x1_strips, [0.0])
+    strip_vias(tcl, pair, x2_strips, [-TRACK])
+    # Both drain tracks span the whole row, so the two drains see the same wiring.
+    tcl.paint("m3", x1_line - 0.2, pair.y - 0.15, right - 0.3, pair.y + 0.15)
+    tcl.paint("m3", left + 0.3, pair.y - TRACK - 0.15, x2_line + 0.2, pair.y - TRACK + 0.15)
+    tcl.paint("m3", pair.strip(tail_strips[0]) - 0.2, pair.y + TRACK - 0.15, tail_line + 0.2, pair.y + TRACK + 0.15)
+    tcl.via("via2", x1_line, pair.y)
+    tcl.via("via2", x2_line, pair.y - TRACK)
+    in_y, ref_y = pair.y + pair.pad, pair.y - pair.pad
+    tcl.paint("m3", FEEDBACK_X + FEEDBACK_W, in_y - 0.15, pair.gate(a_fingers[-1]) + 0.3, in_y + 0.15)
+    tcl.paint("m3", ref_line - 0.2, ref_y - 0.15, pair.gate(b_fingers[-1]) + 0.3, ref_y + 0.15)
+    tcl.via("via2", ref_line, ref_y)
+    tcl.paint("m2", ref_line - 0.2, 2.0, ref_line + 0.2, ref_y + 0.2)
+
+    # TAIL
+    for mos in (tail_a, tail_b):
+        strip_vias(tcl, mos, range(0, mos.fingers + 1, 2), [0.5])
+        strip_vias(tcl, mos, range(1, mos.fingers + 1, 2), [-0.5])
+        tcl.paint("m3", mos.strip(0) - 0.2, mos.y + 0.3, tail_line + 0.2, mos.y + 0.7)
+        tcl.paint("m3", spine_left - 1.0, mos.y - 0.7, mos.strip(mos.fingers) + 0.2, mos.y - 0.3)
+        tcl.via("via2", spine_left - 0.5, mos.y - 0.5)
+    tcl.paint("m3", tail_line - 0.2, tail_b.y + 0.3, tail_line + 0.2, pair.y + TRACK + 0.15)
+
+    # NBIAS AND NLOAD BUSES
+    nbias_y = tail_b.top + 0.8
+    nload_y = tail_b.top + 2.0
+    tcl.paint("m2", left + 0.5, nbias_y - 0.2, m8.gate(0) + 0.15, nbias_y + 0.2)
+    for k in (0, tail_a.fingers // 2, tail_a.fingers - 1):
+        x = tail_a.gate(k)
+        tcl.paint("m2", x - 0.15, nbias_y, x + 0.15, tail_a.y - tail_a.pad)
+        tcl.paint("m2", x - 0.15, tail_b.y + tail_b.pad, x + 0.15, nbias_y)
+    tcl.paint("m2", m8.gate(0) - 0.15, m8.y + m8.pad, m8.gate(0) + 0.15, nbias_y)
+    tcl.paint("m2", nload_line - 0.2, nload_y - 0.2, m11.x + 0.15, nload_y + 0.2)
+    tcl.via("via2", nload_line, nload_y)
+    tcl.paint("m2", m11.x - 0.15, m11.y + m11.pad, m11.x + 0.15, nload_y)
+
+    # CHANNEL: X1, X2, PLOAD, NLOAD
+    x1_y, x2_y = channel + 0.7, channel + 1.5
+    pload_y, nload_channel_y = channel + 0.7, channel + 2.3
+    mirror_x1 = [j for j in range(0, mirror.fingers + 1, 4)]
+    mirror_x2 = [j for j in range(2, mirror.fingers + 1, 4)]
+    tcl.paint("m2", x1_line - 0.2, pair.y - 0.2, x1_line + 0.2, x1_y + 0.2)
+    tcl.paint("m2", x1_line - 0.2, x1_y - 0.2, mirror.strip(mirror_x1[-1]) + 0.15, x1_y + 0.2)
+    tcl.paint("m2", x2_line - 0.2, pair.y - 0.8, x2_line + 0.2, m6.y - m6.pad + 0.145)
+    tcl.paint("m2", mirror.strip(mirror_x2[0]) - 0.15, x2_y - 0.2, x2_line + 0.2, x2_y + 0.2)
+
+    # MIRROR (M3 and M4)
+    riser(tcl, mirror, mirror_x1, [-0.25, -0.7], x1_y - 0.15)
+    riser(tcl, mirror, mirror_x2, [-0.25, -0.7], x2_y - 0.15)
+    for j in mirror_x1:
+        tcl.via("via2", mirror.strip(j), x1_y)
+    for j in mirror_x2:
+        tcl.via("via2", mirror.strip(j), x2_y)
+    tcl.via("via2", mirror.strip(mirror_x1[len(mirror_x1) // 2]), mirror.y - mirror.pad)
+    riser(tcl, mirror, range(1, mirror.fingers + 1, 2), [0.25, 0.7], vdd_bottom + 0.5)
+
+    # LOAD BIAS (M9 and M10 in one row, one gate strap on pload)
+    pload_strips = list(range(1, M9_FINGERS, 2))
+    nload_strips = list(range(M9_FINGERS + 1, load.fingers, 2))
+    riser(tcl, load, pload_strips, [-0.2, -0.62], pload_y - 0.2)
+    riser(tcl, load, nload_strips, [-0.2, -0.62], nload_channel_y - 0.2)
+    riser(tcl, load, range(0, load.fingers + 1, 2), [0.2, 0.62], vdd_bottom + 0.5)
+    tcl.via("via2", load.strip(pload_strips[0]), load.y - load.pad)
+    tcl.paint("m3", load.strip(pload_strips[0]) - 0.1, pload_y - 0.2, pload_line + 0.2, pload_y + 0.2)
+    tcl.paint("m3", load.strip(nload_strips[0]) - 0.1, nload_channel_y - 0.2, nload_line + 0.2, nload_channel_y + 0.2)
+    tcl.paint("m3", pload_line - 0.2, m8.y + 0.3, pload_line + 0.2, pload_y + 0.2)
+    tcl.paint("m3", nload_line - 0.2, nload_y - 0.2, nload_line + 0.2, nload_channel_y + 0.2)
+
+    # SECOND STAGE: M6
+    out_strips = range(0, m6.fingers + 1, 2)
+    riser(tcl, m6, range(1, m6.fingers + 1, 2), [0.45, 0.9, 1.35], vdd_bottom + 0.5)
+    strip_vias(tcl, m6, out_strips, [-0.45, -0.9, -1.35])
+    tcl.paint("m3", m6.strip(0) - 0.2, m6.y - 1.5, cc_x + 0.6, m6.y - 0.3)
+    tcl.paint("m2", x2_line - 0.2, m6.y - m6.pad - 0.145, m6.strip(0) + 0.3, m6.y - m6.pad + 0.145)
+    tcl.paint("m2", m6.strip(m6.fingers) - 0.3, strap_y - 0.145, rz_x, strap_y + 0.145)
+    tcl.paint("m3", out_line - 0.3, m7.y + 0.3, out_line + 0.3, m6.y - 0.9)
+
+    # M7, M8, M11
+    for mos, drain_exit in ((m7, None), (m8, pload_line - 0.2)):
+        strip_vias(tcl, mos, range(0, mos.fingers + 1, 2), [0.5])
+        strip_vias(tcl, mos, range(1, mos.fingers + 1, 2), [-0.5])
+        start = mos.strip(0) - 0.1 if drain_exit is None else drain_exit
+        tcl.paint("m3", start, mos.y + 0.3, mos.strip(mos.fingers - mos.fingers % 2) + 0.1, mos.y + 0.7)
+        tcl.paint("m3", mos.strip(1) - 0.1, mos.y - 0.7, spine_right + 1.0, mos.y - 0.3)
+        tcl.via("via2", spine_right + 0.5, mos.y - 0.5)
+    gate_y = m7.y - m7.pad
+    tcl.paint("m3", nload_line - 0.2, gate_y - 0.2, m7.gate(m7.fingers - 1) + 0.3, gate_y + 0.2)
+    for i in range(m7.fingers):
+        tcl.via("via2", m7.gate(i), gate_y)
+    drain, source = m11.strip(0), m11.strip(1)
+    tcl.paint("m2", drain - 0.1, m11.y + 0.9, m11.x + 0.1, m11.y + m11.pad + 0.145)
+    tcl.paint("m1", source, m11.y - 0.3, m11.x + m11.hx, m11.y + 0.3)
+
+    # COMPENSATION: RZ AND CC
+    top_term = rz_y + rz_term
+    tcl.paint("m3", rz_x - 0.3, top_term - 0.3, rz_x + 0.3, top_term + 0.3)
+    tcl.paint("m4", rz_x - 0.3, top_term - 0.3, rz_x + 0.3, top_term + 0.3)
+    tcl.paint("m5", rz_x - 0.5, top_term - 0.5, rz_x + 0.5, top_term + 0.5)
+    tcl.paint("m6", rz_x - 0.82, top_term - 0.82, cc_x - CC_W / 2 + 0.6, top_term + 0.82)
+    tcl.via("via2", rz_x, top_term)
+    tcl.via("via3", rz_x, top_term)
+    tcl.via("via4", rz_x, top_term)
+    tcl.via("via5", rz_x, top_term, 0.62, 0.62)
+    tab_bottom = m6.y - 1.45
+    tcl.paint("m5", cc_x - 0.5, tab_bottom, cc_x + 0.5, cc_y - CC_L / 2)
+    tcl.paint("m4", cc_x - 0.5, tab_bottom, cc_x + 0.5, m6.y - 0.35)
+    for dy in (0.3, 0.8):
+        for dx in (-0.25, 0.25):
+            tcl.via("via3", cc_x + dx, tab_bottom + dy)
+            tcl.via("via4", cc_x + dx, tab_bottom + dy)
+
+    # FEEDBACK NETWORK
+    # The cell's ports reach its bottom edge on Metal2. in runs under the cell on Metal3 and up its
+    # own riser to the pair's gate bus, away from out and from fb.
+    x0, y0 = FEEDBACK_X + 2.0, FEEDBACK_Y + 2.4
+    assert feedback.size[0] + 2.0 < FEEDBACK_W - 2.0 and feedback.size[1] + 2.4 < FEEDBACK_H
+    tcl.lines += ["box 0 0 0 0", "getcell tia_feedback", "select cell tia_feedback_0", f"move to {x0}um {y0}um", "select clear"]
+    port = {name: (x1 + x0, y1 + y0, x2 + x0, y2 + y0) for name, (x1, y1, x2, y2) in feedback.ports.items()}
+    in_x = (port["in"][0] + port["in"][2]) / 2
+    in_run, in_riser = FEEDBACK_Y + 1.0, FEEDBACK_X + FEEDBACK_W - 1.0
+    tcl.paint("m2", in_x - 0.3, in_run - 0.3, in_x + 0.3, port["in"][3])
+    tcl.via("via2", in_x, in_run)
+    tcl.paint("m3", in_x - 0.3, in_run - 0.15, in_riser + 0.15, in_run + 0.15)
+    tcl.paint("m3", in_riser - 0.15, in_run - 0.15, in_riser + 0.15, in_y + 0.15)
+    tcl.paint("m3", in_riser - 0.15, in_y - 0.15, FEEDBACK_X + FEEDBACK_W, in_y + 0.15)
+    vss_x = (port["vss"][0] + port["vss"][2]) / 2
+    tcl.paint("m2", vss_x - 0.3, 0, vss_x + 0.3, port["vss"][3])
+    fb_x = (port["fb"][0] + port["fb"][2]) / 2
+    tcl.paint("m2", *port["fb"])
+
+    # PORTS
+    tcl.port("in", "metal3", FEEDBACK_X + FEEDBACK_W + 0.2, in_y)
+    tcl.port("ref", "metal2", ref_line, 2.2)
+    tcl.port("out", "metal3", cc_x, m6.y - 0.9)
+    tcl.port("fb", "metal2", fb_x, port["fb"][1] + 0.3)
+    tcl.port("nbias", "metal2", left + 0.7, nbias_y)
+    tcl.port("vdd", "metal3", vdd_left + 0.5, vdd_bottom + 0.7)
+    tcl.port("vss", "metal2", FEEDBACK_X + 0.5, 0.6)
+    return tcl
+
+
+# FEEDBACK NETWORK
+class FeedbackCell(NamedTuple):
+    tcl: list  # Magic commands that draw the cell
+    ports: dict  # name: (x1, y1, x2, y2) on Metal2, touching the bottom edge
+    size: tuple  # (width, height); the cell's lower left corner is at 0, 0
+
+
+def _um(value):
+    return f"{snap(value):.3f}um"
+
+
+def _box(x1, y1, x2, y2):
+    return f"box {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}"
+
+
+def _square(x, y, half):
+    return _box(x - half, y - half, x + half, y + half)
+
+
+def feedback_tcl(cell="tia_feedback", strip_length=STRIP_LENGTH, cf_side=CF_SIDE):
+    """Draw the feedback network as the Magic cell `cell` and return its ports.
+
+    The strips stand upright side by side: a dummy, Rf's six strips, a dummy.
+    Metal1 jumpers join the strips in series at alternate ends, so `in` and `fb`
+    both leave at the bottom ends of the first and last strips. Cf lies over the
+    strips, its Metal5 plate on `in` and its TopMetal1 plate on `fb`. A p+ ring
+    ties the substrate and both dummies to `vss`. Every port is a Metal2 wire
+    that reaches the cell's bottom edge.
+    """
+    pitch = STRIP_WIDTH + STRIP_SPACE
+    strips = STRIPS + 2
+    poly = strip_length + 2 * POLY_HEAD
+    plate = cf_side + 2 * CF_PLATE_MARGIN
+    array = strips * STRIP_WIDTH + (strips - 1) * STRIP_SPACE
+
+    # PLACEMENT
+    ring_x = (RING, RING + 2 * RING_CLEAR + array)
+    half_height = max(plate / 2, poly / 2 + BOTTOM_ROOM)
+    centre_y = RING + half_height
+    ring_y = (RING, RING + 2 * half_height)
+    size = (ring_x[1] + RING, ring_y[1] + RING)
+    strip_left = [ring_x[0] + RING_CLEAR + i * pitch for i in range(strips)]
+    strip_centre = [x + STRIP_WIDTH / 2 for x in strip_left]
+    poly_bottom = centre_y - poly / 2
+    poly_top = centre_y + poly / 2
+    centre_x = (ring_x[0] + ring_x[1]) / 2
+    stack_y = (ring_y[0] + poly_bottom) / 2
+    # Cf is centred on the strips, or lower where it must cover the via stack of in.
+    plate_bottom = min(centre_y - plate / 2, stack_y - PAD)
+
+    lines = [f"load {cell}", "box 0 0 0 0"]
+
+    # STRIPS
+    # One generated rppd a strip, all from one cell, so the strips are identical.
+    for i, left in enumerate(strip_left):
+        name = f"rstrip{i}"
+        lines += [
+            "box 0 0 0 0",
+            f"magic::gencell sg13g2::rppd {name} w {STRIP_WIDTH} l {strip_length} guard 0 bar 0",
+            f"select cell {name}",
+            f"move to {_um(left)} {_um(poly_bottom)}",
+        ]
+
+    def head(i, end, layer_head):
+        if end == "bottom":
+            return poly_bottom + layer_head[0], poly_bottom + layer_head[1]
+        return poly_top - layer_head[1], poly_top - layer_head[0]
+
+    # SERIES JUMPERS
+    # Rf runs from strip 1 up, down strip 2, and so on; the top joins 1-2, 3-4, 5-6.
+    lines.append("select clear")
+    for first in range(1, STRIPS):
+        end = "top" if first % 2 == 1 else "bottom"
+        y1, y2 = head(first, end, M1_HEAD)
+        lines += [_box(strip_centre[first], y1, strip_centre[first + 1], y2), "paint m1"]
+
+    # SUBSTRATE RING AND DUMMIES
+    lines += [_box(ring_x[0], ring_y[0], ring_x[1], ring_y[1]), "sg13g2::subconn_guard_draw"]
+    for end in ("bottom", "top"):
+        y1, y2 = head(0, end, M1_HEAD)
+        lines += [_box(ring_x[0], y1, strip_centre[0], y2), "paint m1"]
+        lines += [_box(strip_centre[-1], y1, ring_x[1], y2), "paint m1"]
+
+    # CF
+    lines += [
+        "box 0 0 0 0",
+        f"magic::gencell sg13g2::cap_cmim rfeedback_cf w {cf_side} l {cf_side}",
+        "select cell rfeedback_cf",
+        f"move to {_um(centre_x - plate / 2)} {_um(plate_bottom)}",
+        "select clear",
+    ]
+
+    # IN: STRIP 1 DOWN TO THE EDGE, AND UP TO THE METAL5 PLATE
+    x_in = strip_centre[1]
+    x_plate = centre_x - plate / 2 + PLATE_INSET
+    ports = {"in": (x_in - WIRE / 2, 0.0, x_in + WIRE / 2, WIRE)}
+    lines += [_box(x_in - WIRE / 2, 0, x_in + WIRE / 2, poly_bottom + M2_HEAD[1]), "paint m2"]
+    lines += [_box(x_in, stack_y - WIRE / 2, x_plate, stack_y + WIRE / 2), "paint m2"]
+    lines += _stack(x_plate, stack_y, top_via=False)
+
+    # FB: STRIP 6 DOWN TO THE EDGE, AND UP TO THE TOPMETAL1 PLATE
+    # The top plate reaches past the Metal5 plate to a Metal5 island of its own.
+    x_fb = strip_centre[STRIPS]
+    ports["fb"] = (x_fb - WIRE / 2, 0.0, x_fb + WIRE / 2, WIRE)
+    lines += [_box(x_fb - WIRE / 2, 0, x_fb + WIRE / 2, poly_bottom + M2_HEAD[1]), "paint m2"]
+    lines += _stack(x_fb, stack_y, top_via=True)
+    top_plate_right = centre_x + cf_side / 2 - CF_TOP_MARGIN
+    top_plate_bottom = plate_bottom + CF_PLATE_MARGIN + CF_TOP_MARGIN
+    assert x_fb - ISLAND / 2 >= centre_x + plate / 2 + METAL5_SPACE, "Cf too wide for the strips"
+    tab_top = max(stack_y + TOP_PAD / 2, top_plate_bottom + TOP_PAD)
+    lines += [
+        _box(top_plate_right - TOP_PAD, stack_y - TOP_PAD / 2, x_fb + TOP_PAD / 2, tab_top),
+        "paint m6",
+    ]
+
+    # VSS: THE RING UP TO METAL2 AT THE EDGE
+    ports["vss"] = (centre_x - WIRE / 2, 0.0, centre_x + WIRE / 2, WIRE)
+    lines += [
+        _square(centre_x, PAD / 2, PAD / 2),
+        "paint m1",
+        _box(centre_x - WIRE / 2, 0, centre_x + WIRE / 2, WIRE),
+        "paint m2",
+        _square(centre_x, PAD / 2, VIA / 2),
+        "paint via1",
+        "select clear",
+    ]
+    ports = {name: tuple(snap(v) for v in box) for name, box in ports.items()}
+    size = tuple(snap(v) for v in size)
+    return FeedbackCell(lines, ports, size)
+
+
+def _stack(x, y, top_via):
+    """Metal2 up to Metal5 at one point, and on to TopMetal1 when top_via is set."""
+    island = ISLAND if top_via else PAD
+    lines = []
+    for layer in ("m2", "m3", "m4"):
+        lines += [_square(x, y, PAD / 2), f"paint {layer}"]
+    lines += [_square(x, y, island / 2), "paint m5"]
+    for via in ("via2", "via3", "via4"):
+        lines += [_square(x, y, VIA / 2), f"paint {via}"]
+    if top_via:
+        lines += [_square(x, y, TOP_VIA / 2), "paint via5"]
+    return lines
+
+
+# EXTBLOCK
+# Magic writes poly resistors without EXTBlock (111/0). The kit's rule is the
+# resistor's whole poly, heads included, grown by 0.18 um.
+POLY_RESISTOR = (128, 0)
+GAT_POLY = (5, 0)
+EXTBLOCK = (111, 0)
+EXTBLOCK_GROW = 0.18
+
+
+def add_extblock(gds_path):
+    """Add EXTBlock over every poly resistor cell of a GDS that lacks it, in place; return their count."""
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    resistor = layout.layer(*POLY_RESISTOR)
+    gat_poly = layout.layer(*GAT_POLY)
+    extblock = layout.layer(*EXTBLOCK)
+    grow = round(EXTBLOCK_GROW / layout.dbu)
+    count = 0
+    for cell in layout.each_cell():
+        if cell.shapes(resistor).is_empty() or not cell.shapes(extblock).is_empty():
+            continue
+        body = kdb.Region(cell.shapes(resistor))
+        poly = (body + kdb.Region(cell.shapes(gat_poly))).merged()
+        # A resistor's poly is its body and the heads that touch it.
+        poly = poly.interacting(body)
+        cell.shapes(extblock).insert(poly.sized(grow))
+        count += 1
+    layout.write(str(gds_path))
+    return count
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    script = BUILD / "tia_core.tcl"
+    script.write_text(build().text(GDS))
+    GDS.unlink(missing_ok=True)
+    magic = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)]
+    run = subprocess.run(magic, cwd=BUILD, capture_output=True, text=True)
+    (BUILD / "magic.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not GDS.is_file():
+        sys.exit(f"magic failed, see {BUILD / 'magic.log'}")
+    add_extblock(GDS)
+    print(f"{GDS.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
