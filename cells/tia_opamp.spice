@@ -29,6 +29,6 @@ xm11 nload nload vss vss sg13_lv_nmos w=2u l=1u ng=1
 * COMPENSATION
 * Rz sets a left-half-plane zero near 320 MHz, whose lead at the crossover holds the margin with best-case
 * passives once the mirror node carries its drawn wiring.
-xrz x2 miller vss rppd w=1u l=30u  ; 7.8 kohm
+xrz x2 miller vss rppd w=0.5u l=15u  ; 7.8 kohm
 xcc miller out cap_cmim w=6.5u l=6.5u  ; 64 fF
 .ends

@@ -83,6 +83,41 @@ Saturation bench without the comparator
 
 The ``sat`` bench listed only the three checked cells, so its netlist lacked the comparator that ``anstil_analog`` instantiates, and the device list could not be built. The bench now lists all four leaf cells, and the script still checks only the devices below ``tia_core``, ``bias_mirror`` and ``trim_dac``.
 
+Repairs before and after the layout
+-----------------------------------
+
+These were met while repairing the first cut. Figures on the schematic come from single ``signoff sim`` runs of ``signoff/anstil.toml`` and of the crossing corners in ``crossings/anstil.toml``. Figures on the extraction come from the same benches once ``tia_core`` had its ``layout`` key.
+
+Phase margin of 46 degrees with best-case passives at 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With best-case passives the zero of Rf and Cf rises to about 190 MHz, so the feedback network still lagged by 30 degrees at a 183 MHz crossover, and the 1.35 kohm nulling resistor put its zero at 1.3 GHz, where it gave no lead. Cc went to 64 fF, which raised the crossover to 215 MHz, and Rz to 5.2 kohm, which brought its zero near 500 MHz. The mirror went to 0.2 um. The worst crossing then read 50.6 degrees on the schematic, and slow kept 162 MHz.
+
+The extraction took 4 degrees more
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first extraction of the repaired core, ss at 1.08 V and 85 C with best-case passives read 46.8 degrees against 50.6 on the schematic, mostly from the wiring of the mirror node (see the layout notes). A smaller Cc made it worse on the extraction. Rz of 7.8 kohm (30 um of rppd) moved the zero near 320 MHz and gave 49.6 degrees there, with 161 MHz at slow.
+
+A shorter mirror raised the noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 0.15 um mirror gave one degree more than 0.2 um but 2.4 nA more noise, because its gm rises. The mirror stays at 0.2 um, which costs about 1 nA.
+
+A narrower M6 took the saturation margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M6 with 35 fingers gave 0.6 degrees more, but its margin at cold fell from 45 to 34 mV. M6 keeps 45 fingers.
+
+DAC bias settled too late after enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 4 uA dbias branch charged the 63 unit gates (about 4 pF) through a diode of 21 units and took 270 to 384 ns to settle within half an LSB, slowest at slow. A 12 uA branch into a diode of 63 units settles in 138 to 195 ns at every corner and crossing, well before the first evaluation at 325 ns or later.
+
+No cascode on the 14 uA mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pbias sits at 0.235 V at ss, 1.08 V and 85 C, which leaves no room for two saturation voltages of 0.11 to 0.15 V each. The mirror stays plain, and its ratio still drifts from 0.645 to 0.844 with DIBL.
+
 Layout notes
 ------------
 

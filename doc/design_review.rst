@@ -61,5 +61,63 @@ Second review
    * - SR1
      - The rows that bind on the extraction (``zt``, ``bw``, ``pm``, ``noise``, and ``model_bw`` once the model exists) sit in a configuration of kind ``models``, which judges schematics. Layout capacitance at ``in`` and ``out`` could take a schematic that passes below its limits, and no DRC or LVS result gates the release.
      - high
-     - Not built yet. Once ``tia_core`` is drawn it gets a configuration of kind ``analog`` that carries those rows on its extracted netlist, with DRC and LVS. Until then ``signoff/pending`` holds the item ``tia_core_extracted``, and the README marks every figure as schematic.
-     - ``signoff/pending``, row ``tia_core_extracted``.
+     - ``tia_core`` is drawn by ``layout/tia_core.py``. It has its ``layout`` key in ``signoff/anstil.toml``, so every bench there simulates its extraction, and ``signoff/tia_core.toml`` of kind ``analog`` gates DRC, LVS and the row ``bw`` on the drawn core alone.
+     - ``signoff run`` on both configurations in ``make check``.
+
+Review of the layout plan and the first cut
+-------------------------------------------
+
+A third review took the specification, the plan, the locked limits and the first-cut schematics, and looked for faults that appear once the core is drawn and extracted, and in the way the drawn core is checked. Its findings and the repairs of the first cut are below. The runs named ``signoff run`` are the whole sign-offs of ``signoff/anstil.toml`` and ``signoff/tia_core.toml`` that ``make check`` makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - Once every bench simulates the extracted core, a fault that patches only the schematic extracts the unchanged GDS, so it is no longer caught.
+     - high
+     - The Miller fault patches ``cells/tia_opamp.spice`` and ``layout/tia_core.py`` alike (the tab under Cc lands on the vss line of M7) and rebuilds the layout with ``make layout``. It was regenerated against the schematic without wire loads.
+     - ``faults`` check of ``signoff run`` on ``signoff/anstil.toml``, fault ``miller_to_ground`` against ``pm``.
+   * - LR2
+     - Kind ``models`` checks no DRC or LVS, and in a fresh clone the GDS does not exist until the script runs.
+     - high
+     - ``make check`` draws the layout, runs the unit tests, then ``signoff run`` on every configuration in ``signoff/`` and fails if any fails. ``signoff/tia_core.toml`` (kind ``analog``) holds DRC, LVS, the extraction and the row ``bw`` on the core alone.
+     - ``make check`` in ``.ci/run``; ``signoff run signoff/tia_core.toml``.
+   * - LR3
+     - The end dummies of the pair row share M1's outer drain diffusion, so LVS sees them as devices from ``x1`` to vss, not as shorted dummies.
+     - medium
+     - The schematic carries each dummy with its drain on ``x1`` and every other terminal on vss, as drawn. This costs about 0.3 degrees of phase margin on the schematic.
+     - ``lvs`` check of ``signoff run signoff/tia_core.toml``.
+   * - LR4
+     - LVS merges parallel fingers and series strips, so a split pair row or unequal strips pass DRC, LVS and every row.
+     - medium
+     - ``anstil/matching.py`` traces the built GDS with KLayout and checks the pair row (dummy, A B B A ... A, dummy, equal centroids) and the strips (six of equal length at one pitch, a grounded dummy at each end).
+     - ``tests/test_matching.py`` (good layout, split row, unequal strips, missing and garbled files, the built core); fault ``split_pair_row`` of ``signoff/tia_core.toml``.
+
+Repairs of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Repair
+     - Test or run
+   * - Phase margin of 46.3 degrees at ss, 1.08 V, 85 C with best-case passives, and 47.2 degrees at ff, 1.08 V, 85 C with best-case passives (schematic).
+     - Cc from 97 to 64 fF, Rz from 1.35 to 7.8 kohm (a left-half-plane zero near 320 MHz), the mirror at 0.2 um. Rz was sized on the extraction, which costs about 4 degrees against the schematic.
+     - ``pm`` at the four corners in ``signoff run``; ``make crossings`` (``runs/crossings.md``) on the extraction.
+   * - DAC bias settled 270 to 384 ns after ``en``, against a first evaluation about 325 ns after ``en`` at the earliest.
+     - The dbias branch runs at 12 uA into a 63-unit diode, and settles in 138 to 195 ns at every corner and crossing. ``cal_sar`` is unchanged (``done`` 640 ns after ``en``), and the untrimmed reading at 424 ns is more than 100 ns after the bias has settled.
+     - ``make trim_dac`` (``settle_from_enable_ns`` at tt, slow, cold and fast) and ``make crossings``.
+   * - Fixed source of 6.26 to 8.31 uA and DAC full scale of 10.7 to 14.3 uA over the corners.
+     - No cascode. pbias sits at 0.235 V at ss, 1.08 V and 85 C, which leaves no room for two saturation voltages under it. The trim range still covers every offset seen.
+     - ``make trim_dac``; ``offset`` and ``offset_mismatch`` in ``signoff run``.
+   * - Noise of 51.8 nA at ss, 1.08 V, 85 C with best-case passives.
+     - Kept under 60 nA on the extraction at every corner and crossing.
+     - ``noise`` in ``signoff run``; ``make crossings``.

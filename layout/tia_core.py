@@ -16,7 +16,7 @@ M8_W, M8_L, M8_FINGERS = 2.0, 1.0, 10
 M9_W, M9_L, M9_FINGERS = 2.0, 0.5, 4  # M9 and M10 share one row, so W and L agree; even
 M10_W, M10_L, M10_FINGERS = 2.0, 0.5, 8  # even
 M11_W, M11_L, M11_FINGERS = 2.0, 1.0, 1
-RZ_W, RZ_L = 1.0, 30.0
+RZ_W, RZ_L = 0.5, 15.0
 CC_W, CC_L = 6.5, 6.5
 
 # FEEDBACK NETWORK SIZES
@@ -373,6 +373,7 @@ def build():
 
     # COMPENSATION: RZ AND CC
     top_term = rz_y + rz_term
+    tcl.paint("m2", rz_x - 0.3, top_term - 0.3, rz_x + 0.3, top_term + 0.3)  # a narrow head alone is under M2.d
     tcl.paint("m3", rz_x - 0.3, top_term - 0.3, rz_x + 0.3, top_term + 0.3)
     tcl.paint("m4", rz_x - 0.3, top_term - 0.3, rz_x + 0.3, top_term + 0.3)
     tcl.paint("m5", rz_x - 0.5, top_term - 0.5, rz_x + 0.5, top_term + 0.5)
