@@ -181,10 +181,10 @@ The first drawn core lost about 4 degrees of phase margin against the schematic 
 Open against the budgets
 ------------------------
 
-These figures miss a budget of the architecture but no row of the specification. They come from hand runs of the block benches on the schematic (``make trim_dac`` and scratch decks of the op-amp) at tt, ss and ff.
+These figures miss a budget of the architecture but no row of the specification. The DAC figures come from ``make trim_dac`` at tt, slow, cold and fast and from ``make crossings``, on the schematic. The wiring figures come from ``signoff extract signoff/tia_core.toml tia_core`` of the drawn core.
 
-- The fixed source runs from 6.26 to 8.31 uA and the DAC full scale from 10.7 to 14.3 uA over tt, ss at -20 C and 1.08 V, and ff at -20 C and 1.32 V, against 7 and 12 uA. The 14 uA mirror of nbias in ``bias_mirror`` has its drain at pbias, 0.27 to 0.57 V, while its diode sits at 0.28 to 0.37 V, and at L of 1 um its DIBL moves the ratio from 0.645 to 0.844. A cascode on that mirror is the planned fix. The trim range still covers about -22 to +22 mV of op-amp offset at every corner.
-- The DAC and the fixed source give 16 to 20 nA rms of noise from 1 to 120 MHz against 13 nA. The front end's total is 38.6 to 50.1 nA against the 60 nA limit.
-- After enable the DAC takes 270 to 316 ns to settle within half an LSB, because the 4 uA dbias branch charges the gates of all 63 units. The first decision comes about 315 ns after enable, so an error of up to half an LSB can reach the most significant bit and the untrimmed reading.
-- The input pair runs at 50 uA a side (gm1 0.70 mS) instead of 35 uA, to bring the op-amp's noise down, at a cost of 30 uA of supply. The noise at tt is 43.5 nA against a 35 nA budget.
-- Cf is 200 fF, at the top of its range, and the phase margin at fast is 50.7 degrees, so the extraction has about 5 degrees to take.
+- The fixed source runs from 6.26 to 8.31 uA and the DAC full scale from 10.7 to 14.4 uA over the corners, against 7 and 12 uA. The 14 uA mirror of nbias in ``bias_mirror`` has its drain at pbias while its diode sits at 0.28 to 0.37 V, and at L of 1 um its DIBL moves the ratio from 0.645 to 0.844. A cascode does not fit under pbias at slow (see above). The trim range still covers every offset met at the corners and crossings.
+- The DAC and the fixed source give 19 to 21 nA rms of noise from 1 to 120 MHz against 13 nA.
+- The input pair runs at 50 uA a side (gm1 0.70 mS) instead of 35 uA, to bring the op-amp's noise down, at a cost of 30 uA of supply. The front end's noise is above the 35 nA budget at every corner, and under the 60 nA limit.
+- The extracted wiring is 31.6 fF on ``in`` and 48.7 fF on ``out``, against 10 to 20 fF and 20 to 30 fF. On ``out`` most of it (29.7 fF) is Metal1 between the interleaved drain and source strips of M6's 45 fingers. On ``in`` it is the gate pads of the 24 pair fingers and the route to the strips (16.2 fF to vss, 7.8 fF to the tail track, which follows ``in``). The mirror node ``x1`` carries 24.5 fF and ``x2`` 54.3 fF. The phase margin was taken back on the schematic (see above).
+- Cf is 200 fF, at the top of its range.

@@ -606,7 +606,8 @@ def main():
     (BUILD / "magic.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not GDS.is_file():
         sys.exit(f"magic failed, see {BUILD / 'magic.log'}")
-    add_extblock(GDS)
+    if add_extblock(GDS) == 0:
+        sys.exit(f"no rppd in {GDS} took EXTBlock")
     print(f"{GDS.relative_to(ROOT)}")
 
 

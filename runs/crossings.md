@@ -1,4 +1,4 @@
-Made by `make crossings` on the schematic; **bold** marks a figure that breaks a binding limit (the limits are listed at the end).
+Made by `make crossings`. Schematic of bias_mirror, trim_dac, comparator; every other cell from its extracted layout. **Bold** marks a figure that breaks a binding limit (the limits are listed at the end).
 
 ## Corners
 
@@ -17,12 +17,12 @@ ac, loop, noise, thd and sat of `anstil_analog`, each once at the corner's own s
 
 | corner | pm (deg) | zt (dBohm) | bw (MHz) | noise (nA) | THD (dBc) | saturation margin (mV) |
 |---|---|---|---|---|---|---|
-| ss_low_hot_bcs | 50.55 | 73.13 | 237.8 | 52.95 | -63.88 | 49.59 |
-| ff_high_cold_wcs | 67.41 | 74.69 | 164.7 | 38.14 | -76.26 | 130.2 |
-| ff_low_hot_bcs | 51.69 | 73.13 | 240.9 | 51.42 | -63.82 | 38.44 |
-| ss_high_cold_typ | 61.22 | 73.91 | 205.2 | 39.91 | -77.9 | 61.49 |
-| sf_low_hot_typ | 56.99 | 74.01 | 196.7 | 51.43 | -61.03 | 18.41 |
-| fs_low_cold_typ | 60.33 | 73.89 | 207.1 | 38.84 | -65.75 | 63.69 |
+| ss_low_hot_bcs | 49.53 | 73.13 | 239.8 | 53.8 | -64.54 | 49.59 |
+| ff_high_cold_wcs | 64.26 | 74.69 | 162.4 | 38.72 | -78.39 | 130.2 |
+| ff_low_hot_bcs | 51.1 | 73.13 | 242.8 | 52.2 | -64.6 | 38.44 |
+| ss_high_cold_typ | 59.62 | 73.91 | 205.2 | 40.53 | -79.81 | 61.49 |
+| sf_low_hot_typ | 56.45 | 74.01 | 197.3 | 52.32 | -61.74 | 18.41 |
+| fs_low_cold_typ | 59.13 | 73.89 | 206.8 | 39.41 | -66.37 | 63.69 |
 
 ## Calibration
 
@@ -31,15 +31,15 @@ cal of `anstil` with the logic, at 0 and 2 uA of dark current.
 | corner | dark (uA) | offset (mV) | untrimmed (mV) | code | done (ns) |
 |---|---|---|---|---|---|
 | ss_low_hot_bcs | 0 | -0.1979 | -2.692 | 35 | 640.5 |
-| ss_low_hot_bcs | 2 | -0.2892 | 6.37 | 24 | 640.5 |
+| ss_low_hot_bcs | 2 | -0.2892 | 6.369 | 24 | 640.5 |
 | ff_high_cold_wcs | 0 | -1.053 | -4.984 | 35 | 640.5 |
 | ff_high_cold_wcs | 2 | -0.5911 | 5.882 | 27 | 640.5 |
-| ff_low_hot_bcs | 0 | -0.5691 | -1.539 | 33 | 640.5 |
-| ff_low_hot_bcs | 2 | -0.09855 | 7.523 | 24 | 640.5 |
+| ff_low_hot_bcs | 0 | -0.5689 | -1.539 | 33 | 640.5 |
+| ff_low_hot_bcs | 2 | -0.09842 | 7.523 | 24 | 640.5 |
 | ss_high_cold_typ | 0 | -0.7916 | -4.969 | 36 | 640.5 |
 | ss_high_cold_typ | 2 | -0.3533 | 4.947 | 27 | 640.5 |
-| sf_low_hot_typ | 0 | -0.4909 | -2.465 | 34 | 640.5 |
-| sf_low_hot_typ | 2 | -0.3361 | 7.562 | 24 | 640.5 |
+| sf_low_hot_typ | 0 | -0.4909 | -2.466 | 34 | 640.5 |
+| sf_low_hot_typ | 2 | -0.336 | 7.562 | 24 | 640.5 |
 | fs_low_cold_typ | 0 | -0.1017 | -3.894 | 36 | 640.5 |
 | fs_low_cold_typ | 2 | -0.6399 | 6.009 | 25 | 640.5 |
 
