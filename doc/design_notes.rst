@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a design failure met while building the first cut, with its cause and the fix. All were found on the schematic, in single runs of a bench at one corner (``signoff sim``), in the block benches (``make comparator``, ``make trim_dac``) or in hand-run decks of one block.
+Each note is a design failure met while building the first cut, drawing the core or repairing it, with its cause and the fix. The first-cut notes were found on the schematic, in single runs of a bench at one corner (``signoff sim``), in the block benches (``make comparator``, ``make trim_dac``) or in hand-run decks of one block.
 
 Op-amp phase margin of 36 degrees at fast
 -----------------------------------------
