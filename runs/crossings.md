@@ -74,6 +74,7 @@ cal of `anstil` with the logic, at 0 and 2 uA of dark current.
 | figure | limit | kind | row or reason |
 |---|---|---|---|
 | loop.pm_deg | 45 or more | binding | pm |
+| loop.pm_deg | 48 or more | binding | 48 degrees at every crossing |
 | ac.zt_db | 72 to 76 | binding | zt |
 | ac.bw_mhz | 120 or more | binding | bw |
 | ac.bw_mhz | 160 or more | stretch | bw_stretch |
