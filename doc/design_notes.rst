@@ -96,7 +96,7 @@ With best-case passives the zero of Rf and Cf rises to about 190 MHz, so the fee
 The extraction took 4 degrees more
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the first extraction of the repaired core, ss at 1.08 V and 85 C with best-case passives read 46.8 degrees against 50.6 on the schematic, mostly from the wiring of the mirror node (see the layout notes). A smaller Cc made it worse on the extraction. Rz of 7.8 kohm (30 um of rppd) moved the zero near 320 MHz and gave 49.6 degrees there, with 161 MHz at slow.
+On the first extraction of the repaired core, ss at 1.08 V and 85 C with best-case passives read 46.8 degrees against 50.6 on the schematic, mostly from the wiring of the mirror node (see the layout notes). A smaller Cc made it worse on the extraction. Rz of 7.8 kohm moved the zero near 320 MHz and gave 49.6 degrees there, with 161 MHz at slow. It was first drawn as a 1 by 30 um strip, which stood 30 um above the PMOS row, and is now 0.5 by 15 um, for the same resistance and margin in half the height.
 
 A shorter mirror raised the noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -167,6 +167,16 @@ Top plate of Cf
 ~~~~~~~~~~~~~~~
 
 The Metal5 plate lies under the whole TopMetal1 plate, so ``fb`` cannot come down inside the capacitor. The TopMetal1 plate reaches past the Metal5 plate to a Metal5 island of its own, with TopVia1 there.
+
+Narrow Rz head under the Metal2 area rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Rz at 0.5 um, the generator's Metal2 on its upper head was 0.36 by 0.37 um, under the 0.144 um2 of M2.d. A 0.6 um Metal2 pad now lies under the via stack on that head.
+
+Miller fault stopped applying
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted Miller fault's context held the old Rz and Cc lines, so after the repairs its patch no longer applied and the fault check would have failed for want of a copy. It was written again against the schematic without wire loads, and now patches the drawing too.
 
 No EXTBlock from Magic
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -69,10 +69,11 @@ def snap(value):
 
 
 class Tcl:
-    """Magic commands for the top cell. Vias are painted last, so that no metal paint covers them."""
+    """Magic commands that draw one cell. Vias are painted last, so that no metal paint covers them."""
 
-    def __init__(self, children=()):
-        self.lines = ["drc off", "snap internal", *children, "load tia_core"]
+    def __init__(self, cell, children=()):
+        self.cell, self.children = cell, list(children)
+        self.lines = [f"load {cell}"]
         self.vias = []
 
     def box(self, x1, y1, x2, y2):
@@ -83,18 +84,29 @@ class Tcl:
     def paint(self, layer, x1, y1, x2, y2):
         self.lines += [self.box(x1, y1, x2, y2), f"paint {layer}"]
 
+    def square(self, layer, x, y, half):
+        self.paint(layer, x - half, y - half, x + half, y + half)
+
     def via(self, layer, x, y, width=0.2, height=0.2):
         self.vias += [self.box(x - width / 2, y - height / 2, x + width / 2, y + height / 2), f"paint {layer}"]
 
     def gencell(self, device, name, x, y, parameters):
+        """A generated device whose boundary box has its lower-left corner at x, y."""
         self.lines += [self.box(x, y, x, y), f"magic::gencell sg13g2::{device} {name} {parameters}"]
+
+    def move(self, name, x, y):
+        """Move a placed cell's lower-left corner to x, y."""
+        self.lines += [f"select cell {name}", f"move to {snap(x)}um {snap(y)}um", "select clear"]
 
     def port(self, name, layer, x, y):
         self.lines += [self.box(x, y, x, y), f"label {name} c {layer}", "port make"]
 
+    def commands(self):
+        return [line for child in self.children for line in child.commands()] + self.lines + self.vias
+
     def text(self, gds):
         write = ["select top cell", f"gds write {gds}", "quit -noprompt"]
-        return "\n".join(self.lines + self.vias + write) + "\n"
+        return "\n".join(["drc off", "snap internal"] + self.commands() + write) + "\n"
 
 
 class Mos:
@@ -170,8 +182,8 @@ def build():
     assert TAIL_FINGERS % 2 == 0 and M9_FINGERS % 2 == 0 and M10_FINGERS % 2 == 0
     assert (M9_W, M9_L) == (M10_W, M10_L), "M9 and M10 share one row"
     assert MIRROR_L < 0.42 and M6_L < 0.42, "longer gates leave no room for the generator's Metal2 strap"
-    feedback = feedback_tcl()
-    tcl = Tcl(feedback.tcl)
+    feedback = feedback_cell()
+    tcl = Tcl("tia_core", [feedback.drawing])
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
     reduced = "conn_gates 1 viasrc 80 viadrn 80"  # shorter strips leave room for the Metal2 gate strap
 
@@ -395,7 +407,8 @@ def build():
     # own riser to the pair's gate bus, away from out and from fb.
     x0, y0 = FEEDBACK_X + 2.0, FEEDBACK_Y + 2.4
     assert feedback.size[0] + 2.0 < FEEDBACK_W - 2.0 and feedback.size[1] + 2.4 < FEEDBACK_H
-    tcl.lines += ["box 0 0 0 0", "getcell tia_feedback", "select cell tia_feedback_0", f"move to {x0}um {y0}um", "select clear"]
+    tcl.lines += ["box 0 0 0 0", "getcell tia_feedback"]
+    tcl.move("tia_feedback_0", x0, y0)
     port = {name: (x1 + x0, y1 + y0, x2 + x0, y2 + y0) for name, (x1, y1, x2, y2) in feedback.ports.items()}
     in_x = (port["in"][0] + port["in"][2]) / 2
     in_run, in_riser = FEEDBACK_Y + 1.0, FEEDBACK_X + FEEDBACK_W - 1.0
@@ -422,24 +435,12 @@ def build():
 
 # FEEDBACK NETWORK
 class FeedbackCell(NamedTuple):
-    tcl: list  # Magic commands that draw the cell
+    drawing: Tcl  # Magic commands that draw the cell
     ports: dict  # name: (x1, y1, x2, y2) on Metal2, touching the bottom edge
     size: tuple  # (width, height); the cell's lower left corner is at 0, 0
 
 
-def _um(value):
-    return f"{snap(value):.3f}um"
-
-
-def _box(x1, y1, x2, y2):
-    return f"box {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}"
-
-
-def _square(x, y, half):
-    return _box(x - half, y - half, x + half, y + half)
-
-
-def feedback_tcl(cell="tia_feedback", strip_length=STRIP_LENGTH, cf_side=CF_SIDE):
+def feedback_cell(cell="tia_feedback", strip_length=STRIP_LENGTH, cf_side=CF_SIDE):
     """Draw the feedback network as the Magic cell `cell` and return its ports.
 
     The strips stand upright side by side: a dummy, Rf's six strips, a dummy.
@@ -470,99 +471,77 @@ def feedback_tcl(cell="tia_feedback", strip_length=STRIP_LENGTH, cf_side=CF_SIDE
     # Cf is centred on the strips, or lower where it must cover the via stack of in.
     plate_bottom = min(centre_y - plate / 2, stack_y - PAD)
 
-    lines = [f"load {cell}", "box 0 0 0 0"]
+    tcl = Tcl(cell)
 
     # STRIPS
     # One generated rppd a strip, all from one cell, so the strips are identical.
     for i, left in enumerate(strip_left):
         name = f"rstrip{i}"
-        lines += [
-            "box 0 0 0 0",
-            f"magic::gencell sg13g2::rppd {name} w {STRIP_WIDTH} l {strip_length} guard 0 bar 0",
-            f"select cell {name}",
-            f"move to {_um(left)} {_um(poly_bottom)}",
-        ]
+        tcl.gencell("rppd", name, 0, 0, f"w {STRIP_WIDTH} l {strip_length} guard 0 bar 0")
+        tcl.move(name, left, poly_bottom)
 
-    def head(i, end, layer_head):
+    def head(end, layer_head):
         if end == "bottom":
             return poly_bottom + layer_head[0], poly_bottom + layer_head[1]
         return poly_top - layer_head[1], poly_top - layer_head[0]
 
     # SERIES JUMPERS
     # Rf runs from strip 1 up, down strip 2, and so on; the top joins 1-2, 3-4, 5-6.
-    lines.append("select clear")
     for first in range(1, STRIPS):
         end = "top" if first % 2 == 1 else "bottom"
-        y1, y2 = head(first, end, M1_HEAD)
-        lines += [_box(strip_centre[first], y1, strip_centre[first + 1], y2), "paint m1"]
+        y1, y2 = head(end, M1_HEAD)
+        tcl.paint("m1", strip_centre[first], y1, strip_centre[first + 1], y2)
 
     # SUBSTRATE RING AND DUMMIES
-    lines += [_box(ring_x[0], ring_y[0], ring_x[1], ring_y[1]), "sg13g2::subconn_guard_draw"]
+    tcl.lines += [tcl.box(ring_x[0], ring_y[0], ring_x[1], ring_y[1]), "sg13g2::subconn_guard_draw"]
     for end in ("bottom", "top"):
-        y1, y2 = head(0, end, M1_HEAD)
-        lines += [_box(ring_x[0], y1, strip_centre[0], y2), "paint m1"]
-        lines += [_box(strip_centre[-1], y1, ring_x[1], y2), "paint m1"]
+        y1, y2 = head(end, M1_HEAD)
+        tcl.paint("m1", ring_x[0], y1, strip_centre[0], y2)
+        tcl.paint("m1", strip_centre[-1], y1, ring_x[1], y2)
 
     # CF
-    lines += [
-        "box 0 0 0 0",
-        f"magic::gencell sg13g2::cap_cmim rfeedback_cf w {cf_side} l {cf_side}",
-        "select cell rfeedback_cf",
-        f"move to {_um(centre_x - plate / 2)} {_um(plate_bottom)}",
-        "select clear",
-    ]
+    tcl.gencell("cap_cmim", "rfeedback_cf", 0, 0, f"w {cf_side} l {cf_side}")
+    tcl.move("rfeedback_cf", centre_x - plate / 2, plate_bottom)
 
     # IN: STRIP 1 DOWN TO THE EDGE, AND UP TO THE METAL5 PLATE
     x_in = strip_centre[1]
     x_plate = centre_x - plate / 2 + PLATE_INSET
     ports = {"in": (x_in - WIRE / 2, 0.0, x_in + WIRE / 2, WIRE)}
-    lines += [_box(x_in - WIRE / 2, 0, x_in + WIRE / 2, poly_bottom + M2_HEAD[1]), "paint m2"]
-    lines += [_box(x_in, stack_y - WIRE / 2, x_plate, stack_y + WIRE / 2), "paint m2"]
-    lines += _stack(x_plate, stack_y, top_via=False)
+    tcl.paint("m2", x_in - WIRE / 2, 0, x_in + WIRE / 2, poly_bottom + M2_HEAD[1])
+    tcl.paint("m2", x_in, stack_y - WIRE / 2, x_plate, stack_y + WIRE / 2)
+    via_stack(tcl, x_plate, stack_y, top_via=False)
 
     # FB: STRIP 6 DOWN TO THE EDGE, AND UP TO THE TOPMETAL1 PLATE
     # The top plate reaches past the Metal5 plate to a Metal5 island of its own.
     x_fb = strip_centre[STRIPS]
     ports["fb"] = (x_fb - WIRE / 2, 0.0, x_fb + WIRE / 2, WIRE)
-    lines += [_box(x_fb - WIRE / 2, 0, x_fb + WIRE / 2, poly_bottom + M2_HEAD[1]), "paint m2"]
-    lines += _stack(x_fb, stack_y, top_via=True)
+    tcl.paint("m2", x_fb - WIRE / 2, 0, x_fb + WIRE / 2, poly_bottom + M2_HEAD[1])
+    via_stack(tcl, x_fb, stack_y, top_via=True)
     top_plate_right = centre_x + cf_side / 2 - CF_TOP_MARGIN
     top_plate_bottom = plate_bottom + CF_PLATE_MARGIN + CF_TOP_MARGIN
     assert x_fb - ISLAND / 2 >= centre_x + plate / 2 + METAL5_SPACE, "Cf too wide for the strips"
     tab_top = max(stack_y + TOP_PAD / 2, top_plate_bottom + TOP_PAD)
-    lines += [
-        _box(top_plate_right - TOP_PAD, stack_y - TOP_PAD / 2, x_fb + TOP_PAD / 2, tab_top),
-        "paint m6",
-    ]
+    tcl.paint("m6", top_plate_right - TOP_PAD, stack_y - TOP_PAD / 2, x_fb + TOP_PAD / 2, tab_top)
 
     # VSS: THE RING UP TO METAL2 AT THE EDGE
     ports["vss"] = (centre_x - WIRE / 2, 0.0, centre_x + WIRE / 2, WIRE)
-    lines += [
-        _square(centre_x, PAD / 2, PAD / 2),
-        "paint m1",
-        _box(centre_x - WIRE / 2, 0, centre_x + WIRE / 2, WIRE),
-        "paint m2",
-        _square(centre_x, PAD / 2, VIA / 2),
-        "paint via1",
-        "select clear",
-    ]
+    tcl.square("m1", centre_x, PAD / 2, PAD / 2)
+    tcl.paint("m2", centre_x - WIRE / 2, 0, centre_x + WIRE / 2, WIRE)
+    tcl.via("via1", centre_x, PAD / 2, VIA, VIA)
     ports = {name: tuple(snap(v) for v in box) for name, box in ports.items()}
     size = tuple(snap(v) for v in size)
-    return FeedbackCell(lines, ports, size)
+    return FeedbackCell(tcl, ports, size)
 
 
-def _stack(x, y, top_via):
+def via_stack(tcl, x, y, top_via):
     """Metal2 up to Metal5 at one point, and on to TopMetal1 when top_via is set."""
-    island = ISLAND if top_via else PAD
-    lines = []
     for layer in ("m2", "m3", "m4"):
-        lines += [_square(x, y, PAD / 2), f"paint {layer}"]
-    lines += [_square(x, y, island / 2), "paint m5"]
+        tcl.square(layer, x, y, PAD / 2)
+    tcl.square("m5", x, y, (ISLAND if top_via else PAD) / 2)
     for via in ("via2", "via3", "via4"):
-        lines += [_square(x, y, VIA / 2), f"paint {via}"]
+        tcl.via(via, x, y, VIA, VIA)
     if top_via:
-        lines += [_square(x, y, TOP_VIA / 2), "paint via5"]
-    return lines
+        tcl.via("via5", x, y, TOP_VIA, TOP_VIA)
 
 
 # EXTBLOCK

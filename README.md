@@ -44,7 +44,7 @@ The model's bandwidth, the logic's own bench and reset test, and the OpenROAD fl
 
 ![tia_core layout](doc/tia_core_layout.png)
 
-`layout/tia_core.py` draws `tia_core` (about 113 by 44 um, 4,971 um2). The input pair is the row in the middle of the NMOS stack, 26 fingers of 2 by 1 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in two rows, and M7, M8 and M11 to its right. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
+`layout/tia_core.py` draws `tia_core` (about 113 by 44 um, 4,971 um2 as `tia_core.area_um2` of the same sign-off run). The input pair is the row in the middle of the NMOS stack, 26 fingers of 2 by 1 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in two rows, and M7, M8 and M11 to its right. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
 
 The extracted wiring is 31.6 fF on `in` and 48.7 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
 
