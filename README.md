@@ -112,4 +112,4 @@ The tests (the layout and the co-simulation library from source, the unit tests,
 
 ## Run times
 
-One `cal` run takes 58 s of analysis time in one ngspice thread (tt, 0 uA dark, with the extracted core, from ngspice's own total in the CI run below). The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 7 minutes 54 seconds of wall time on 2026-12-21, of which the specification check of `signoff/anstil.toml` took 449 s. Drawing the layout takes about 1 s of Magic, and the checks of `signoff/tia_core.toml` (DRC, LVS, extraction, the core bench and its two faults) 10.5 s in all in the same run.
+One `cal` run takes 58 s of analysis time in one ngspice thread (tt, 0 uA dark, with the extracted core, from ngspice's own total in the CI run below). The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 7 minutes 54 seconds of wall time on 2026-12-21, of which the specification check of `signoff/anstil.toml` took 449 s, and 7 minutes 26 seconds in the next run, with 422 s for that check. Drawing the layout takes about 1 s of Magic, and the checks of `signoff/tia_core.toml` (DRC, LVS, extraction, the core bench and its two faults) 10.5 s in all in the same run.
