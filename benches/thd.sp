@@ -4,8 +4,10 @@ output waveform for distortion
 .include analog_front_end.spice
 
 * PHOTOCURRENT
-* 10 MHz tone of 40 uA peak-to-peak on a 30 uA mean
-iphoto in vss dc 30u sin(30u 20u 10meg)
+* 10 MHz tone of 40 uA peak-to-peak on a 30 uA mean; the dynamic-range record sweeps swing and mean.
+.param swing=40u
+.param mean=30u
+iphoto in vss dc {mean} sin({mean} {swing / 2} 10meg)
 
 .control
 set num_threads=1
