@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/anstil.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test check typical comparator trim_dac clean
+.PHONY: all cosim test check typical comparator trim_dac logic clean
 
 all: cosim
 
@@ -36,6 +36,11 @@ $(COSIM_DIR)/cal_sar_cosim.so: $(RTL)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- -Wall --top-module cal_sar_cosim $(addprefix $(CURDIR)/,$(RTL))
 	mv $(COSIM_DIR)/.so $@
+
+# LOGIC BENCH AND RESET TEST
+# The self-checking bench of cal_sar in Verilator and its reset test in Icarus, built under build/logic.
+logic:
+	$(PYTHON) -m anstil.logic_bench
 
 # COMPARATOR BENCH
 # Each corner runs in its own folder, which holds the kit's .spiceinit and
