@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/anstil.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test check typical comparator trim_dac logic clean
+.PHONY: all cosim test check typical comparator trim_dac logic flow clean
 
 all: cosim
 
@@ -41,6 +41,11 @@ $(COSIM_DIR)/cal_sar_cosim.so: $(RTL)
 # The self-checking bench of cal_sar in Verilator and its reset test in Icarus, built under build/logic.
 logic:
 	$(PYTHON) -m anstil.logic_bench
+
+# OPENROAD FLOW OF THE LOGIC
+# cal_sar from RTL to a routed GDS on ihp-sg13g2, under build/flow.
+flow:
+	flow/run.sh
 
 # COMPARATOR BENCH
 # Each corner runs in its own folder, which holds the kit's .spiceinit and

@@ -188,6 +188,32 @@ The mirror node loaded by its neighbours
 
 The first drawn core lost about 4 degrees of phase margin against the schematic (49.6 against 53.6 degrees at tt, ``signoff sim`` of ``loop`` on the extraction). Removing the extracted capacitors of one net at a time showed that most of it came from the mirror node ``x1`` (24.6 fF of wiring against 3 fF estimated, 3.5 degrees), coupled to ``x2``, ``tail`` and ``vdd``. Spacing the tail and ``x2`` tracks 0.4 um from the ``x1`` track over the pair gained 0.4 degrees. The rest was taken up on the schematic, which is now tuned against the extraction.
 
+Logic notes
+-----------
+
+A search that ignored its last decision passed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench first held the final code only to within one LSB of the best code. A copy of ``cal_sar`` whose last bit ignored the decision ended within that band and gave no failure. The bench now also holds the final code to the one an exact binary search reaches, the largest code that the comparator sees at or below zero, and the same copy gives 167 failures.
+
+Flow notes
+----------
+
+Floorplan too small for the power grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first floorplan of ``cal_sar`` had a core of 120 sites by 14 rows (57.6 by 52.9 um). The platform's power grid stopped with PDN-0185, because the core had no room for its first TopMetal2 stripe beside the ring. A core of 134 sites by 16 rows (64.3 by 60.5 um) holds it, at 44% utilisation.
+
+Floorplan snapped the core off a row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the core's lower edge at 17.64 um, the floorplan snapped it up to 18.90 um, the next whole row of 3.78 um, and built 15 rows instead of 16. The core now starts at 18.90 um and ends on a row edge, and its left edge is on a whole site.
+
+Asynchronous enable without an input delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``check_setup`` warned that ``en`` had no input delay, since it carried only its bound (``set_max_delay 5 -ignore_clock_latency``). A zero input delay against ``clk`` names a clock for it. The bound still replaces the recovery check, and its hold check stays false, since the synchroniser times the release.
+
 Open against the budgets
 ------------------------
 
