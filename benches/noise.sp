@@ -9,7 +9,8 @@ idark in vss dc 0 ac 1
 
 .control
 set num_threads=1
-noise v(out) idark dec 50 1meg 120meg
+* A stop at 120meg ends the sweep at 114.8 MHz, its last point of 50 a decade; 121meg ends it at 120.2 MHz.
+noise v(out) idark dec 50 1meg 121meg
 setplot noise1
 * meas does not read noise plots: points 50 and 100 of the sweep are 10 and 100 MHz.
 let density_10mhz_pa = inoise_spectrum[50] * 1e12

@@ -188,6 +188,68 @@ The mirror node loaded by its neighbours
 
 The first drawn core lost about 4 degrees of phase margin against the schematic (49.6 against 53.6 degrees at tt, ``signoff sim`` of ``loop`` on the extraction). Removing the extracted capacitors of one net at a time showed that most of it came from the mirror node ``x1`` (24.6 fF of wiring against 3 fF estimated, 3.5 degrees), coupled to ``x2``, ``tail`` and ``vdd``. Spacing the tail and ``x2`` tracks 0.4 um from the ``x1`` track over the pair gained 0.4 degrees. The rest was taken up on the schematic, which is now tuned against the extraction.
 
+Model notes
+-----------
+
+The model (``anstil/model.py``) treats the op-amp as a Thevenin source with the slicer, comparator and wiring on ``out``:
+
+- A(s) = A0 (1 - s/z) / ((1 + s/p1)(1 + s/p2)) and Zo(s) = Ro (1 + s/zo) / ((1 + s/p1)(1 + s/p2)).
+- The node equation at ``in`` gives Zt = (A Zf - Zo) / (1 + A + s Cin (Zf + Zo)), with Zf = Rf / (1 + s Rf Cf). The loop gain is T = A / (1 + s Cin (Zf + Zo)), and the band edge lies 3 dB below Zt at 10 MHz.
+- The input noise is i^2 = 4kT/Rf + en(f)^2 |1/Zf + s Cin|^2 + idac(f)^2, each density as white^2 (1 + corner/f), over 1 to 120 MHz.
+- The static transfer y = a1 e + a2 e^2 + a3 e^3 about the tone's mean output gives HD2 = a2 Y / (2 a1^2 |1 + T|) and HD3 = |a3 - 2 a2^2 T / (a1 (1 + T))| Y^2 / (4 a1^3 |1 + T|), with T at 10 MHz and Y = 20 uA |Zt|. The headroom is the peak-to-peak current at which the output's upper peak reaches the level where the incremental gain has halved.
+- The residue is out - ref = Rf (Idark + code LSB - Isource) + Vos after a 6-bit search in which a decision of 1 clears the trial bit, as in ``cal_sar``.
+
+The bench (``anstil/model_bench.py``) runs four block decks at each corner on the extracted core and the schematic blocks:
+
+==================  ================================================  =======================================
+deck                runs                                              gives
+==================  ================================================  =======================================
+open_loop.sp        loop opened at fb (1 kH to out, 1 F to ground);   A from in, Zo, Yf = Yin v(in)/v(fb),
+                    ac with a current into in, a voltage at fb, a     Rf, Cf, Cin (mean over 10 MHz to
+                    current into out; noise with in shorted           1 GHz), en
+transfer.sp         closed-loop DC sweep of the photocurrent,         a1, a2, a3 at 30 uA, headroom, Vos
+                    -10 to 150 uA
+trim_dac.sp         DC sweep of the codes, noise at code 32           LSB, fixed source, DAC noise
+comparator.sp       DC sweep of inp - inn with the latch in reset     comparator offset
+==================  ================================================  =======================================
+
+A(s) is fitted in log magnitude and phase from 1 kHz up to the crossover of the measured loop gain, with p2 held at or above that crossover. At every corner the fit puts p2 out of reach and carries the excess phase of the higher poles as a right-half-plane zero at 2.2 to 4.5 GHz, so the op-amp reads as one pole and that zero below the crossover. The comparator offset of the model is the preamplifier's DC balance point alone, about zero at every corner: the latch and its kickback are not in it.
+
+Gain read from ref
+~~~~~~~~~~~~~~~~~~
+
+With A taken from ``ref`` and no output impedance, the measured tables gave 189.9 MHz at tt against 203.6 MHz. The mirror puts its pole in the path from ``in`` only, which is where the loop drives the op-amp, so the bench now drives ``in``.
+
+Feedback network missing from the load on out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Opening the loop at fb leaves Cf in series with Cin (about 140 fF) off ``out``. A from ``in`` alone gave 193.2 MHz. A current injected into ``out`` gives Zo, and the Thevenin form brings the measured tables to 1.0 to 1.7 % low at every corner.
+
+Two-pole fit on the wrong features
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Fitted up to three times the crossover, the two-pole gain gave the bandwidth 7 to 14 % high. Fitted from several starts without a bound, it spent p2 and z on a doublet near 20 to 70 MHz and gave 3.5 to 11 % low. Fitting up to the crossover, with p2 held at or above it, gives the same answer from every start.
+
+DAC sweep with en floating
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first DAC deck did not drive ``en``, which floated at 0.83 V. The bias was half on, and the sweep jumped between two solutions (a first step of 535 nA). The deck now includes the idle logic levels.
+
+Noise run aborted
+~~~~~~~~~~~~~~~~~
+
+``noise`` stopped with "Too many iterations without convergence" while its input source had no AC magnitude. The deck sets ``acmag=1`` on ``vreference`` first.
+
+Transfer sweep at a tight tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``reltol=1e-9`` from the start, the operating point failed after 50 s ("Transient op failed"). The deck now finds it at the usual tolerance, then sweeps at ``reltol=1e-6``. The fit's residual is 7 nV rms.
+
+Noise bench stopped short of 120 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's noise over 1 to 120 MHz came out 4 % above the noise bench at every corner. The bench's sweep of 50 points a decade with a stop at 120 MHz ended at its last point below the stop, 114.8 MHz, so ``in_rms_na`` left out the top of the band. Its stop is now 121 MHz, which ends the sweep at 120.2 MHz and keeps the spot densities at their sweep indices. At slow the bench now reads 54.6 nA, against 52.0 nA before, under the specification's 60 nA.
+
 Logic notes
 -----------
 
