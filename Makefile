@@ -99,6 +99,80 @@ crossings: cosim layout
 	-$(MAKE) -k -j 2 $(addprefix trim_dac-,$(CROSSINGS)) $(addprefix comparator-,$(CROSSINGS)) > build/crossings/blocks.log 2>&1
 	$(PYTHON) crossings/report.py > runs/crossings.md
 
+# RECORDS
+# Outside CI. The model's THD against amplitude and its calibration residue against dark current at every corner,
+# each with a few transistor runs beside it, the curves of the datasheet, and the offset samples of the last
+# sign-off, all under runs/. A failed run stays in its record as a failed row, so every signoff step goes on past
+# one, and the record's writer then exits non-zero.
+RECORDS := build/records
+RECORD_MODEL = $(SIGNOFF) sim $(CONFIG) model --corner tt,slow,cold,fast -j 2 --out $(RECORDS)/model
+RECORD_MODEL_LOW = $(SIGNOFF) sim $(CONFIG) model --corner tt --at vdd=1.08 --at temp=-20 --out $(RECORDS)/model_low
+# Above 60 uA p-p the mean follows the swing, so that the photocurrent never goes below zero.
+RECORD_THD = $(SIGNOFF) sim $(CONFIG) thd --corner tt,cold --at vdd=1.08 --at temp=-20 -j 2
+RECORD_THD_30 = $(RECORD_THD) --at swing=10e-6,20e-6,40e-6,60e-6 --at mean=30e-6 --out $(RECORDS)/thd_mean_30u
+RECORD_THD_40 = $(RECORD_THD) --at swing=80e-6 --at mean=40e-6 --out $(RECORDS)/thd_mean_40u
+RECORD_CAL = $(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --at idark=0,0.5e-6,1e-6,1.5e-6,2e-6 -j 2 --out $(RECORDS)/cal
+# The noise bench's deck with its spectrum written out, as a bench of a configuration that adds it to $(CONFIG).
+RECORD_NOISE = $(SIGNOFF) sim $(RECORDS)/records.toml noise_density --corner tt,slow,cold,fast -j 2 --out $(RECORDS)/noise_density
+RECORD_WRITE = $(PYTHON) -m anstil.records
+
+.PHONY: record_models dynamic_range calibration curves signoff_record plots records
+
+records: dynamic_range calibration curves signoff_record plots
+
+record_models: layout
+	rm -rf $(RECORDS)/model $(RECORDS)/model_low
+	mkdir -p $(RECORDS) runs
+	-$(RECORD_MODEL) > $(RECORDS)/model.log 2>&1
+	-$(RECORD_MODEL_LOW) > $(RECORDS)/model_low.log 2>&1
+
+dynamic_range: record_models
+	rm -rf $(RECORDS)/thd_mean_30u $(RECORDS)/thd_mean_40u
+	-$(RECORD_THD_30) > $(RECORDS)/thd_mean_30u.log 2>&1
+	-$(RECORD_THD_40) > $(RECORDS)/thd_mean_40u.log 2>&1
+	$(RECORD_WRITE) dynamic_range $(RECORDS) --out runs/dynamic_range.csv \
+	  --ran "$(RECORD_MODEL)" --ran "$(RECORD_MODEL_LOW)" --ran "$(RECORD_THD_30)" --ran "$(RECORD_THD_40)"
+
+calibration: cosim record_models
+	rm -rf $(RECORDS)/cal
+	-$(RECORD_CAL) > $(RECORDS)/cal.log 2>&1
+	$(RECORD_WRITE) calibration $(RECORDS) --out runs/calibration.csv --ran "$(RECORD_MODEL)" --ran "$(RECORD_CAL)"
+
+curves: record_models
+	rm -rf $(RECORDS)/noise_density
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "noise_density"\ncommand = "$(RECORD_WRITE) noise_bench"\ncell = ["tia_core", "bias_mirror", "trim_dac", "comparator"]\n' > $(RECORDS)/records.toml
+	-$(RECORD_NOISE) > $(RECORDS)/noise_density.log 2>&1
+	$(RECORD_WRITE) curves $(RECORDS) --out runs/zt_curves.csv runs/noise_density.csv \
+	  --ran "$(RECORD_MODEL)" --ran "$(RECORD_NOISE)"
+
+# The short benches at every corner on each view, for the datasheet's tables: the drawn core's extraction, then its
+# schematic. The model bench runs on each, so its figures come too. Each view's printed figures go to runs/views.txt.
+VIEW_BENCHES := ac loop noise thd sat model
+VIEW_EXTRACTED = $(SIGNOFF) sim $(CONFIG) $(VIEW_BENCHES) -j 4 --out $(RECORDS)/extracted
+VIEW_SCHEMATIC = $(SIGNOFF) sim $(CONFIG) $(VIEW_BENCHES) --schematic -j 4 --out $(RECORDS)/schematic
+
+.PHONY: views
+views: layout
+	rm -rf $(RECORDS)/extracted $(RECORDS)/schematic
+	mkdir -p $(RECORDS) runs
+	status=0; \
+	$(VIEW_EXTRACTED) > $(RECORDS)/extracted.log 2>&1 || status=1; \
+	$(VIEW_SCHEMATIC) > $(RECORDS)/schematic.log 2>&1 || status=1; \
+	{ echo "# made by: make views"; echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "# view extracted: extracted tia_core, schematic bias_mirror, trim_dac and comparator"; \
+	  echo "# view schematic: every block a schematic"; \
+	  echo "# ran: $(VIEW_EXTRACTED)"; echo "# ran: $(VIEW_SCHEMATIC)"; \
+	  echo "[extracted]"; cat $(RECORDS)/extracted.log; echo "[schematic]"; cat $(RECORDS)/schematic.log; } > runs/views.txt; \
+	exit $$status
+
+# The figures of the last make check, copied so that the plots draw from runs/ alone.
+signoff_record:
+	mkdir -p runs
+	$(RECORD_WRITE) signoff_values build/signoff/anstil --out runs/signoff_values.csv
+
+plots:
+	$(PYTHON) doc/plots.py
+
 # LAYOUT OF THE CORE
 # Magic and the kit's generators draw the core, and KLayout adds EXTBlock over the rppd bodies.
 .PHONY: layout

@@ -19,6 +19,8 @@ NOISE_FIT_BAND = (1e6, 120e6)
 TRANSFER_WINDOW = 0.12  # V either side of the tone's mean output
 TRANSFER_ORDER = 5
 FIT_ROUNDS = 100
+ZT_TRANSISTOR = "zt_transistor.txt"
+ZT_MODEL = "zt_model.txt"
 
 
 class BenchError(RuntimeError):
@@ -26,8 +28,11 @@ class BenchError(RuntimeError):
 
 
 # DECKS
-def prepare(deck, header, netlist):
-    """The deck with the corner's header and the cells' netlist after its title, and its own includes made absolute."""
+def prepare(deck, header, netlist, ending=()):
+    """The deck with the corner's header and the cells' netlist after its title, and its own includes made absolute.
+
+    ending, lines such as a wrdata, goes at the end of the deck's control block.
+    """
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise BenchError(f"{deck} is empty")
@@ -36,7 +41,12 @@ def prepare(deck, header, netlist):
         include = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
         if include:
             line = f'.include "{(Path(deck).parent / include[1]).resolve()}"'
+        if ending and line.strip().lower() == ".endc":
+            text += list(ending)
+            ending = ()
         text.append(line)
+    if ending:
+        raise BenchError(f"{deck} has no control block to end with {ending[0]!r}")
     return "\n".join(text) + "\n"
 
 
@@ -45,9 +55,9 @@ def failures(log):
             if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line or "aborted" in line]
 
 
-def simulate(deck, folder, header, netlist):
+def simulate(deck, folder, header, netlist, ending=()):
     name = Path(deck).name
-    (folder / name).write_text(prepare(deck, header, netlist))
+    (folder / name).write_text(prepare(deck, header, netlist, ending))
     run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
@@ -373,6 +383,14 @@ def summary(p):
     ]
 
 
+# CURVES FOR THE RECORDS
+def write_zt_model(folder, p):
+    """The model's Zt at the frequencies of the transistor .ac, in the same columns as its wrdata."""
+    frequency, _ = read_table(folder / ZT_TRANSISTOR, 1, True)
+    zt = model.transimpedance(p, frequency)
+    np.savetxt(folder / ZT_MODEL, np.column_stack([frequency, zt.real, zt.imag]), fmt="%.9e")
+
+
 def model_figures(p, bandwidth):
     hd2, hd3, thd = model.distortion(p)
     return {
@@ -399,8 +417,9 @@ def main():
         p = extract(folder, temperature)
         bandwidth = model.bandwidth(p)
         found = model_figures(p, bandwidth)
-        log = simulate(FRONT_END_AC, folder, header, netlist)
+        log = simulate(FRONT_END_AC, folder, header, netlist, [f"wrdata {ZT_TRANSISTOR} v(out)"])
         transistor_zt, transistor_bw = figure(log, "zt_db"), figure(log, "bw_mhz")
+        write_zt_model(folder, p)
     except (BenchError, ValueError, KeyError, OSError) as error:
         sys.exit(f"model: {error}")
     found["transistor_zt_db"] = round(transistor_zt, 3)
