@@ -19,7 +19,7 @@ test: layout
 
 check: cosim layout test
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "no open row"; fi; exit $$status
 
 # WHOLE FRONT END AT TYPICAL
 typical: cosim
@@ -111,6 +111,10 @@ RECORD_MODEL_LOW = $(SIGNOFF) sim $(CONFIG) model --corner tt --at vdd=1.08 --at
 RECORD_THD = $(SIGNOFF) sim $(CONFIG) thd --corner tt,cold --at vdd=1.08 --at temp=-20 -j 2
 RECORD_THD_30 = $(RECORD_THD) --at swing=10e-6,20e-6,40e-6,60e-6 --at mean=30e-6 --out $(RECORDS)/thd_mean_30u
 RECORD_THD_40 = $(RECORD_THD) --at swing=80e-6 --at mean=40e-6 --out $(RECORDS)/thd_mean_40u
+# slow at its own 85 C, where the output's headroom is least
+RECORD_THD_SLOW = $(SIGNOFF) sim $(CONFIG) thd --corner slow --at vdd=1.08 --at temp=85 -j 2
+RECORD_THD_SLOW_30 = $(RECORD_THD_SLOW) --at swing=10e-6,20e-6,40e-6,60e-6 --at mean=30e-6 --out $(RECORDS)/thd_slow_mean_30u
+RECORD_THD_SLOW_40 = $(RECORD_THD_SLOW) --at swing=80e-6 --at mean=40e-6 --out $(RECORDS)/thd_slow_mean_40u
 RECORD_CAL = $(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --at idark=0,0.5e-6,1e-6,1.5e-6,2e-6 -j 2 --out $(RECORDS)/cal
 # The noise bench's deck with its spectrum written out, as a bench of a configuration that adds it to $(CONFIG).
 RECORD_NOISE = $(SIGNOFF) sim $(RECORDS)/records.toml noise_density --corner tt,slow,cold,fast -j 2 --out $(RECORDS)/noise_density
@@ -127,11 +131,14 @@ record_models: layout
 	-$(RECORD_MODEL_LOW) > $(RECORDS)/model_low.log 2>&1
 
 dynamic_range: record_models
-	rm -rf $(RECORDS)/thd_mean_30u $(RECORDS)/thd_mean_40u
+	rm -rf $(RECORDS)/thd_mean_30u $(RECORDS)/thd_mean_40u $(RECORDS)/thd_slow_mean_30u $(RECORDS)/thd_slow_mean_40u
 	-$(RECORD_THD_30) > $(RECORDS)/thd_mean_30u.log 2>&1
 	-$(RECORD_THD_40) > $(RECORDS)/thd_mean_40u.log 2>&1
+	-$(RECORD_THD_SLOW_30) > $(RECORDS)/thd_slow_mean_30u.log 2>&1
+	-$(RECORD_THD_SLOW_40) > $(RECORDS)/thd_slow_mean_40u.log 2>&1
 	$(RECORD_WRITE) dynamic_range $(RECORDS) --out runs/dynamic_range.csv \
-	  --ran "$(RECORD_MODEL)" --ran "$(RECORD_MODEL_LOW)" --ran "$(RECORD_THD_30)" --ran "$(RECORD_THD_40)"
+	  --ran "$(RECORD_MODEL)" --ran "$(RECORD_MODEL_LOW)" --ran "$(RECORD_THD_30)" --ran "$(RECORD_THD_40)" \
+	  --ran "$(RECORD_THD_SLOW_30)" --ran "$(RECORD_THD_SLOW_40)"
 
 calibration: cosim record_models
 	rm -rf $(RECORDS)/cal

@@ -412,11 +412,12 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         temperature = float(os.environ["SIGNOFF_TEMP"])
-        for deck in BLOCK_DECKS:
-            simulate(DECKS / deck, folder, header, netlist)
+        logs = {deck: simulate(DECKS / deck, folder, header, netlist) for deck in BLOCK_DECKS}
         p = extract(folder, temperature)
         bandwidth = model.bandwidth(p)
         found = model_figures(p, bandwidth)
+        # An estimate from the preamplifier's .noise, which the model does not use.
+        found["comparator_noise_uv"] = round(figure(logs["comparator.sp"], "comparator_noise_uv"), 2)
         log = simulate(FRONT_END_AC, folder, header, netlist, [f"wrdata {ZT_TRANSISTOR} v(out)"])
         transistor_zt, transistor_bw = figure(log, "zt_db"), figure(log, "bw_mhz")
         write_zt_model(folder, p)

@@ -18,10 +18,12 @@ from anstil.thd import harmonics, thd_db
 from anstil.waveform import WaveformError, read_columns
 
 MODEL_CORNERS = ("tt", "slow", "cold", "fast")
-THD_CORNERS = ("tt", "cold")
+THD_CORNERS = ("tt", "slow", "cold")
 THD_SWINGS = (10e-6, 20e-6, 40e-6, 60e-6, 80e-6)  # peak to peak
 THD_VDD = 1.08
 THD_TEMP = -20.0
+# The thd row's 1.08 V and -20 C, and slow at its own 85 C, where the model's range is shortest.
+THD_CONDITIONS = {"tt": (THD_VDD, THD_TEMP), "slow": (THD_VDD, 85.0), "cold": (THD_VDD, THD_TEMP)}
 THD_PERIODS = 4  # as the thd bench's post
 DARK_CURRENTS = (0.0, 0.5e-6, 1e-6, 1.5e-6, 2e-6)
 DARK_RANGE = (0.0, 2e-6)
@@ -372,7 +374,7 @@ def dynamic_range(records, out, ran):
     rows += sorted(points, key=point_order)
     for (corner, _), swing in sorted(expected.items()):
         rows.append(failed(f"no thd run folder under {records}/thd_*; the signoff log beside it says why",
-                           view=VIEW_CORE, corner=corner, vdd_v=THD_VDD, temp_c=THD_TEMP,
+                           view=VIEW_CORE, corner=corner, vdd_v=THD_CONDITIONS[corner][0], temp_c=THD_CONDITIONS[corner][1],
                            swing_ua=fixed(swing * 1e6, 3), mean_ua=fixed(tone_mean(swing) * 1e6, 3)))
 
     header = header_lines("dynamic_range", [
@@ -396,7 +398,7 @@ def dynamic_range(records, out, ran):
                         if row["view"] == VIEW_CORE and row["corner"] == corner and row.get("thd_dbc"))
         if points:
             swings, levels = zip(*points)
-            print(f"{VIEW_CORE} {corner} {THD_VDD} V {THD_TEMP} C: -50 dBc at {describe(crossing(swings, levels, -50), swings[-1])}, "
+            print(f"{VIEW_CORE} {corner} {THD_CONDITIONS[corner][0]} V {THD_CONDITIONS[corner][1]} C: -50 dBc at {describe(crossing(swings, levels, -50), swings[-1])}, "
                   f"-40 dBc at {describe(crossing(swings, levels, -40), swings[-1])}")
     return write_record(out, header, columns, rows)
 

@@ -24,7 +24,7 @@ First review
      - With Cf left out of the budget the phase margin is 13 to 42 degrees, and the bandwidth formula is 10 to 20% off.
      - high
      - Cf is 200 fF (cap_cmim), sized from the phase margin at fast. The loop bench carries Cin and Cf as drawn in the schematic.
-     - ``pm`` row from the ``loop`` bench at every corner in ``signoff run``; the model's closed loop comes with the model.
+     - ``pm`` row from the ``loop`` bench at every corner in ``signoff run``; ``model_bw`` row from the bench ``model``, whose closed loop takes A(s), the output impedance, Rf, Cf and Cin fitted to block runs, within 0.1 to 3.5% of the extracted transistors' bandwidth in ``signoff run``.
    * - DR3
      - The output load was budgeted at half its value, which costs up to 7 degrees at fast.
      - medium
@@ -43,7 +43,7 @@ First review
    * - DR6
      - Faults aimed at the mismatch row would add about an hour of CPU to CI.
      - medium
-     - The planted circuit fault is aimed at the ``pm`` row of the short ``loop`` bench. The CPU time of one ``cal`` run and the wall time of CI are recorded in the README.
+     - Both planted circuit faults are aimed at the ``pm`` row of the short ``loop`` bench, and the logic fault at the logic bench. The CPU time of one ``cal`` run and the wall time of CI are recorded in the README.
      - ``faults`` check in ``signoff run``; README, section on run times.
 
 Second review

@@ -1,4 +1,3 @@
-# Draws doc/tia_core_layout.png, the layout picture of the datasheet, from the built GDS.
 import os
 import sys
 from pathlib import Path

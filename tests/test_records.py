@@ -306,8 +306,8 @@ def test_dynamic_range_record(tmp_path):
     assert float(point["mean_ua"]) == pytest.approx(40.0)
     assert float(point["thd_dbc"]) == pytest.approx(20 * math.log10(math.hypot(1e-3, 0.1e-3) / 0.1), abs=0.05)
     assert float(point["model_thd_dbc"]) == pytest.approx(records.model_distortion(p, tanh_table(), 80e-6)[2], abs=0.01)
-    # slow, cold and fast have no model, and nine transistor points have no run
-    assert count == 3 + 9
+    # slow, cold and fast have no model, and 14 of the 15 transistor points (tt, slow, cold) have no run
+    assert count == 3 + 14
 
 
 def test_zt_curves_and_model_curve(tmp_path):

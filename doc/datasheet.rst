@@ -1,0 +1,385 @@
+Anstil datasheet
+================
+
+Anstil is a linear shunt-feedback transimpedance front end for the photodiode of a short-reach multimode VCSEL link, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V over -20 to 85 C, gives 74 dBohm over more than 120 MHz, and nulls its own output offset at enable.
+
+Design
+------
+
+A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V reference. Its input pair is one row of 2 um fingers interleaved A B B A with a dummy at each end, and its second stage is a PMOS common source at 1.2 mA. A 5 kohm rppd resistor of six equal strips, shunted by 200 fF of cap_cmim, closes the loop from ``out`` to ``in``. A 64 fF Miller capacitor with a 7.8 kohm nulling resistor sets the crossover. The op-amp and its feedback network are drawn as one cell, ``tia_core``, and every figure of the front end below is simulated on its extraction unless the table says otherwise.
+
+At enable a 6-bit successive-approximation search, ``cal_sar``, sets a current DAC at ``in`` (63 units of about 190 nA against a fixed 7 uA source) so that ``out`` sits on the reference while the laser is dark. A gated preamplifier and a StrongARM latch make one decision per 50 ns clock cycle. After six decisions the comparator stops and the code is held. The logic is SystemVerilog, run in ngspice through ``d_cosim`` with Verilator in the whole-circuit benches, and taken through the OpenROAD flow on the kit's standard cells.
+
+A Python model (``anstil/model.py``) computes the closed-loop transimpedance, the noise spectrum, the second- and third-order distortion and the calibration residue from parameters that the bench ``model`` fits at each corner to block simulations of the extracted core.
+
+Ports
+-----
+
+=========  =========  ================  ================================================
+pin        direction  level             function
+=========  =========  ================  ================================================
+in         input      0.6 V             photodiode cathode
+out        output     0.6 to 0.85 V     transimpedance output to the slicer (100 fF)
+ref        input      0.6 V             reference, 200 ohm source
+ibias      input      20 uA             bias current into the chip
+clk        input      0 / vdd           20 MHz calibration clock
+en         input      0 / vdd           enable; bias off and code 100000 while low
+done       output     0 / vdd           high once the trim search ends
+code[5:0]  output     0 / vdd           trim code, read back for test
+vdd, vss   supply     1.08 to 1.32 V
+=========  =========  ================  ================================================
+
+Operating conditions
+--------------------
+
+=========================  ===================================================
+condition                  range
+=========================  ===================================================
+supply                     1.08 to 1.32 V
+temperature                -20 to 85 C
+photodiode                 300 fF, dark current 0 to 2 uA
+output load                slicer of 100 fF, the comparator, wiring
+clock                      20 MHz from the bench, 100 ps edges
+=========================  ===================================================
+
+The corners of every table are tt (tt, 1.2 V, 27 C, typical passives), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). THD and saturation are taken at 1.08 V and -20 C, as the specification states them, at tt, cold and fast.
+
+Calibration sequence
+--------------------
+
+=============  ======  =====================================================================
+phase          cycles  what happens
+=============  ======  =====================================================================
+synchroniser   2       ``en`` released through two flops; code 100000, comparator off
+start          1       comparator enabled
+settling       4       bias, DAC and loop settle at code 100000
+search         6       one decision a cycle, MSB first; a decision of 1 (out above ref) clears the trial bit
+hold           \-      ``done`` high 13 rising edges after ``en``, comparator off, code held
+=============  ======  =====================================================================
+
+``done`` rose 640 ns after ``en`` in the cal bench. The residual offset is read exactly 1 us after ``en``.
+
+Results
+-------
+
+Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``make check`` (``signoff run`` on ``signoff/anstil.toml`` and ``signoff/tia_core.toml``) of 2026-12-22 00:35 UTC; *views* is ``make views`` of 2026-12-22 00:51 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
+
+Extracted core
+~~~~~~~~~~~~~~
+
+``tia_core`` is the extraction of its drawn layout (Magic, wiring capacitance, ``pre_layout=0`` devices); ``bias_mirror``, ``trim_dac`` and ``comparator`` are schematics, which no layout is planned for yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 10 12 8
+
+   * - figure
+     - limit
+     - min
+     - tt
+     - max
+     - run
+   * - transimpedance at 10 MHz (dBohm)
+     - 72 to 76
+     - 73.04 fast
+     - 73.94
+     - 74.80 slow
+     - check
+   * - -3 dB bandwidth (MHz)
+     - 120 (stretch 160)
+     - 161.5 slow
+     - 203.6
+     - 260.5 fast
+     - check
+   * - -3 dB bandwidth of the drawn core alone (MHz)
+     - 120
+     - 160.9 slow
+     - 202.6
+     - 259.6 fast
+     - check
+   * - loop phase margin (deg)
+     - 45
+     - 55.1 fast
+     - 58.6
+     - 63.1 cold
+     - check
+   * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
+     - -40 (stretch -50)
+     - -69.3 fast
+     - -66.5
+     - -63.9 cold
+     - check
+   * - least Vds - Vdsat, 1.08 V, -20 C (mV)
+     - 0
+     - 45.3 cold
+     - 62.6
+     - 81.3 fast
+     - check
+   * - input noise, 1 to 120 MHz (nA rms)
+     - 60
+     - 41.6 cold
+     - 46.9
+     - 54.6 slow
+     - check
+   * - offset after trim, 0 and 2 uA dark (mV)
+     - -12 to 12
+     - -0.89 cold, 0 uA
+     - -0.60 at 0 uA, -0.07 at 2 uA
+     - -0.07 tt, 2 uA
+     - check
+   * - offset after trim under mismatch, mean and 3 sigma (mV)
+     - -12 to 12
+     - -8.69 at 0 uA
+     -
+     - 7.72 at 0 uA
+     - check
+   * - offset before trim under mismatch (mV)
+     - reported
+     - -9.61
+     -
+     - 11.61
+     - check
+   * - supply current after calibration (mA)
+     - 4
+     -
+     - 1.47
+     -
+     - check
+   * - transimpedance after its own trim, from a transient (dBohm)
+     - 72 to 76
+     - 73.04 fast
+     - 73.94
+     - 74.79 slow
+     - check
+   * - model bandwidth against the transistors (%)
+     - 10
+     - 0.12 cold
+     - 2.72
+     - 3.51 fast
+     - check
+
+The offset rows run the whole circuit with ``cal_sar`` in ``d_cosim``; the mismatch rows take 20 samples at tt with the sign-off's fixed seeds.
+
+Schematic
+~~~~~~~~~
+
+Every block is its schematic; ``tia_core`` carries no estimated wire load, since its drawing brings its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 10 12 8
+
+   * - figure
+     - limit
+     - min
+     - tt
+     - max
+     - run
+   * - transimpedance at 10 MHz (dBohm)
+     - 72 to 76
+     - 73.04 fast
+     - 73.94
+     - 74.80 slow
+     - views
+   * - -3 dB bandwidth (MHz)
+     - 120 (stretch 160)
+     - 155.7 slow
+     - 195.8
+     - 250.3 fast
+     - views
+   * - loop phase margin (deg)
+     - 45
+     - 59.5 fast
+     - 63.0
+     - 67.4 cold
+     - views
+   * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
+     - -40 (stretch -50)
+     - -68.5 fast
+     - -65.9
+     - -63.4 cold
+     - views
+   * - least Vds - Vdsat, 1.08 V, -20 C (mV)
+     - 0
+     - 45.3 cold
+     - 62.6
+     - 81.3 fast
+     - views
+   * - input noise, 1 to 120 MHz (nA rms)
+     - 60
+     - 40.8 cold
+     - 46.0
+     - 53.3 slow
+     - views
+   * - model bandwidth against the transistors (%)
+     - 10
+     - 1.76 tt
+     - 1.76
+     - 5.61 slow
+     - views
+
+The schematic misses the stretch bandwidth at slow (155.7 MHz against 160); the extraction meets it. The schematic's devices carry the kit's layout estimates (``pre_layout=1``), which the extraction replaces with drawn junctions.
+
+Model
+~~~~~
+
+Parameters fitted at each corner by the bench ``model`` to block simulations of the extracted core and the schematic blocks. On the schematic the model's bandwidth lies within 1.8 to 5.6 % of the transistors' (views).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 10 12 8
+
+   * - figure
+     - limit
+     - min
+     - tt
+     - max
+     - run
+   * - transimpedance at 10 MHz (dBohm)
+     - 72 to 76
+     - 73.04 fast
+     - 73.94
+     - 74.80 slow
+     - views
+   * - -3 dB bandwidth (MHz)
+     - 120
+     - 157.9 slow
+     - 198.1
+     - 251.4 fast
+     - views
+   * - input noise, 1 to 120 MHz (nA rms)
+     - 60
+     - 41.4 cold
+     - 46.7
+     - 54.0 slow
+     - views
+   * - THD, 40 uA p-p at 10 MHz, each corner's own supply and temperature (dBc)
+     -
+     - -80.5 fast
+     - -70.4
+     - -57.4 slow
+     - views
+   * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
+     - -40 (stretch -50)
+     - -64.5 tt
+     - -64.5
+     - -62.1 cold
+     - records
+   * - swing at which the output's upper peak reaches the level where its gain halves, mean max(30 uA, swing / 2) (uA p-p)
+     -
+     - 46.0 slow
+     - 78.7
+     - 112.1 fast
+     - records
+   * - largest residue after trim over 0 to 2 uA dark (mV)
+     - -12 to 12
+     - -1.07 fast
+     - -1.03
+     - -0.96 cold
+     - records
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 8
+
+   * - figure
+     - model
+     - extracted
+     - difference
+     - run
+   * - bandwidth at tt (MHz)
+     - 198.1
+     - 203.6
+     - -2.7 %
+     - views
+   * - noise at tt, 1 to 120 MHz (nA rms)
+     - 46.7
+     - 46.9
+     - -0.4 %
+     - views
+   * - THD at tt, 40 uA p-p, 1.08 V, -20 C (dBc)
+     - -64.5
+     - -66.5
+     - +2.0 dB
+     - records
+   * - THD at cold, 40 uA p-p (dBc)
+     - -62.1
+     - -63.9
+     - +1.7 dB
+     - records
+   * - residue after trim at tt, 0, 1 and 2 uA dark (mV)
+     - -0.93, -0.12, -0.35
+     - -0.60, -0.88, -0.07
+     - +0.33, -0.76, +0.28
+     - records
+
+The model's THD is 1.7 to 2.0 dB above the transistors' at the row's tone, all of it from the second harmonic: the static transfer about the tone's mean does not hold the distortion as the loop sees it at 10 MHz. The search ends on the largest code whose output lies at or below the reference, so the residue lies between one LSB below the reference and the reference itself, about -0.5 mV on average. The model's residue uses an ideal binary DAC with the measured mean LSB, so it may differ from the transistors by up to about one LSB at the output (1 mV); at 1 uA the two searches end one code apart.
+
+Comparator
+~~~~~~~~~~
+
+The comparator's input noise is an estimate: ngspice has no periodic noise analysis, so the bench ``model`` runs ``.noise`` on the preamplifier with the latch held in reset and refers its output noise over 1 kHz to 10 GHz to the input by the low-frequency gain. The latch's own noise is not in it. The estimate is 147 uV rms at fast, 175 at tt, 156 at cold and 214 at slow (views), against an LSB of about 1 mV at ``out``, so it moves a decision only within a fraction of an LSB of the reference.
+
+Logic
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 12
+
+   * - figure
+     - value
+     - limit
+   * - failed checks of the Verilator bench, 400 cases
+     - 0
+     - 0
+   * - unknown or floating output bits after reset in Icarus, 21 check points
+     - 0
+     - 0
+   * - routing violations in the OpenROAD flow
+     - 0
+     - 0
+   * - worst setup slack at slow (1.08 V, 125 C) with a 5% derate
+     - 3.853 ns, at the output code[5]
+     - 0 or more
+   * - worst hold slack at fast (1.32 V, -40 C) with a 5% derate
+     - 0.127 ns, code[5] to itself
+     - 0 or more
+   * - cells without fill
+     - 100, of which 21 flip-flops
+     -
+   * - die
+     - 99.84 by 98.28 um
+     -
+
+All from *check*. The kit's slow and fast Liberty views lie beyond the specification's temperature range, on the safe side.
+
+Curves
+------
+
+.. figure:: zt_corners.png
+
+   Transimpedance against frequency at the four corners: the model (lines) and the extracted core with the schematic blocks (points), from ``make curves``.
+
+.. figure:: thd_amplitude.png
+
+   THD against the swing of the 10 MHz photocurrent: the model at every corner (lines, each ending where the output's gain halves) and transistor points on the extracted core at tt and cold (1.08 V, -20 C) and at slow (1.08 V, 85 C), from ``make dynamic_range``. For swings above 60 uA p-p the mean follows the swing, so that the photocurrent never goes below zero.
+
+.. figure:: noise_density.png
+
+   Input-referred noise current density at the four corners: the model (lines) and ``.noise`` on the extracted core (points), from ``make curves``.
+
+.. figure:: offset_trim.png
+
+   Output offset before and after trim over the 20 mismatch samples at tt, 0 and 2 uA dark, on the extracted core with the logic, from the sign-off run of *check* (copied by ``make signoff_record``).
+
+.. figure:: calibration_residue.png
+
+   Residue after trim against dark current: the model at every corner (lines) and the extracted core with the logic at tt (points), from ``make calibration``.
+
+.. figure:: tia_core_layout.png
+
+   The drawn core, ``tia_core``, about 113 by 44 um (``layout/picture.py`` from the built GDS).

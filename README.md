@@ -17,28 +17,42 @@ The input pair is one row of 2 um fingers, interleaved A B B A with M1 at both e
 
 ## Results
 
-The figures below come from `signoff run signoff/anstil.toml` and `signoff run signoff/tia_core.toml` as `make check` runs them, on 2026-12-21. In every bench `tia_core` is the extraction of its drawn layout (Magic, wiring capacitance, `pre_layout=0` devices), and `bias_mirror`, `trim_dac` and `comparator` are schematics, which no layout is planned for yet. The sign-off's own table marks the rows of `signoff/anstil.toml` as met on the schematic because those three blocks are schematics in every bench. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives).
+The figures below come from `signoff run signoff/anstil.toml` and `signoff run signoff/tia_core.toml` as `make check` runs them, on 2026-12-22. In every bench `tia_core` is the extraction of its drawn layout (Magic, wiring capacitance, `pre_layout=0` devices), and `bias_mirror`, `trim_dac` and `comparator` are schematics, which no layout is planned for yet. The sign-off's own table marks the rows of `signoff/anstil.toml` as met on the schematic because those three blocks are schematics in every bench. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). The model column gives the least and greatest figure of the Python model over the same corners, fitted by the bench `model` to block runs on the extracted core (`runs/views.txt` from `make views`, and `runs/dynamic_range.csv` and `runs/calibration.csv` for THD at 1.08 V and -20 C and the residue). `doc/datasheet.rst` has the schematic's figures beside these.
 
-| row | limit | min | tt | max | worst at | view |
-|---|---|---|---|---|---|---|
-| transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.04 | 73.94 | 74.80 | fast | core extracted |
-| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 161.5 | 203.6 | 260.5 | slow | core extracted |
-| loop phase margin (deg) | 45 or more | 55.1 | 58.6 | 63.1 | fast | core extracted |
-| THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -69.3 | -66.5 | -63.9 | cold | core extracted |
-| least Vds - Vdsat at 1.08 V, -20 C (mV) | 0 or more | 45.3 | 62.6 | 81.3 | cold | core extracted |
-| input noise current, 1 to 120 MHz (nA rms) | 60 or less | 39.8 | 44.9 | 52.0 | slow | core extracted |
-| offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.89 | -0.60, -0.07 | -0.07 | cold, 0 uA | core extracted, with the logic |
-| offset after trim under mismatch, mean and 3 sigma (mV) | -12 to 12 | -8.69 | | 7.72 | tt, 0 uA | core extracted, with the logic, 20 samples |
-| offset before trim under mismatch (mV) | reported | -9.61 | | 11.61 | | core extracted, with the logic, 20 samples |
-| supply current after calibration (mA) | 4 or less | | 1.47 | | tt | core extracted, with the logic |
-| transimpedance of the whole circuit after its own trim (dBohm) | 72 to 76 | 73.04 | 73.94 | 74.79 | fast | core extracted, with the logic |
-| bandwidth of the drawn core alone (MHz) | 120 or more | 160.9 | 202.6 | 259.6 | slow | extracted (`signoff/tia_core.toml`) |
+| row | limit | min | tt | max | worst at | view | model |
+|---|---|---|---|---|---|---|---|
+| transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.04 | 73.94 | 74.80 | fast | core extracted | 73.04 to 74.80 |
+| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 161.5 | 203.6 | 260.5 | slow | core extracted | 157.9 to 251.4 |
+| loop phase margin (deg) | 45 or more | 55.1 | 58.6 | 63.1 | fast | core extracted | |
+| THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -69.3 | -66.5 | -63.9 | cold | core extracted | -64.5 at tt, -62.1 at cold |
+| least Vds - Vdsat at 1.08 V, -20 C (mV) | 0 or more | 45.3 | 62.6 | 81.3 | cold | core extracted | |
+| input noise current, 1 to 120 MHz (nA rms) | 60 or less | 41.6 | 46.9 | 54.6 | slow | core extracted | 41.4 to 54.0 |
+| offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.89 | -0.60, -0.07 | -0.07 | cold, 0 uA | core extracted, with the logic | -1.07 to 0 over 0 to 2 uA |
+| offset after trim under mismatch, mean and 3 sigma (mV) | -12 to 12 | -8.69 | | 7.72 | tt, 0 uA | core extracted, with the logic, 20 samples | |
+| offset before trim under mismatch (mV) | reported | -9.61 | | 11.61 | | core extracted, with the logic, 20 samples | |
+| supply current after calibration (mA) | 4 or less | | 1.47 | | tt | core extracted, with the logic | |
+| transimpedance of the whole circuit after its own trim (dBohm) | 72 to 76 | 73.04 | 73.94 | 74.79 | fast | core extracted, with the logic | |
+| bandwidth of the drawn core alone (MHz) | 120 or more | 160.9 | 202.6 | 259.6 | slow | extracted (`signoff/tia_core.toml`) | |
+| model bandwidth against the transistors (%) | 10 or less | 0.12 | 2.72 | 3.51 | fast | model against core extracted | |
+| failed checks of the logic bench | 0 | | 0 | | | RTL, Verilator, 400 cases | |
+| unknown output bits after reset | 0 | | 0 | | | RTL, Icarus | |
+| routing violations of the logic | 0 | | 0 | | | OpenROAD flow, routed | |
+| worst setup slack, slow and fast, 5% derate (ns) | 0 or more | | 3.853 | | slow | OpenROAD flow, routed | |
+| worst hold slack, slow and fast, 5% derate (ns) | 0 or more | | 0.127 | | fast | OpenROAD flow, routed | |
 
-`signoff run signoff/tia_core.toml` ends SIGNOFF PASS: zero errors in the kit's KLayout DRC deck, an LVS match in netgen, and the row `bw` met on the extraction at every corner. Three planted faults are caught: the Miller capacitor returned to vss in the schematic and the drawing (`pm`, in `signoff/anstil.toml`), the drains of M1 wired to `x2` (LVS), and a split pair row (the matching test). `signoff run signoff/anstil.toml` ends SIGNOFF OPEN, with only the rows of the model, the logic bench and the logic's flow open.
+Both configurations end SIGNOFF PASS. `signoff run signoff/tia_core.toml` finds zero errors in the kit's KLayout DRC deck, an LVS match in netgen, and the row `bw` met on the extraction at every corner. Five planted faults are caught:
 
-The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` with the core extracted. Every row is met there. The least phase margin is 49.5 degrees, at ss, 1.08 V, 85 C with best-case passives, and the most noise is 53.8 nA at the same corner.
+| fault | slip | caught by |
+|---|---|---|
+| `miller_to_ground` | the Miller capacitor returned to vss, in the schematic and the drawing | `pm`, 38.6 deg at fast |
+| `cf_half_value` | Cf sized at 100 fF, in the schematic and the drawing | `pm`, 37.9 deg at fast; the model's bandwidth moves with it, from 198.1 to 271.2 MHz at tt (the bench `model` at tt on a copy with the patch applied and the layout redrawn, against 301.7 MHz on its transistors) |
+| `pair_drain_on_x2` | the drains of M1 wired to `x2` in the drawing | LVS of `signoff/tia_core.toml` |
+| `split_pair_row` | the pair row drawn A A A A B B B B | the matching test |
+| `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
 
-The model's bandwidth, the logic's own bench and reset test, and the OpenROAD flow of the logic are not built yet, and stand in `signoff/pending` with every other part still to come.
+The model's THD at the row's tone is 2.0 dB above the transistors' at tt and 1.7 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 46 uA p-p, and the transistors give -58.4 dBc at the 40 uA tone and -51.3 dBc at 60 uA.
+
+The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` with the core extracted. Every row is met there. CROSSINGS_SENTENCE
 
 ## Layout
 
@@ -79,20 +93,67 @@ Every MOS device is given with as=0, so the kit computes its junction areas from
 
 The calibration takes 13 clock cycles from the first edge after `en`: two synchroniser cycles, one start cycle, four settling cycles and six bit cycles. `done` rises 640 ns after `en` in the cal bench. The residual offset is read exactly 1 us after `en`, and the untrimmed offset in the last settling cycle.
 
+## Model
+
+`anstil/model.py` is the front end in equations: the closed loop from a two-pole op-amp with its zero and output impedance, Rf, Cf and Cin; the input noise from Rf, the op-amp's input voltage noise across Cin and Cf, and the DAC and its source; HD2 and HD3 from the coefficients of the op-amp's static transfer divided by the loop gain at the tone; and the residue of the 6-bit search against dark current. The bench `model` (`anstil/model_bench.py`, decks in `benches/model/`) runs at each corner on the same netlists as the other benches: the op-amp's open loop, its noise and a DC sweep of its transfer, the DAC's steps and the comparator's balance point. It fits the model's parameters to them, runs the model, runs the transistor .ac of the whole front end, and prints `bw_error_pct` with the model's own figures. It also prints an estimate of the comparator's input noise from `.noise` on its preamplifier with the latch in reset, since ngspice has no periodic noise analysis (147 to 214 uV rms over the corners; the latch's own noise is not in it). The model's equations and fit are in `doc/design_notes.rst`.
+
+The records of the dynamic range and the calibration are make targets outside CI, and their CSVs under `runs/` say which commands made them, failed runs included:
+
+| target | record | contents |
+|---|---|---|
+| `make dynamic_range` | `runs/dynamic_range.csv` | THD, HD2 and HD3 of the model against the swing from 1 uA p-p to the output's headroom at every corner, and transistor points at 10 to 80 uA p-p at tt and cold (1.08 V, -20 C) and slow (1.08 V, 85 C) with the model beside them |
+| `make calibration` | `runs/calibration.csv` | the model's residue at 201 dark currents from 0 to 2 uA at every corner, and the whole circuit with the logic at 0, 0.5, 1, 1.5 and 2 uA at tt |
+| `make curves` | `runs/zt_curves.csv`, `runs/noise_density.csv` | Zt and the input noise density against frequency at every corner, model and transistors |
+| `make views` | `runs/views.txt` | the short benches and the model at every corner on the extracted core and on the schematic |
+| `make signoff_record` | `runs/signoff_values.csv` | the offset before and after trim of every mismatch sample of the last `make check` |
+
+`make plots` draws the datasheet's curves from `runs/` with `doc/plots.py`, and `make records` makes all of these in turn.
+
+## Logic
+
+`cal_sar` (`rtl/cal_sar.sv`) has its own bench, `benches/logic/cal_sar_bench.sv`, which runs in Verilator around a behavioural model of the loop (out - ref = Rf (Idark + Idac - 7 uA) + Vos, and a comparator with its own offset). Over 400 cases with fixed seeds (op-amp offsets of up to 25 mV, comparator offsets of up to 7 mV, dark currents of 0 to 2 uA, `en` at any phase of the clock, one case in ten aborted) it checks the final code against the code that an exact search reaches and against the best code within one LSB, `done` on the 13th rising edge after `en`, `en_cmp` from the 3rd to the 12th, the code held after `done`, and the code 100000 with `done` and `en_cmp` low while `en` is low. The reset test, `benches/logic/cal_sar_reset.sv`, runs in Icarus: it clocks with `en` low first, since the flops start unknown, and counts unknown or floating output bits at 21 points. `python3 -m anstil.logic_bench` builds and runs both (the bench `logic`, about 6 s).
+
+## OpenROAD flow of the logic
+
+`flow/run.sh` takes `cal_sar` from `rtl/cal_sar.sv` to a routed GDS in OpenROAD-flow-scripts (`$FLOW_HOME`) on the ihp-sg13g2 platform, with `flow/config.mk` and `flow/constraint.sdc`. It starts from an empty `build/flow`, where every result, log and report stays. It then reads the flow's own final reports with `python3 -m anstil.flow_report build/flow` and prints `route_violations`, `setup_slack_ns` and `hold_slack_ns`, each checked against the flow's metrics. It is the bench `flow` of `signoff/anstil.toml`, run once, because the flow times the slow and fast corners itself. One run takes about 45 s of wall time on two threads (`NUM_CORES`, default 2).
+
+| setting | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | typedef enum and always_ff |
+| CORNERS | slow (1.08 V, 125 C), fast (1.32 V, -40 C) | the stock flow repairs one corner; the kit's views lie beyond the specification's range |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold repair leaves a margin at the fast corner |
+| DIE_AREA, CORE_AREA | 99.84 by 98.28 um, core 134 sites by 16 rows | room for the platform's TopMetal ring and stripes; corners on whole sites and rows |
+| MAKE_TRACKS | 0.48 um across, 0.42 um up, Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | with the tracks above |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells hold transistors that the final netlist leaves out |
+
+| constraint | value |
+|---|---|
+| clk | 50 ns (20 MHz), uncertainty 0.25 ns setup and 0.05 ns hold, driven by sg13g2_buf_1 |
+| derate | 0.95 early, 1.05 late, on cells and wires |
+| decision | 0.3 to 5 ns after the falling edge, while the comparator strobes |
+| en | asynchronous: at most 5 ns to the synchroniser, no hold check |
+| code, en_cmp, done | valid within 5 ns of the rising edge, 10 fF each |
+
+The routed block has 100 cells without fill (21 flip-flops) on a die of 99.84 by 98.28 um. Both corners use the platform's one set of wire parasitics. The pins lie where the flow put them; their placement against the analog blocks is not done.
+
 ## Tools
 
 | tool | use |
 |---|---|
 | ngspice 45 with XSPICE and `vlnggen` | every bench, and the logic's co-simulation |
-| Verilator | builds the co-simulation library of cal_sar |
+| Verilator | builds the co-simulation library of cal_sar, and runs the logic's self-checking bench |
+| Icarus Verilog | the logic's reset test |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts (ihp-sg13g2 platform) | synthesis, placement and routing of cal_sar |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models, rppd, cap_cmim, sg13g2_buf_1 |
 | Magic with the kit's device generators | draws `tia_core` from `layout/tia_core.py`, and extracts it for LVS |
 | netgen | LVS of the drawn core |
 | KLayout, and its Python module | the kit's DRC deck; EXTBlock over the rppd bodies, the matching test and the layout picture |
-| Python 3 with NumPy, pytest and klayout | THD, saturation and matching measurements and their tests |
+| Python 3 with NumPy, pytest, klayout and matplotlib | the model, the THD, saturation and matching measurements, the flow's report reader, the records and the plots, and their tests |
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to the specification |
 
-Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every part is built the run ends SIGNOFF OPEN or FAIL, and `signoff/pending` says what is open.
+`signoff` is a tool that the project needs: it is installed on the machine, and the project does not build or change it. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. `signoff/pending` lists every figure or part not yet met, and is empty now.
 
 ## Commands
 
@@ -108,7 +169,7 @@ The tests (the layout and the co-simulation library from source, the unit tests,
 
     make check
 
-`.ci/run` installs what the tests need and then calls `make check`. The block benches outside the sign-off are `make comparator` and `make trim_dac`. `make crossings` runs each block's shortest bench once at the crossings of the ranges and writes `runs/crossings.md`. It runs outside CI.
+`.ci/run` installs what the tests need and then calls `make check`. The block benches outside the sign-off are `make comparator` and `make trim_dac`; `make logic` runs the logic's bench and reset test, and `make flow` the OpenROAD flow. `make crossings` runs each block's shortest bench once at the crossings of the ranges and writes `runs/crossings.md`, and `make records` writes the records of the model and the datasheet's curves. Both run outside CI.
 
 ## Run times
 
