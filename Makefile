@@ -122,7 +122,7 @@ RECORD_WRITE = $(PYTHON) -m anstil.records
 
 .PHONY: record_models dynamic_range calibration curves signoff_record plots records
 
-records: dynamic_range calibration curves signoff_record plots
+records: dynamic_range calibration curves views fault_model signoff_record plots
 
 record_models: layout
 	rm -rf $(RECORDS)/model $(RECORDS)/model_low
@@ -171,6 +171,29 @@ views: layout
 	  echo "# ran: $(VIEW_EXTRACTED)"; echo "# ran: $(VIEW_SCHEMATIC)"; \
 	  echo "[extracted]"; cat $(RECORDS)/extracted.log; echo "[schematic]"; cat $(RECORDS)/schematic.log; } > runs/views.txt; \
 	exit $$status
+
+# The model at every corner on a copy of the tracked sources with the Cf fault planted and the layout redrawn,
+# which shows the fault moving the model's figures.
+FAULT_COPY := $(RECORDS)/cf_half_value
+FAULT_MODEL = $(SIGNOFF) sim $(CONFIG) model --corner tt,slow,cold,fast -j 2 --out build/fault_model
+
+.PHONY: fault_model
+fault_model:
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY) runs
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/cf_half_value.patch && $(MAKE) layout > layout.log 2>&1
+	# signoff sim exits 1 when a row misses, as model_bw may under the fault, so the record keeps its exit
+	# status and the target fails only when a corner printed no model figures.
+	status=0; (cd $(FAULT_COPY) && $(FAULT_MODEL) > model.log 2>&1) || status=$$?; \
+	{ echo "# made by: make fault_model"; echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "# view: model and transistors on the extracted core of a copy with tests/faults/cf_half_value.patch applied"; \
+	  echo "# ran: patch -p1 < tests/faults/cf_half_value.patch; make layout; $(FAULT_MODEL)"; \
+	  echo "# exit status of signoff sim: $$status"; \
+	  cat $(FAULT_COPY)/model.log; } > runs/fault_model.txt; \
+	for corner in tt slow cold fast; do \
+	  grep -q "^model $$corner: .*bw_mhz=" runs/fault_model.txt || { echo "no model figures at $$corner" >&2; exit 1; }; \
+	done
 
 # The figures of the last make check, copied so that the plots draw from runs/ alone.
 signoff_record:

@@ -245,6 +245,11 @@ Transfer sweep at a tight tolerance
 
 With ``reltol=1e-9`` from the start, the operating point failed after 50 s ("Transient op failed"). The deck now finds it at the usual tolerance, then sweeps at ``reltol=1e-6``. The fit's residual is 7 nV rms.
 
+Model under the Cf fault
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Cf at half its value (the planted fault ``cf_half_value``) the response peaks, and the model's bandwidth rises with the transistors' but agrees less well: 271.2 against 301.7 MHz at tt, 8.6 to 14.8 % apart over the corners (``make fault_model``). The fit runs only up to the loop's crossover, and with the peaking more of the response lies above it; we have not traced the difference further. The design as built peaks by 0.13 dB at most, where the model agrees within 3.5 %.
+
 Noise bench stopped short of 120 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

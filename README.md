@@ -45,7 +45,7 @@ Both configurations end SIGNOFF PASS. `signoff run signoff/tia_core.toml` finds 
 | fault | slip | caught by |
 |---|---|---|
 | `miller_to_ground` | the Miller capacitor returned to vss, in the schematic and the drawing | `pm`, 38.6 deg at fast |
-| `cf_half_value` | Cf sized at 100 fF, in the schematic and the drawing | `pm`, 37.9 deg at fast; the model's bandwidth moves with it, from 198.1 to 271.2 MHz at tt (the bench `model` at tt on a copy with the patch applied and the layout redrawn, against 301.7 MHz on its transistors) |
+| `cf_half_value` | Cf sized at 100 fF, in the schematic and the drawing | `pm`, 37.9 deg at fast; the model's bandwidth moves with it, from 198.1 to 271.2 MHz at tt, against 301.7 MHz on the transistors (`make fault_model`, `runs/fault_model.txt`) |
 | `pair_drain_on_x2` | the drains of M1 wired to `x2` in the drawing | LVS of `signoff/tia_core.toml` |
 | `split_pair_row` | the pair row drawn A A A A B B B B | the matching test |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
@@ -105,6 +105,7 @@ The records of the dynamic range and the calibration are make targets outside CI
 | `make calibration` | `runs/calibration.csv` | the model's residue at 201 dark currents from 0 to 2 uA at every corner, and the whole circuit with the logic at 0, 0.5, 1, 1.5 and 2 uA at tt |
 | `make curves` | `runs/zt_curves.csv`, `runs/noise_density.csv` | Zt and the input noise density against frequency at every corner, model and transistors |
 | `make views` | `runs/views.txt` | the short benches and the model at every corner on the extracted core and on the schematic |
+| `make fault_model` | `runs/fault_model.txt` | the bench `model` at every corner on a copy with the planted Cf fault, whose figures the fault moves |
 | `make signoff_record` | `runs/signoff_values.csv` | the offset before and after trim of every mismatch sample of the last `make check` |
 
 `make plots` draws the datasheet's curves from `runs/` with `doc/plots.py`, and `make records` makes all of these in turn.
