@@ -9,7 +9,8 @@ trim dac transfer, bias and noise
 * SUPPLY AND BIAS CURRENT
 vsupply vdd 0 {vdd}
 ibench vdd ibias dc 20u
-rbench ibias 0 1meg
+* The 1 Mohm is the source's own resistance, across it as in the front-end benches.
+rbench vdd ibias 1meg
 
 * ENABLE
 venable enable_source 0 dc {vdd} pulse(0 {vdd} 100n 0.5n 0.5n 10u 20u)

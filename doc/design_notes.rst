@@ -111,7 +111,7 @@ M6 with 35 fingers gave 0.6 degrees more, but its margin at cold fell from 45 to
 DAC bias settled too late after enable
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 4 uA dbias branch charged the 63 unit gates (about 4 pF) through a diode of 21 units and took 270 to 384 ns to settle within half an LSB, slowest at slow. A 12 uA branch into a diode of 63 units settles in 138 to 195 ns at every corner and crossing, well before the first evaluation at 325 ns or later.
+The 4 uA dbias branch charged the 63 unit gates (about 4 pF) through a diode of 21 units and took 270 to 384 ns to settle within half an LSB, slowest at slow. A 12 uA branch into a diode of 63 units settles in 134 to 191 ns at every corner and crossing, well before the first evaluation at 325 ns or later.
 
 No cascode on the 14 uA mirror
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -188,6 +188,11 @@ The mirror node loaded by its neighbours
 
 The first drawn core lost about 4 degrees of phase margin against the schematic (49.6 against 53.6 degrees at tt, ``signoff sim`` of ``loop`` on the extraction). Removing the extracted capacitors of one net at a time showed that most of it came from the mirror node ``x1`` (24.6 fF of wiring against 3 fF estimated, 3.5 degrees), coupled to ``x2``, ``tail`` and ``vdd``. Spacing the tail and ``x2`` tracks 0.4 um from the ``x1`` track over the pair gained 0.4 degrees. The rest was taken up on the schematic, which is now tuned against the extraction.
 
+DAC bench bled the bias current to ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC's own bench (``make trim_dac``) put the 1 Mohm of its 20 uA bias source from ``ibias`` to ground, so the mirror received about 19.7 uA, while the front-end benches put it across the source and feed about 20.6 uA. The model's DAC deck, which follows the front end, read an LSB of 209 nA at tt where the DAC bench read 200 nA. The DAC bench now puts the resistor across the source, as the front end does. Its figures moved by about 5 %: source 6.55 to 8.76 uA and full scale 11.1 to 15.1 uA over the corners and crossings, settling 134 to 191 ns, and the least output margin 7.2 mV at ff, 1.08 V, 85 C with best-case passives (``make trim_dac``, ``make crossings``). No row of the sign-off used that bench.
+
 Model notes
 -----------
 
@@ -253,7 +258,7 @@ With Cf at half its value (the planted fault ``cf_half_value``) the response pea
 Noise bench stopped short of 120 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's noise over 1 to 120 MHz came out 4 % above the noise bench at every corner. The bench's sweep of 50 points a decade with a stop at 120 MHz ended at its last point below the stop, 114.8 MHz, so ``in_rms_na`` left out the top of the band. Its stop is now 121 MHz, which ends the sweep at 120.2 MHz and keeps the spot densities at their sweep indices. At slow the bench now reads 54.6 nA, against 52.0 nA before, under the specification's 60 nA.
+The model's noise over 1 to 120 MHz came out 4 % above the noise bench at every corner. The bench's sweep of 50 points a decade with a stop at 120 MHz ended at its last point below the stop, 114.8 MHz, so ``in_rms_na`` left out the top of the band. Its stop is now 121 MHz, which ends the sweep at 120.2 MHz and keeps the spot densities at their sweep indices. At slow the bench now reads 54.6 nA, against 52.0 nA before, and at the worst crossing (ss, 1.08 V, 85 C, best-case passives) 56.1 nA, under the specification's 60 nA.
 
 Logic notes
 -----------
@@ -286,7 +291,7 @@ Open against the budgets
 
 These figures miss a budget of the architecture but no row of the specification. The DAC figures come from ``make trim_dac`` at tt, slow, cold and fast and from ``make crossings``, on the schematic. The wiring figures come from ``signoff extract signoff/tia_core.toml tia_core`` of the drawn core.
 
-- The fixed source runs from 6.26 to 8.31 uA and the DAC full scale from 10.7 to 14.4 uA over the corners, against 7 and 12 uA. The 14 uA mirror of nbias in ``bias_mirror`` has its drain at pbias while its diode sits at 0.28 to 0.37 V, and at L of 1 um its DIBL moves the ratio from 0.645 to 0.844. A cascode does not fit under pbias at slow (see above). The trim range still covers every offset met at the corners and crossings.
+- The fixed source runs from 6.55 to 8.76 uA and the DAC full scale from 11.1 to 15.1 uA over the corners and crossings, against 7 and 12 uA. The 14 uA mirror of nbias in ``bias_mirror`` has its drain at pbias while its diode sits at 0.28 to 0.37 V, and at L of 1 um its DIBL moves the ratio from 0.645 to 0.844. A cascode does not fit under pbias at slow (see above). The trim range still covers every offset met at the corners and crossings.
 - The DAC and the fixed source give 19 to 21 nA rms of noise from 1 to 120 MHz against 13 nA.
 - The input pair runs at 50 uA a side (gm1 0.70 mS) instead of 35 uA, to bring the op-amp's noise down, at a cost of 30 uA of supply. The front end's noise is above the 35 nA budget at every corner, and under the 60 nA limit.
 - The extracted wiring is 31.6 fF on ``in`` and 48.7 fF on ``out``, against 10 to 20 fF and 20 to 30 fF. On ``out`` most of it (29.7 fF) is Metal1 between the interleaved drain and source strips of M6's 45 fingers. On ``in`` it is the gate pads of the 24 pair fingers and the route to the strips (16.2 fF to vss, 7.8 fF to the tail track, which follows ``in``). The mirror node ``x1`` carries 24.5 fF and ``x2`` 54.3 fF. The phase margin was taken back on the schematic (see above).

@@ -113,11 +113,11 @@ Repairs of the first cut
      - Cc from 97 to 64 fF, Rz from 1.35 to 7.8 kohm (a left-half-plane zero near 320 MHz), the mirror at 0.2 um. Rz was sized on the extraction, which costs about 4 degrees against the schematic.
      - ``pm`` at the four corners in ``signoff run``; ``make crossings`` (``runs/crossings.md``) on the extraction.
    * - DAC bias settled 270 to 384 ns after ``en``, against a first evaluation about 325 ns after ``en`` at the earliest.
-     - The dbias branch runs at 12 uA into a 63-unit diode, and settles in 138 to 195 ns at every corner and crossing. ``cal_sar`` is unchanged (``done`` 640 ns after ``en``), and the untrimmed reading at 424 ns is more than 100 ns after the bias has settled.
+     - The dbias branch runs at 12 uA into a 63-unit diode, and settles in 134 to 191 ns at every corner and crossing. ``cal_sar`` is unchanged (``done`` 640 ns after ``en``), and the untrimmed reading at 424 ns is more than 100 ns after the bias has settled.
      - ``make trim_dac`` (``settle_from_enable_ns`` at tt, slow, cold and fast) and ``make crossings``.
-   * - Fixed source of 6.26 to 8.31 uA and DAC full scale of 10.7 to 14.3 uA over the corners.
+   * - Fixed source of 6.55 to 8.76 uA and DAC full scale of 11.1 to 15.1 uA over the corners and crossings.
      - No cascode. pbias sits at 0.235 V at ss, 1.08 V and 85 C, which leaves no room for two saturation voltages under it. The trim range still covers every offset seen.
      - ``make trim_dac``; ``offset`` and ``offset_mismatch`` in ``signoff run``.
-   * - Noise of 51.8 nA at ss, 1.08 V, 85 C with best-case passives.
-     - Kept under 60 nA on the extraction at every corner and crossing.
+   * - Noise of 51.8 nA at ss, 1.08 V, 85 C with best-case passives, read over 1 to 114.8 MHz, where the noise bench's sweep then ended.
+     - Kept under 60 nA on the extraction at every corner and crossing. Over the whole band of 1 to 120 MHz it is 56.1 nA there, the most of any corner or crossing.
      - ``noise`` in ``signoff run``; ``make crossings``.

@@ -52,7 +52,7 @@ Both configurations end SIGNOFF PASS. `signoff run signoff/tia_core.toml` finds 
 
 The model's THD at the row's tone is 2.0 dB above the transistors' at tt and 1.7 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 46 uA p-p, and the transistors give -58.4 dBc at the 40 uA tone and -51.3 dBc at 60 uA.
 
-The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` with the core extracted. Every row is met there. CROSSINGS_SENTENCE
+The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` with the core extracted. Every row is met there. The least phase margin is 49.5 degrees and the most noise 56.1 nA, both at ss, 1.08 V, 85 C with best-case passives.
 
 ## Layout
 
