@@ -200,8 +200,8 @@ The model (``anstil/model.py``) treats the op-amp as a Thevenin source with the 
 
 - A(s) = A0 (1 - s/z) / ((1 + s/p1)(1 + s/p2)) and Zo(s) = Ro (1 + s/zo) / ((1 + s/p1)(1 + s/p2)).
 - The node equation at ``in`` gives Zt = (A Zf - Zo) / (1 + A + s Cin (Zf + Zo)), with Zf = Rf / (1 + s Rf Cf). The loop gain is T = A / (1 + s Cin (Zf + Zo)), and the band edge lies 3 dB below Zt at 10 MHz.
-- The input noise is i^2 = 4kT/Rf + en(f)^2 |1/Zf + s Cin|^2 + idac(f)^2, each density as white^2 (1 + corner/f), over 1 to 120 MHz.
-- The static transfer y = a1 e + a2 e^2 + a3 e^3 about the tone's mean output gives HD2 = a2 Y / (2 a1^2 |1 + T|) and HD3 = |a3 - 2 a2^2 T / (a1 (1 + T))| Y^2 / (4 a1^3 |1 + T|), with T at 10 MHz and Y = 20 uA |Zt|. The headroom is the peak-to-peak current at which the output's upper peak reaches the level where the incremental gain has halved.
+- The input noise is ``i^2 = 4kT/Rf + en(f)^2 |1/Zf + s Cin|^2 + idac(f)^2``, each density as ``white^2 (1 + corner/f)``, over 1 to 120 MHz.
+- The static transfer y = a1 e + a2 e^2 + a3 e^3 about the tone's mean output gives ``HD2 = a2 Y / (2 a1^2 |1 + T|)`` and ``HD3 = |a3 - 2 a2^2 T / (a1 (1 + T))| Y^2 / (4 a1^3 |1 + T|)``, with T at 10 MHz and ``Y = 20 uA |Zt|``. The headroom is the peak-to-peak current at which the output's upper peak reaches the level where the incremental gain has halved.
 - The residue is out - ref = Rf (Idark + code LSB - Isource) + Vos after a 6-bit search in which a decision of 1 clears the trial bit, as in ``cal_sar``.
 
 The bench (``anstil/model_bench.py``) runs four block decks at each corner on the extracted core and the schematic blocks:
