@@ -57,7 +57,7 @@ search         6       one decision a cycle, MSB first; a decision of 1 (out abo
 hold           \-      ``done`` high 13 rising edges after ``en``, comparator off, code held
 =============  ======  =====================================================================
 
-``done`` rose 640 ns after ``en`` in the cal bench. The residual offset is read exactly 1 us after ``en``.
+``done`` rose 640 ns after ``en`` in the cal bench (tt, 0 uA dark, extracted core with the logic, in *check*). The residual offset is read exactly 1 us after ``en``.
 
 Results
 -------

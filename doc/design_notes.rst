@@ -250,6 +250,16 @@ Transfer sweep at a tight tolerance
 
 With ``reltol=1e-9`` from the start, the operating point failed after 50 s ("Transient op failed"). The deck now finds it at the usual tolerance, then sweeps at ``reltol=1e-6``. The fit's residual is 7 nV rms.
 
+Comparator noise referred to its input over the whole band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first estimate of the comparator's noise integrated ngspice's input-referred density from 1 kHz to 10 GHz and gave 907 uV rms at tt. Above the preamplifier's pole the density is divided by a falling gain and grows without bound, so the integral measured the sweep's end. The deck now integrates the output noise over the band and divides it by the gain at 1 kHz, which gives 175 uV rms at tt.
+
+Records took the corner from the deck's title
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``make dynamic_range`` marked every transistor point at cold as failed, because its writer read the corner from the run deck's title, which names the process (ss), shared by slow and cold. The writer now takes the corner from the run folder's name, and was rerun over the same run folders.
+
 Model under the Cf fault
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -82,7 +82,7 @@ A third review took the specification, the plan, the locked limits and the first
      - Once every bench simulates the extracted core, a fault that patches only the schematic extracts the unchanged GDS, so it is no longer caught.
      - high
      - The Miller fault patches ``cells/tia_opamp.spice`` and ``layout/tia_core.py`` alike (the tab under Cc lands on the vss line of M7) and rebuilds the layout with ``make layout``. It was regenerated against the schematic without wire loads.
-     - ``faults`` check of ``signoff run`` on ``signoff/anstil.toml``, fault ``miller_to_ground`` against ``pm``.
+     - ``faults`` check of ``signoff run`` on ``signoff/anstil.toml``: faults ``miller_to_ground`` and ``cf_half_value`` (Cf at 100 fF in the schematic and the drawing, also with ``build = "make layout"``), both against ``pm``.
    * - LR2
      - Kind ``models`` checks no DRC or LVS, and in a fresh clone the GDS does not exist until the script runs.
      - high

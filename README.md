@@ -50,7 +50,7 @@ Both configurations end SIGNOFF PASS. `signoff run signoff/tia_core.toml` finds 
 | `split_pair_row` | the pair row drawn A A A A B B B B | the matching test |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
 
-The model's THD at the row's tone is 2.0 dB above the transistors' at tt and 1.7 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 46 uA p-p, and the transistors give -58.4 dBc at the 40 uA tone and -51.3 dBc at 60 uA.
+The model's THD at the row's tone is 2.0 dB above the transistors' at tt and 1.7 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 46 uA p-p, and the extracted core gives -58.4 dBc at the 40 uA tone and -51.3 dBc at 60 uA (the same record).
 
 The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` with the core extracted. Every row is met there. The least phase margin is 49.5 degrees and the most noise 56.1 nA, both at ss, 1.08 V, 85 C with best-case passives.
 
@@ -95,7 +95,7 @@ The calibration takes 13 clock cycles from the first edge after `en`: two synchr
 
 ## Model
 
-`anstil/model.py` is the front end in equations: the closed loop from a two-pole op-amp with its zero and output impedance, Rf, Cf and Cin; the input noise from Rf, the op-amp's input voltage noise across Cin and Cf, and the DAC and its source; HD2 and HD3 from the coefficients of the op-amp's static transfer divided by the loop gain at the tone; and the residue of the 6-bit search against dark current. The bench `model` (`anstil/model_bench.py`, decks in `benches/model/`) runs at each corner on the same netlists as the other benches: the op-amp's open loop, its noise and a DC sweep of its transfer, the DAC's steps and the comparator's balance point. It fits the model's parameters to them, runs the model, runs the transistor .ac of the whole front end, and prints `bw_error_pct` with the model's own figures. It also prints an estimate of the comparator's input noise from `.noise` on its preamplifier with the latch in reset, since ngspice has no periodic noise analysis (147 to 214 uV rms over the corners; the latch's own noise is not in it). The model's equations and fit are in `doc/design_notes.rst`.
+`anstil/model.py` is the front end in equations: the closed loop from a two-pole op-amp with its zero and output impedance, Rf, Cf and Cin; the input noise from Rf, the op-amp's input voltage noise across Cin and Cf, and the DAC and its source; HD2 and HD3 from the coefficients of the op-amp's static transfer divided by the loop gain at the tone; and the residue of the 6-bit search against dark current. The bench `model` (`anstil/model_bench.py`, decks in `benches/model/`) runs at each corner on the same netlists as the other benches: the op-amp's open loop, its noise and a DC sweep of its transfer, the DAC's steps and the comparator's balance point. It fits the model's parameters to them, runs the model, runs the transistor .ac of the whole front end, and prints `bw_error_pct` with the model's own figures. It also prints an estimate of the comparator's input noise from `.noise` on its preamplifier with the latch in reset, since ngspice has no periodic noise analysis (147 to 214 uV rms over the corners on the extracted core, `make views` in `runs/views.txt`; the latch's own noise is not in it). The model's equations and fit are in `doc/design_notes.rst`.
 
 The records of the dynamic range and the calibration are make targets outside CI, and their CSVs under `runs/` say which commands made them, failed runs included:
 
@@ -112,7 +112,7 @@ The records of the dynamic range and the calibration are make targets outside CI
 
 ## Logic
 
-`cal_sar` (`rtl/cal_sar.sv`) has its own bench, `benches/logic/cal_sar_bench.sv`, which runs in Verilator around a behavioural model of the loop (out - ref = Rf (Idark + Idac - 7 uA) + Vos, and a comparator with its own offset). Over 400 cases with fixed seeds (op-amp offsets of up to 25 mV, comparator offsets of up to 7 mV, dark currents of 0 to 2 uA, `en` at any phase of the clock, one case in ten aborted) it checks the final code against the code that an exact search reaches and against the best code within one LSB, `done` on the 13th rising edge after `en`, `en_cmp` from the 3rd to the 12th, the code held after `done`, and the code 100000 with `done` and `en_cmp` low while `en` is low. The reset test, `benches/logic/cal_sar_reset.sv`, runs in Icarus: it clocks with `en` low first, since the flops start unknown, and counts unknown or floating output bits at 21 points. `python3 -m anstil.logic_bench` builds and runs both (the bench `logic`, about 6 s).
+`cal_sar` (`rtl/cal_sar.sv`) has its own bench, `benches/logic/cal_sar_bench.sv`, which runs in Verilator around a behavioural model of the loop (out - ref = Rf (Idark + Idac - 7 uA) + Vos, and a comparator with its own offset). Over 400 cases with fixed seeds (op-amp offsets of up to 25 mV, comparator offsets of up to 7 mV, dark currents of 0 to 2 uA, `en` at any phase of the clock, one case in ten aborted) it checks the final code against the code that an exact search reaches and against the best code within one LSB, `done` on the 13th rising edge after `en`, `en_cmp` from the 3rd to the 12th, the code held after `done`, and the code 100000 with `done` and `en_cmp` low while `en` is low. The reset test, `benches/logic/cal_sar_reset.sv`, runs in Icarus: it clocks with `en` low first, since the flops start unknown, and counts unknown or floating output bits at 21 points. `python3 -m anstil.logic_bench` builds and runs both (the bench `logic`, about 6 s timed by hand).
 
 ## OpenROAD flow of the logic
 
