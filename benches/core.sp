@@ -1,6 +1,6 @@
 bandwidth of the drawn core alone
 * The core's own loop, out on fb, with the bias diode that bias_mirror makes.
-xdut in ref out out nbias vdd vss tia_core
+xdut in ref out out nbias vdd vdd vss tia_core
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}

@@ -6,7 +6,7 @@ xblocks in out out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 d
 .subckt anstil_analog_open in out fb ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision vdd vss
 * BLOCKS
 xbias ibias en nbias pbias dbias vdd vss bias_mirror
-xcore in ref out fb nbias vdd vss tia_core
+xcore in ref out fb nbias en vdd vss tia_core
 xdac in code0 code1 code2 code3 code4 code5 pbias dbias vdd vss trim_dac
 xcomparator out ref clk en_cmp decision vdd vss comparator
 

@@ -1,4 +1,4 @@
-.subckt tia_opamp inn inp out nbias vdd vss
+.subckt tia_opamp inn inp out nbias en vdd vss
 * INPUT PAIR
 * M1 and M2 lie in one row of 2 um fingers, interleaved ABBA, with a shorted dummy finger at each end.
 * A 1 um channel brings Vth below its pocket-implant value, which leaves the tail saturated at ss -20 C.
@@ -31,4 +31,12 @@ xm11 nload nload vss vss sg13_lv_nmos w=2u l=1u ng=1
 * passives once the mirror node carries its drawn wiring.
 xrz x2 miller vss rppd w=0.5u l=15u  ; 7.8 kohm
 xcc miller out cap_cmim w=6.5u l=6.5u  ; 64 fF
+
+* POWER-DOWN CLAMPS
+* nbias is pulled to vss while en is low, which turns off the tail and M8 but leaves x2 and nload to float:
+* x2 near 1.0 V holds M6 0.2 V from conducting, so both gates are clamped.
+xinv_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u
+xclamp_x2 x2 en vdd vdd sg13_lv_pmos w=1u l=0.13u  ; M6 off
+xclamp_nload nload en_b vss vss sg13_lv_nmos w=1u l=0.13u  ; M7 off
 .ends

@@ -16,6 +16,7 @@ M8_W, M8_L, M8_FINGERS = 2.0, 1.0, 10
 M9_W, M9_L, M9_FINGERS = 2.0, 0.5, 4  # M9 and M10 share one row, so W and L agree; even
 M10_W, M10_L, M10_FINGERS = 2.0, 0.5, 8  # even
 M11_W, M11_L, M11_FINGERS = 2.0, 1.0, 1
+CLAMP_W, CLAMP_L = 1.0, 0.13  # power-down clamps and their inverter, one finger each
 RZ_W, RZ_L = 0.5, 15.0
 CC_W, CC_L = 6.5, 6.5
 
@@ -198,6 +199,10 @@ def build():
     m7 = Mos(tcl, "m7", nmos, M7_W, M7_L, M7_FINGERS, "viadrn -50 viasrc +50")  # as M6, gates joined on Metal3
     m8 = Mos(tcl, "m8", nmos, M8_W, M8_L, M8_FINGERS, reduced)
     m11 = Mos(tcl, "m11", nmos, M11_W, M11_L, M11_FINGERS)
+    clamp_n = Mos(tcl, "clamp_nload", nmos, CLAMP_W, CLAMP_L, 1)
+    clamp_p = Mos(tcl, "clamp_x2", pmos, CLAMP_W, CLAMP_L, 1)
+    inverter_n = Mos(tcl, "inverter_n", nmos, CLAMP_W, CLAMP_L, 1)
+    inverter_p = Mos(tcl, "inverter_p", pmos, CLAMP_W, CLAMP_L, 1)
 
     # PLACEMENT
     left = FEEDBACK_X + FEEDBACK_W + 5.4  # pair's pSD edge, with the spine, ref and x1 to its left
@@ -423,6 +428,43 @@ def build():
     tcl.paint("m2", *port["fb"])
 
     # PORTS
+    # POWER-DOWN CLAMPS
+    # Between M7 and M6: the clamps on the left, next to the x2 and nload lines, and the inverter of en on the
+    # right. The PMOS wells join the n-well of M6, and each ring joins the ring of M6 or M7 by a neck.
+    clamp_x, inverter_x = column_b + 1.8, column_b + 4.8
+    pmos_y = x2_y
+    nmos_y = m7.top + 0.5 + clamp_n.outer + clamp_n.hy
+    for mos, x, y in ((clamp_n, clamp_x, nmos_y), (inverter_n, inverter_x, nmos_y),
+                      (clamp_p, clamp_x, pmos_y), (inverter_p, inverter_x, pmos_y)):
+        mos.place(x, y)
+    tcl.paint("nwell", clamp_p.left, clamp_p.y - clamp_p.hy - clamp_p.outer, inverter_p.right, well_bottom)
+    for mos in (clamp_n, inverter_n):
+        tcl.paint("m1", mos.x - 0.13, m7.y + m7.hy, mos.x + 0.13, mos.y - mos.hy)
+        tcl.paint("m1", mos.strip(1), mos.y - 0.3, mos.x + mos.hx, mos.y + 0.3)
+    for mos in (clamp_p, inverter_p):
+        tcl.paint("m1", mos.x - 0.13, mos.y + mos.hy, mos.x + 0.13, m6.y - m6.hy)
+        tcl.paint("m1", mos.strip(1), mos.y - 0.3, mos.x + mos.hx, mos.y + 0.3)
+    # x2 on Metal2 from its line to the drain of the PMOS clamp
+    tcl.paint("m2", x2_line - 0.2, x2_y - 0.2, clamp_p.strip(0) + 0.1, x2_y + 0.2)
+    # nload on Metal3 from its line to the drain of the NMOS clamp
+    tcl.paint("m3", nload_line - 0.2, nmos_y - 0.15, clamp_n.strip(0) + 0.1, nmos_y + 0.15)
+    tcl.via("via2", clamp_n.strip(0), nmos_y)
+    # en_b: the inverter's drains on Metal3, then down to the gate of the NMOS clamp on Metal2
+    en_b_y = nmos_y + clamp_n.hy + 0.5
+    tcl.paint("m3", inverter_n.strip(0) - 0.1, nmos_y - 0.15, inverter_n.strip(0) + 0.1, pmos_y + 0.15)
+    tcl.paint("m3", clamp_x - 0.15, en_b_y - 0.15, inverter_n.strip(0) + 0.1, en_b_y + 0.15)
+    for y in (nmos_y, pmos_y):
+        tcl.via("via2", inverter_n.strip(0), y)
+    tcl.via("via2", clamp_x, en_b_y)
+    tcl.paint("m2", clamp_x - 0.1, clamp_n.y + clamp_n.pad, clamp_x + 0.1, en_b_y + 0.15)
+    # en: the gates of the PMOS clamp and the inverter on Metal2
+    en_y = pmos_y + clamp_p.pad
+    tcl.paint("m2", clamp_x - 0.1, en_y - 0.1, inverter_x + 1.5, en_y + 0.1)
+    tcl.paint("m2", inverter_x - 0.1, inverter_n.y + inverter_n.pad, inverter_x + 0.1, inverter_p.y - inverter_p.pad)
+    # An unused gate pad alone is under the Metal2 area of M2.d, so it grows away from the strips.
+    for mos in (clamp_n, inverter_n, clamp_p):
+        tcl.paint("m2", mos.x - 0.1, mos.y - mos.pad - 0.65, mos.x + 0.1, mos.y - mos.pad + 0.145)
+
     tcl.port("in", "metal3", FEEDBACK_X + FEEDBACK_W + 0.2, in_y)
     tcl.port("ref", "metal2", ref_line, 2.2)
     tcl.port("out", "metal3", cc_x, m6.y - 0.9)
@@ -430,6 +472,7 @@ def build():
     tcl.port("nbias", "metal2", left + 0.7, nbias_y)
     tcl.port("vdd", "metal3", vdd_left + 0.5, vdd_bottom + 0.7)
     tcl.port("vss", "metal2", FEEDBACK_X + 0.5, 0.6)
+    tcl.port("en", "metal2", inverter_x + 1.3, en_y)
     return tcl
 
 
