@@ -22,7 +22,8 @@ check: cosim layout test
 	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "no open row"; fi; exit $$status
 
 # WHOLE FRONT END AT TYPICAL
-typical: cosim
+# Every bench of the front end simulates the extracted core, so each target that simulates builds the layout.
+typical: cosim layout
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
 
@@ -130,7 +131,7 @@ record_models: layout
 	-$(RECORD_MODEL) > $(RECORDS)/model.log 2>&1
 	-$(RECORD_MODEL_LOW) > $(RECORDS)/model_low.log 2>&1
 
-dynamic_range: record_models
+dynamic_range: layout record_models
 	rm -rf $(RECORDS)/thd_mean_30u $(RECORDS)/thd_mean_40u $(RECORDS)/thd_slow_mean_30u $(RECORDS)/thd_slow_mean_40u
 	-$(RECORD_THD_30) > $(RECORDS)/thd_mean_30u.log 2>&1
 	-$(RECORD_THD_40) > $(RECORDS)/thd_mean_40u.log 2>&1
@@ -140,12 +141,12 @@ dynamic_range: record_models
 	  --ran "$(RECORD_MODEL)" --ran "$(RECORD_MODEL_LOW)" --ran "$(RECORD_THD_30)" --ran "$(RECORD_THD_40)" \
 	  --ran "$(RECORD_THD_SLOW_30)" --ran "$(RECORD_THD_SLOW_40)"
 
-calibration: cosim record_models
+calibration: cosim layout record_models
 	rm -rf $(RECORDS)/cal
 	-$(RECORD_CAL) > $(RECORDS)/cal.log 2>&1
 	$(RECORD_WRITE) calibration $(RECORDS) --out runs/calibration.csv --ran "$(RECORD_MODEL)" --ran "$(RECORD_CAL)"
 
-curves: record_models
+curves: layout record_models
 	rm -rf $(RECORDS)/noise_density
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "noise_density"\ncommand = "$(RECORD_WRITE) noise_bench"\ncell = ["tia_core", "bias_mirror", "trim_dac", "comparator"]\n' > $(RECORDS)/records.toml
 	-$(RECORD_NOISE) > $(RECORDS)/noise_density.log 2>&1
