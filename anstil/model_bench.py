@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from anstil import model
 
@@ -18,7 +19,9 @@ CAPACITANCE_BAND = (10e6, 1e9)  # Cf and Cin are read here, about the band edge
 NOISE_FIT_BAND = (1e6, 120e6)
 TRANSFER_WINDOW = 0.12  # V either side of the tone's mean output
 TRANSFER_ORDER = 5
-FIT_ROUNDS = 100
+FIT_TOLERANCE = 1e-12  # of the cost, the step and the gradient
+FIT_EVALUATIONS = 1000  # trial points of one fit, finite differences aside
+FIT_POINTS = 8  # least frequencies in a fit band, two a parameter
 ZT_TRANSISTOR = "zt_transistor.txt"
 ZT_MODEL = "zt_model.txt"
 
@@ -124,34 +127,25 @@ def read_table(path, vectors, complex_values):
 
 
 # FITS
-def levenberg_marquardt(residual, theta, bounds=None, rounds=FIT_ROUNDS):
-    """Least squares of a real residual vector over theta, with a finite-difference Jacobian.
+def least_squares(residual, start, bounds=(-np.inf, np.inf)):
+    """theta and cost of the least squares of a real residual vector over theta, held within bounds (lower, upper).
 
-    bounds, a (lower, upper) pair of arrays, holds theta inside them: each trial step is clipped to them, and a
-    difference at a bound is taken inwards.
+    The Jacobian is taken by finite differences, inwards at a bound. A fit that stops at its count of evaluations
+    before it converges fails.
     """
-    lower, upper = bounds if bounds is not None else (np.full(len(theta), -np.inf), np.full(len(theta), np.inf))
-    theta = np.clip(np.asarray(theta, dtype=float), lower, upper)
-    damping = 1e-3
-    current = residual(theta)
-    cost = current @ current
-    for _ in range(rounds):
-        jacobian = np.empty((len(current), len(theta)))
-        for k in range(len(theta)):
-            step = np.zeros_like(theta)
-            step[k] = 1e-7 if theta[k] + 1e-7 <= upper[k] else -1e-7
-            jacobian[:, k] = (residual(theta + step) - current) / step[k]
-        normal = jacobian.T @ jacobian
-        damped = normal + damping * np.diag(np.diag(normal)) + 1e-15 * np.eye(len(theta))
-        delta = np.linalg.solve(damped, -jacobian.T @ current)
-        trial_theta = np.clip(theta + delta, lower, upper)
-        trial = residual(trial_theta)
-        trial_cost = trial @ trial
-        if np.isfinite(trial_cost) and trial_cost < cost:
-            theta, current, cost, damping = trial_theta, trial, trial_cost, damping / 3
-        else:
-            damping *= 4
-    return theta, cost
+    lower, upper = (np.broadcast_to(np.asarray(bound, dtype=float), np.shape(start)) for bound in bounds)
+    try:
+        fit = optimize.least_squares(residual, start, bounds=(lower, upper), method="trf", x_scale="jac",
+                                     ftol=FIT_TOLERANCE, xtol=FIT_TOLERANCE, gtol=FIT_TOLERANCE,
+                                     max_nfev=FIT_EVALUATIONS)
+    except ValueError as error:
+        raise BenchError(f"the fit cannot start: {error}") from None
+    if not fit.success:
+        raise BenchError(f"the fit did not converge: {fit.message}")
+    # The solver stays strictly inside its bounds; a parameter that it holds at one is put on it.
+    theta = np.where(fit.active_mask < 0, lower, np.where(fit.active_mask > 0, upper, fit.x))
+    final = residual(theta)
+    return theta, final @ final
 
 
 def complex_log_residual(fitted, measured):
@@ -186,8 +180,10 @@ def fit_input_capacitance(frequency, admittance):
 def two_pole(theta, upper):
     """(A0, p1, p2, z) from log A0, log p1, upper / p2 and 1 GHz / z, so that z passes through infinity."""
     gain, pole1 = np.exp(np.minimum(theta[:2], 700))
-    pole2 = upper / theta[2] if theta[2] > 0 else math.inf
-    zero = 1e9 / theta[3] if theta[3] else math.inf
+    # A reciprocal too small to invert stands for infinity, as zero does.
+    with np.errstate(over="ignore"):
+        pole2 = upper / theta[2] if theta[2] > 0 else math.inf
+        zero = 1e9 / theta[3] if theta[3] else math.inf
     return gain, pole1, pole2, zero
 
 
@@ -196,9 +192,14 @@ def fit_open_loop(frequency, gain, upper):
 
     p2 is held at or above upper, the loop's crossover, where the design puts it. Without that bound the fit
     spends p2 and z on a doublet in the band and leaves out the excess phase that sets the band edge. The fit
-    starts with no zero and with a zero at upper in either half plane, and keeps the best.
+    starts with p2 at ten times upper and at upper, each with no zero and with a zero at upper in either half
+    plane, and keeps the best: when the loop peaks, p2 out of reach and p2 at upper are two separate minima.
     """
     band = frequency <= upper
+    if band.sum() < FIT_POINTS:
+        raise BenchError(f"too few open-loop points below {upper:g} Hz")
+    if not np.all(np.isfinite(gain) & (gain != 0)):
+        raise BenchError("the open-loop gain holds a zero or a value that is not finite")
 
     def residual(theta):
         return complex_log_residual(model.two_pole_gain(frequency[band], *two_pole(theta, upper)), gain[band])
@@ -206,7 +207,8 @@ def fit_open_loop(frequency, gain, upper):
     low = [math.log(abs(gain[0])), math.log(first_pole_guess(frequency, gain))]
     reach = 1e9 / upper
     bounds = (np.array([-np.inf, -np.inf, 0.0, -np.inf]), np.array([np.inf, np.inf, 1.0, np.inf]))
-    fits = [levenberg_marquardt(residual, np.array(low + [0.1, zero]), bounds) for zero in (0.0, reach, -reach)]
+    starts = [low + [upper / pole2, zero] for pole2 in (10 * upper, upper) for zero in (0.0, reach, -reach)]
+    fits = [least_squares(residual, np.array(start), bounds) for start in starts]
     gain0, pole1, pole2, zero = two_pole(min(fits, key=lambda fit: fit[1])[0], upper)
     if not (gain0 > 1 and 0 < pole1 < upper):
         raise BenchError(f"open-loop fit gives A0 {gain0:g}, p1 {pole1:g} Hz")
@@ -225,6 +227,10 @@ def first_pole_guess(frequency, gain):
 def fit_output_impedance(frequency, impedance, pole1, pole2, upper):
     """Ro and zo of Zo = Ro (1 + s/zo) / ((1 + s/p1)(1 + s/p2)), fitted in log magnitude and phase up to upper."""
     band = frequency <= upper
+    if band.sum() < FIT_POINTS:
+        raise BenchError(f"too few output impedance points below {upper:g} Hz")
+    if not np.all(np.isfinite(impedance[band]) & (impedance[band] != 0)):
+        raise BenchError("the output impedance holds a zero or a value that is not finite")
 
     def fitted(theta):
         resistance = math.exp(min(theta[0], 700))
@@ -232,7 +238,7 @@ def fit_output_impedance(frequency, impedance, pole1, pole2, upper):
         return model.two_pole_gain(frequency[band], resistance, pole1, pole2, -zero)
 
     start = np.array([math.log(abs(impedance[0])), 1e9 / (pole1 * abs(impedance[0]) / abs(impedance[band][-1]))])
-    theta, _ = levenberg_marquardt(lambda t: complex_log_residual(fitted(t), impedance[band]), start)
+    theta, _ = least_squares(lambda t: complex_log_residual(fitted(t), impedance[band]), start)
     resistance, zero = math.exp(theta[0]), 1e9 / theta[1] if theta[1] else math.inf
     if not (resistance > 0 and zero > 0):
         raise BenchError(f"output impedance fit gives Ro {resistance:g} ohm, zo {zero:g} Hz")

@@ -218,7 +218,7 @@ trim_dac.sp         DC sweep of the codes, noise at code 32           LSB, fixed
 comparator.sp       DC sweep of inp - inn with the latch in reset     comparator offset
 ==================  ================================================  =======================================
 
-A(s) is fitted in log magnitude and phase from 1 kHz up to the crossover of the measured loop gain, with p2 held at or above that crossover. At every corner the fit puts p2 out of reach and carries the excess phase of the higher poles as a right-half-plane zero at 2.2 to 4.5 GHz, so the op-amp reads as one pole and that zero below the crossover. The comparator offset of the model is the preamplifier's DC balance point alone, about zero at every corner: the latch and its kickback are not in it.
+A(s) is fitted in log magnitude and phase from 1 kHz up to the crossover of the measured loop gain, with p2 held at or above that crossover. The fit is SciPy's bounded least squares (``scipy.optimize.least_squares``, trust-region reflective, with a finite-difference Jacobian) over log A0, log p1, crossover/p2 in [0, 1] and 1 GHz/z, so that p2 and z pass through infinity. It starts from six points, p2 at ten times the crossover and at the crossover, each with no zero and with a zero at the crossover in either half plane, and keeps the lowest residual. Zo(s) is fitted from one start over log Ro and 1 GHz/zo, without bounds, with p1 and p2 from A(s). A fit that has not converged after 1000 evaluations, or that has fewer than 8 frequencies in its band, stops the bench. At every corner the fit puts p2 out of reach and carries the excess phase of the higher poles as a right-half-plane zero at 2.2 to 4.5 GHz, so the op-amp reads as one pole and that zero below the crossover. The comparator offset of the model is the preamplifier's DC balance point alone, about zero at every corner: the latch and its kickback are not in it.
 
 Gain read from ref
 ~~~~~~~~~~~~~~~~~~
@@ -269,6 +269,11 @@ Noise bench stopped short of 120 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model's noise over 1 to 120 MHz came out 4 % above the noise bench at every corner. The bench's sweep of 50 points a decade with a stop at 120 MHz ended at its last point below the stop, 114.8 MHz, so ``in_rms_na`` left out the top of the band. Its stop is now 121 MHz, which ends the sweep at 120.2 MHz and keeps the spot densities at their sweep indices. At slow the bench now reads 54.6 nA, against 52.0 nA before, and at the worst crossing (ss, 1.08 V, 85 C, best-case passives) 56.1 nA, under the specification's 60 nA.
+
+Own solver stopped short of the minimum
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench first fitted A(s) and Zo(s) with its own Levenberg-Marquardt solver, 100 rounds without a test of convergence. Its three starts ended at different zeros, 2.60 to 2.62 GHz at tt, where SciPy's ``least_squares`` reaches 2.626 GHz from every start at a lower residual. The bandwidth moves by 0.03 % at most (251.35 to 251.29 MHz at fast). With only the three old starts, p2 at ten times the crossover, SciPy found one minimum under the Cf fault at cold, p2 out of reach (243.2 MHz, 12.1 % from the transistors). The old solver had clipped one step onto the bound and found a deeper one, p2 at the crossover with a left-half-plane zero at 209.6 MHz (235.6 MHz, 14.8 %). The fit now also starts with p2 at the crossover, and finds that minimum again. At the design's corners every start ends at the same point.
 
 Logic notes
 -----------

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from anstil import model
+from anstil import model_bench
 from anstil.model_bench import (BenchError, extract, figure, fit_comparator, fit_dac, fit_feedback, fit_noise,
-                                fit_open_loop, fit_transfer, main, prepare, read_table, simulate)
+                                fit_open_loop, fit_output_impedance, fit_transfer, main, prepare, read_table, simulate)
 
 CASES = Path(__file__).parent / "cases"
 KELVIN_300 = 300 - model.KELVIN
@@ -234,6 +235,62 @@ def test_open_loop_fit_recovers_a_two_pole_gain(zero):
     assert (gain0, pole1, pole2, fitted_zero) == pytest.approx((270, 2.5e6, 3e9, zero), rel=1e-4)
 
 
+def test_open_loop_fit_puts_p2_out_of_reach():
+    # One pole and a right-half-plane zero, as the fit reads the op-amp at every corner.
+    gain = model.two_pole_gain(FREQUENCY, 270, 2.5e6, math.inf, 2.6e9)
+    gain0, pole1, pole2, zero = fit_open_loop(FREQUENCY, gain, 2e9)
+    assert (gain0, pole1, zero) == pytest.approx((270, 2.5e6, 2.6e9), rel=1e-6)
+    assert pole2 == math.inf
+
+
+def test_open_loop_fit_holds_p2_at_the_crossover():
+    gain = model.two_pole_gain(FREQUENCY, 270, 2.5e6, 1e9, 2.6e9)
+    _, _, pole2, _ = fit_open_loop(FREQUENCY, gain, 2e9)
+    assert pole2 == pytest.approx(2e9, rel=1e-12)
+
+
+def test_open_loop_fit_finds_the_doublet_at_the_crossover():
+    # A gain shaped as under the Cf fault at cold: p2 out of reach and p2 at the crossover are two minima, and the
+    # second, with a left-half-plane zero just below it, is the deeper.
+    s = model.laplace(FREQUENCY)
+    gain = (250 * (1 + s / (2 * math.pi * 280e6)) * (1 - s / (2 * math.pi * 1.8e9))
+            / ((1 + s / (2 * math.pi * 2.7e6)) * (1 + s / (2 * math.pi * 700e6)) ** 2))
+    gain0, _, pole2, zero = fit_open_loop(FREQUENCY, gain, 220e6)
+    assert gain0 == pytest.approx(250, rel=1e-3)
+    assert pole2 == pytest.approx(220e6, rel=1e-12)
+    assert zero == pytest.approx(-210.5e6, rel=1e-3)
+
+
+def test_open_loop_fit_on_too_few_points_fails():
+    with pytest.raises(BenchError, match="too few"):
+        fit_open_loop(FREQUENCY, model.two_pole_gain(FREQUENCY, 270, 2.5e6, 3e9, 2.6e9), 1.1e3)
+
+
+def test_open_loop_fit_on_a_garbled_gain_fails():
+    gain = model.two_pole_gain(FREQUENCY, 270, 2.5e6, 3e9, 2.6e9)
+    gain[40] = math.nan
+    with pytest.raises(BenchError, match="not finite"):
+        fit_open_loop(FREQUENCY, gain, 2e9)
+
+
+def test_fit_that_runs_out_of_evaluations_fails(monkeypatch):
+    monkeypatch.setattr(model_bench, "FIT_EVALUATIONS", 2)
+    with pytest.raises(BenchError, match="did not converge"):
+        fit_open_loop(FREQUENCY, model.two_pole_gain(FREQUENCY, 270, 2.5e6, 3e9, 2.6e9), 2e9)
+
+
+def test_fit_that_cannot_start_fails():
+    with pytest.raises(BenchError, match="cannot start"):
+        model_bench.least_squares(lambda theta: np.array([math.nan, theta[0]]), np.zeros(1))
+
+
+def test_output_impedance_fit():
+    impedance = model.two_pole_gain(FREQUENCY, 1300, 2.5e6, 3e9, -19e6)
+    resistance, zero = fit_output_impedance(FREQUENCY, impedance, 2.5e6, 3e9, 2e9)
+    assert resistance == pytest.approx(1300, rel=1e-6)
+    assert zero == pytest.approx(19e6, rel=1e-6)
+
+
 def test_feedback_fit():
     s = model.laplace(FREQUENCY)
     resistance, capacitance = fit_feedback(FREQUENCY, 1 / 5000 + s * 200e-15)
@@ -317,8 +374,9 @@ def test_extraction_of_a_known_front_end(tmp_path):
     p = front_end()
     known_folder(tmp_path, p)
     found = extract(tmp_path, 27.0)
-    for name in ("gain", "pole1", "feedback_resistance", "feedback_capacitance", "input_capacitance", "voltage_noise",
-                 "voltage_noise_corner", "current_noise", "current_noise_corner", "dac_step", "fixed_source"):
+    for name in ("gain", "pole1", "pole2", "zero", "output_resistance", "output_zero", "feedback_resistance",
+                 "feedback_capacitance", "input_capacitance", "voltage_noise", "voltage_noise_corner", "current_noise",
+                 "current_noise_corner", "dac_step", "fixed_source"):
         assert getattr(found, name) == pytest.approx(getattr(p, name), rel=2e-3), name
     assert found.comparator_offset == pytest.approx(0, abs=1e-9)
     assert model.bandwidth(found) == pytest.approx(model.bandwidth(p), rel=0.01)

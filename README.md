@@ -95,7 +95,7 @@ The calibration takes 13 clock cycles from the first edge after `en`: two synchr
 
 ## Model
 
-`anstil/model.py` is the front end in equations: the closed loop from a two-pole op-amp with its zero and output impedance, Rf, Cf and Cin; the input noise from Rf, the op-amp's input voltage noise across Cin and Cf, and the DAC and its source; HD2 and HD3 from the coefficients of the op-amp's static transfer divided by the loop gain at the tone; and the residue of the 6-bit search against dark current. The bench `model` (`anstil/model_bench.py`, decks in `benches/model/`) runs at each corner on the same netlists as the other benches: the op-amp's open loop, its noise and a DC sweep of its transfer, the DAC's steps and the comparator's balance point. It fits the model's parameters to them, runs the model, runs the transistor .ac of the whole front end, and prints `bw_error_pct` with the model's own figures. It also prints an estimate of the comparator's input noise from `.noise` on its preamplifier with the latch in reset, since ngspice has no periodic noise analysis (147 to 214 uV rms over the corners on the extracted core, `make views` in `runs/views.txt`; the latch's own noise is not in it). The model's equations and fit are in `doc/design_notes.rst`.
+`anstil/model.py` is the front end in equations: the closed loop from a two-pole op-amp with its zero and output impedance, Rf, Cf and Cin; the input noise from Rf, the op-amp's input voltage noise across Cin and Cf, and the DAC and its source; HD2 and HD3 from the coefficients of the op-amp's static transfer divided by the loop gain at the tone; and the residue of the 6-bit search against dark current. The bench `model` (`anstil/model_bench.py`, decks in `benches/model/`) runs at each corner on the same netlists as the other benches: the op-amp's open loop, its noise and a DC sweep of its transfer, the DAC's steps and the comparator's balance point. It fits the model's parameters to them (the op-amp's gain and output impedance by SciPy's bounded least squares), runs the model, runs the transistor .ac of the whole front end, and prints `bw_error_pct` with the model's own figures. It also prints an estimate of the comparator's input noise from `.noise` on its preamplifier with the latch in reset, since ngspice has no periodic noise analysis (147 to 214 uV rms over the corners on the extracted core, `make views` in `runs/views.txt`; the latch's own noise is not in it). The model's equations and fit are in `doc/design_notes.rst`.
 
 The records of the dynamic range and the calibration are make targets outside CI, and their CSVs under `runs/` say which commands made them, failed runs included:
 
