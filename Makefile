@@ -83,10 +83,11 @@ trim_dac-%: benches/trim_dac.sp cells/bias_mirror.spice cells/trim_dac.spice
 # Outside CI. Each block's shortest bench runs once at each crossing of the ranges: the front end's
 # through crossings/anstil.toml, the block benches here at the same corners (hbt follows res).
 # A failed run is reported as failed, so every step goes on past it.
-CROSSINGS := ss_low_hot_bcs ff_high_cold_wcs ff_low_hot_bcs ss_high_cold_typ sf_low_hot_typ fs_low_cold_typ
+CROSSINGS := ss_low_hot_bcs ff_high_cold_wcs ff_low_hot_bcs ff_high_hot_bcs ss_high_cold_typ sf_low_hot_typ fs_low_cold_typ
 corner_ss_low_hot_bcs := mos_ss res_bcs cap_bcs 85 1.08
 corner_ff_high_cold_wcs := mos_ff res_wcs cap_wcs -20 1.32
 corner_ff_low_hot_bcs := mos_ff res_bcs cap_bcs 85 1.08
+corner_ff_high_hot_bcs := mos_ff res_bcs cap_bcs 85 1.32
 corner_ss_high_cold_typ := mos_ss res_typ cap_typ -20 1.32
 corner_sf_low_hot_typ := mos_sf res_typ cap_typ 85 1.08
 corner_fs_low_cold_typ := mos_fs res_typ cap_typ -20 1.08
@@ -95,7 +96,7 @@ corner_fs_low_cold_typ := mos_fs res_typ cap_typ -20 1.08
 crossings: cosim layout
 	rm -rf build/crossings $(addprefix build/trim_dac/,$(CROSSINGS)) $(addprefix build/comparator/,$(CROSSINGS))
 	mkdir -p build/crossings runs
-	-$(SIGNOFF) sim crossings/anstil.toml ac loop noise sat thd -j 2 --out build/crossings/front_end > build/crossings/front_end.log 2>&1
+	-$(SIGNOFF) sim crossings/anstil.toml ac loop noise sat thd powerdown -j 2 --out build/crossings/front_end > build/crossings/front_end.log 2>&1
 	-$(SIGNOFF) sim crossings/anstil.toml cal --at idark=0,2e-6 -j 2 --out build/crossings/cal > build/crossings/cal.log 2>&1
 	-$(MAKE) -k -j 2 $(addprefix trim_dac-,$(CROSSINGS)) $(addprefix comparator-,$(CROSSINGS)) > build/crossings/blocks.log 2>&1
 	$(PYTHON) crossings/report.py > runs/crossings.md

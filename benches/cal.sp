@@ -15,6 +15,10 @@ offset after the start-up trim
 .meas tran trimmed_out find v(out) at='enable_at + 1u'
 .meas tran trimmed_ref find v(ref) at='enable_at + 1u'
 .meas tran offset_mv param='(trimmed_out - trimmed_ref) * 1e3'
+* vcas and its hold capacitor start from vss at enable and must be recharged by the untrimmed reading.
+.meas tran vcas_untrimmed find v(xdut.xanalog.xblocks.xdac.vcas) at=424n
+.meas tran vcas_trimmed find v(xdut.xanalog.xblocks.xdac.vcas) at='enable_at + 1u'
+.meas tran vcas_error_pct param='(vcas_untrimmed / vcas_trimmed - 1) * 100'
 .meas tran done_at when v(done)='vdd / 2' rise=1
 .meas tran done_ns param='(done_at - enable_at) * 1e9'
 .meas tran bit5 find v(code5) at='enable_at + 1u'

@@ -17,6 +17,7 @@ FRONT_END = [
     ("noise", "in_rms_na", "noise (nA)"),
     ("thd", "thd_db", "THD (dBc)"),
     ("sat", "margin_mv", "saturation margin (mV)"),
+    ("powerdown", "idd_ua", "power-down (uA)"),
 ]
 CALIBRATION = [
     ("offset_mv", "offset (mV)"),
@@ -154,7 +155,7 @@ def main():
     rows = [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c["res"], c["cap"], c["hbt"]] for c in corners]
     out += [table(["corner", "process", "vdd (V)", "temp (C)", "res", "cap", "hbt"], rows), ""]
 
-    out += ["## Front end", "", "ac, loop, noise, thd and sat of `anstil_analog`, each once at the corner's own supply and temperature.", ""]
+    out += ["## Front end", "", "ac, loop, noise, thd and sat of `anstil_analog`, and powerdown of `anstil` with the logic, each once at the corner's own supply and temperature. The 2 uA of the row powerdown binds at the locked corners only; here it is recorded.", ""]
     rows = []
     for c in corners:
         rows.append([c["name"]] + [cell(front_end.get((bench, c["name"], ())), name, f"{bench}.{name}", limits)
