@@ -28,7 +28,7 @@ bcode5 code5 0 v = {vdd} * (floor((v(select) + 0.5) / 32) - 2 * floor((v(select)
 
 * DEVICES UNDER TEST
 xbias ibias en nbias pbias dbias vdd 0 bias_mirror
-xdac out code0 code1 code2 code3 code4 code5 pbias dbias vdd 0 trim_dac
+xdac out code0 code1 code2 code3 code4 code5 en pbias dbias vdd 0 trim_dac
 
 * OUTPUT HELD AT THE TIA INPUT LEVEL
 * i(vsense) is the current that the DAC delivers into out, and hsense copies it to a voltage for .noise.
@@ -101,7 +101,7 @@ foreach level 0.55 0.65
       let full_edge = i(vsense) * 1e6
       set full_edge_value = $&full_edge
     end
-    foreach device xbias.xmn_diode xbias.xmn_pbias xbias.xmn_dbias xdac.xunit0_0.xmn_unit xdac.xunit1_0.xmn_unit xdac.xunit2_0.xmn_unit xdac.xunit3_0.xmn_unit xdac.xunit4_0.xmn_unit xdac.xunit5_0.xmn_unit xdac.xmn_replica xdac.xmn_level
+    foreach device xbias.xmn_diode xbias.xmn_pbias xdac.xdiode0.xmn_unit xdac.xunit0_0.xmn_unit xdac.xunit1_0.xmn_unit xdac.xunit2_0.xmn_unit xdac.xunit3_0.xmn_unit xdac.xunit4_0.xmn_unit xdac.xunit5_0.xmn_unit xdac.xmn_replica xdac.xmn_level
       let device_margin = abs(@n.{$device}.nsg13_lv_nmos[vds]) - abs(@n.{$device}.nsg13_lv_nmos[vdss])
       if device_margin < $margin_value
         set margin_value = $&device_margin
@@ -142,7 +142,7 @@ let nbias_on = v(nbias)
 let pbias_on = v(pbias)
 let dbias_on = v(dbias)
 let branch_pbias = @n.xbias.xmn_pbias.nsg13_lv_nmos[ids] * 1e6
-let branch_dbias = @n.xbias.xmn_dbias.nsg13_lv_nmos[ids] * 1e6
+let branch_dbias = @n.xbias.xmp_dbias.nsg13_lv_pmos[ids] * 1e6
 let diode = @n.xbias.xmn_diode.nsg13_lv_nmos[ids] * 1e6
 echo "idd_code32_ua = $&idd"
 echo "diode_ua = $&diode"

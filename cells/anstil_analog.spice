@@ -7,7 +7,7 @@ xblocks in out out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 d
 * BLOCKS
 xbias ibias en nbias pbias dbias vdd vss bias_mirror
 xcore in ref out fb nbias vdd vss tia_core
-xdac in code0 code1 code2 code3 code4 code5 pbias dbias vdd vss trim_dac
+xdac in code0 code1 code2 code3 code4 code5 en pbias dbias vdd vss trim_dac
 xcomparator out ref clk en_cmp decision vdd vss comparator
 
 * ESTIMATED WIRE LOADS

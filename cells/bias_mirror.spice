@@ -20,7 +20,7 @@ xmp_diode pbias pbias vdd vdd sg13_lv_pmos w=7u l=5u ng=14  ; 1 uA a finger, the
 * The PMOS fingers run near 4 uS/uA for low thermal noise. A longer channel lowers fT into the band and raises the noise above 20 MHz.
 
 * DAC REFERENCE BRANCH
-* After enable the 63 unit gates settle through this diode's gm, so the branch runs at the DAC's full scale.
-xmp_dbias dbias pbias vdd vdd sg13_lv_pmos w=6u l=5u ng=12  ; 12 uA
-xmn_dbias dbias dbias vss vss sg13_lv_nmos w=25.2u l=10u ng=63  ; 63 DAC units, 12 uA / 63 = 190.5 nA
+* The 63-unit diode is inside trim_dac. Its 63 unit gates settle through the diode's gm, so the branch runs at
+* the DAC's full scale.
+xmp_dbias dbias pbias vdd vdd sg13_lv_pmos w=6u l=5u ng=12  ; 12 uA, 190.5 nA a DAC unit
 .ends

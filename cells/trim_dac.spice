@@ -1,11 +1,17 @@
-.subckt trim_dac out code0 code1 code2 code3 code4 code5 pbias dbias vdd vss
+.subckt trim_dac out code0 code1 code2 code3 code4 code5 en pbias dbias vdd vss
 * FIXED SOURCE
 xmp_source out pbias vdd vdd sg13_lv_pmos w=3.5u l=5u ng=7  ; 7 uA, 7 fingers of the pbias diode
+
+* ENABLE
+xinv_penable en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinv_nenable en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u
+* While en is low the feed is open and vcas falls through the stack.
+xsw_feed feed en_b vdd vdd sg13_lv_pmos w=1u l=0.13u  ; about 1 kohm, 3 mV at 3 uA
 
 * CASCODE LEVEL
 * The resistor feeds the stack because a PMOS mirror from pbias would leave triode at 1.08 V with vcas near 0.78 V.
 * The replica runs at the density of the on switches, so every tail sits near the bottom diode voltage at every code.
-xrcascode vdd vcas vss rppd w=0.5u l=46u b=5  ; 290 kohm, 2 uA at 1.2 V
+xrcascode feed vcas vss rppd w=0.5u l=46u b=5  ; 142 kohm, 3.1 uA at 1.2 V
 xmn_replica vcas vcas replica vss sg13_lv_nmos w=0.8u l=0.5u  ; 2.5 uA/um, as the on switches
 xmn_level replica replica vss vss sg13_lv_nmos w=8.4u l=10u ng=21  ; half the unit density at 2 uA
 xccascode vcas vss cap_cmim w=15u l=15u  ; holds vcas while the drivers switch
@@ -54,6 +60,72 @@ xdrv_p5 gate5 code5_b vcas vcas sg13_lv_pmos w=0.3u l=0.13u
 xdrv_n5 gate5 code5_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xsw_out5 out gate5 tail5 vss sg13_lv_nmos w=2.4u l=0.5u
 xsw_vdd5 vdd code5_b tail5 vss sg13_lv_nmos w=2.4u l=0.5u
+
+* REFERENCE DIODE
+* The units copy this diode of 63 units; it lies inside their array.
+xdiode0 dbias dbias vss trim_unit
+xdiode1 dbias dbias vss trim_unit
+xdiode2 dbias dbias vss trim_unit
+xdiode3 dbias dbias vss trim_unit
+xdiode4 dbias dbias vss trim_unit
+xdiode5 dbias dbias vss trim_unit
+xdiode6 dbias dbias vss trim_unit
+xdiode7 dbias dbias vss trim_unit
+xdiode8 dbias dbias vss trim_unit
+xdiode9 dbias dbias vss trim_unit
+xdiode10 dbias dbias vss trim_unit
+xdiode11 dbias dbias vss trim_unit
+xdiode12 dbias dbias vss trim_unit
+xdiode13 dbias dbias vss trim_unit
+xdiode14 dbias dbias vss trim_unit
+xdiode15 dbias dbias vss trim_unit
+xdiode16 dbias dbias vss trim_unit
+xdiode17 dbias dbias vss trim_unit
+xdiode18 dbias dbias vss trim_unit
+xdiode19 dbias dbias vss trim_unit
+xdiode20 dbias dbias vss trim_unit
+xdiode21 dbias dbias vss trim_unit
+xdiode22 dbias dbias vss trim_unit
+xdiode23 dbias dbias vss trim_unit
+xdiode24 dbias dbias vss trim_unit
+xdiode25 dbias dbias vss trim_unit
+xdiode26 dbias dbias vss trim_unit
+xdiode27 dbias dbias vss trim_unit
+xdiode28 dbias dbias vss trim_unit
+xdiode29 dbias dbias vss trim_unit
+xdiode30 dbias dbias vss trim_unit
+xdiode31 dbias dbias vss trim_unit
+xdiode32 dbias dbias vss trim_unit
+xdiode33 dbias dbias vss trim_unit
+xdiode34 dbias dbias vss trim_unit
+xdiode35 dbias dbias vss trim_unit
+xdiode36 dbias dbias vss trim_unit
+xdiode37 dbias dbias vss trim_unit
+xdiode38 dbias dbias vss trim_unit
+xdiode39 dbias dbias vss trim_unit
+xdiode40 dbias dbias vss trim_unit
+xdiode41 dbias dbias vss trim_unit
+xdiode42 dbias dbias vss trim_unit
+xdiode43 dbias dbias vss trim_unit
+xdiode44 dbias dbias vss trim_unit
+xdiode45 dbias dbias vss trim_unit
+xdiode46 dbias dbias vss trim_unit
+xdiode47 dbias dbias vss trim_unit
+xdiode48 dbias dbias vss trim_unit
+xdiode49 dbias dbias vss trim_unit
+xdiode50 dbias dbias vss trim_unit
+xdiode51 dbias dbias vss trim_unit
+xdiode52 dbias dbias vss trim_unit
+xdiode53 dbias dbias vss trim_unit
+xdiode54 dbias dbias vss trim_unit
+xdiode55 dbias dbias vss trim_unit
+xdiode56 dbias dbias vss trim_unit
+xdiode57 dbias dbias vss trim_unit
+xdiode58 dbias dbias vss trim_unit
+xdiode59 dbias dbias vss trim_unit
+xdiode60 dbias dbias vss trim_unit
+xdiode61 dbias dbias vss trim_unit
+xdiode62 dbias dbias vss trim_unit
 
 * BIT 0
 xunit0_0 tail0 dbias vss trim_unit

@@ -6,7 +6,7 @@ trim dac step, fixed source and current noise
 
 * BLOCKS
 xbias ibias en nbias pbias dbias vdd vss bias_mirror
-xdac out code0 code1 code2 code3 code4 code5 pbias dbias vdd vss trim_dac
+xdac out code0 code1 code2 code3 code4 code5 en pbias dbias vdd vss trim_dac
 
 * CODE
 * The code pins follow vselect, so one dc sweep steps every code.
