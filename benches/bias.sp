@@ -14,18 +14,21 @@ renable enable_source en 50
 * DBIAS LOAD
 * The DAC's 63-unit diode and the gates of its 63 units, which sit on tails held near 0.35 V.
 vdbias dbias dbias_load 0
-xload_diode dbias_load dbias_load vss vss sg13_lv_nmos w=25.2u l=10u ng=63
-xload_units units dbias_load vss vss sg13_lv_nmos w=25.2u l=10u ng=63
+xload_diode dbias_load dbias_load vss vss sg13_lv_nmos w=18.9u l=10u ng=63
+xload_units units dbias_load vss vss sg13_lv_nmos w=18.9u l=10u ng=63
 vunits units vss 0.35
 
 * PBIAS LOAD
-* The fixed source, its drain on the TIA input.
-xload_source source pbias vdd vdd sg13_lv_pmos w=3.5u l=5u ng=7
+* The fixed source behind its gate filter, its drain on the TIA input.
+xload_filter pbias source_gate vss rppd w=0.5u l=39u b=2
+xload_filter_cap source_gate vdd cap_cmim w=11.5u l=11.5u
+xload_source source source_gate source_tail vdd sg13_lv_pmos w=3.5u l=0.5u ng=7
+xload_degeneration vdd source_tail vss rppd w=0.5u l=50u
 vsource source vss 0.6
 
 * NBIAS LOAD
 * The op-amp's tail M5 and load bias M8, drains at their tt levels. tail_scale widens M5 for a repair.
-xload_tail tail nbias vss vss sg13_lv_nmos w={100u * tail_scale} l=1u ng={50 * tail_scale}
+xload_tail tail nbias vss vss sg13_lv_nmos w={tail_scale * 100u} l=1u ng={tail_scale * 50}
 vtail tail vss 0.23
 xload_pload pload nbias vss vss sg13_lv_nmos w=20u l=1u ng=10
 vpload pload vss 0.65

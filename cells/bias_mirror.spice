@@ -15,12 +15,15 @@ xsw_pbias pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn_diode nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=10  ; 20 uA, 2 uA a finger
 
 * PMOS BRANCH
+* Each PMOS finger carries 1 uA over 0.2 V of rppd, as the fixed source's do, so pbias sets 7 uA in trim_dac and
+* 12 uA here. The degeneration lowers their noise, and lifts pbias by about 0.1 V at slow.
 xmn_pbias pbias nbias vss vss sg13_lv_nmos w=14u l=1u ng=7  ; 14 uA, 7 fingers of the diode
-xmp_diode pbias pbias vdd vdd sg13_lv_pmos w=7u l=5u ng=14  ; 1 uA a finger, the fixed source takes 7
-* The PMOS fingers run near 4 uS/uA for low thermal noise. A longer channel lowers fT into the band and raises the noise above 20 MHz.
+xmp_diode pbias pbias diode_tail vdd sg13_lv_pmos w=7u l=0.5u ng=14  ; 1 uA a finger, the fixed source takes 7
+xrdiode vdd diode_tail vss rppd w=0.5u l=24.86u  ; half the fixed source's
 
 * DAC REFERENCE BRANCH
 * The 63-unit diode is inside trim_dac. Its 63 unit gates settle through the diode's gm, so the branch runs at
 * the DAC's full scale.
-xmp_dbias dbias pbias vdd vdd sg13_lv_pmos w=6u l=5u ng=12  ; 12 uA, 190.5 nA a DAC unit
+xmp_dbias dbias pbias dbias_tail vdd sg13_lv_pmos w=6u l=0.5u ng=12  ; 12 uA, 190.5 nA a DAC unit
+xrdbias vdd dbias_tail vss rppd w=0.5u l=29.05u  ; 7/12 of the fixed source's
 .ends

@@ -1,19 +1,25 @@
 .subckt trim_dac out code0 code1 code2 code3 code4 code5 en pbias dbias vdd vss
 * FIXED SOURCE
-xmp_source out pbias vdd vdd sg13_lv_pmos w=3.5u l=5u ng=7  ; 7 uA, 7 fingers of the pbias diode
+* The drop on the rppd degeneration carries the source's noise. A plain PMOS with the same 0.43 V of headroom at
+* out = 0.65 V and 1.08 V makes about twice the noise power. The filter takes out the noise of pbias above about
+* 12 MHz, and the source settles within half an LSB 110 ns after en.
+xrfilter pbias source_gate vss rppd w=0.5u l=39u b=2  ; 60 kohm
+xcfilter source_gate vdd cap_cmim w=11.5u l=11.5u  ; 200 fF
+xmp_source out source_gate source_tail vdd sg13_lv_pmos w=3.5u l=0.5u ng=7  ; 7 uA, 7 fingers of the pbias diode
+xrsource vdd source_tail vss rppd w=0.5u l=50u  ; 25.5 kohm, 0.2 V at 7 uA
 
 * ENABLE
 xinv_penable en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinv_nenable en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u
 * While en is low the feed is open and vcas falls through the stack.
-xsw_feed feed en_b vdd vdd sg13_lv_pmos w=1u l=0.13u  ; about 1 kohm, 3 mV at 3 uA
+xsw_feed feed en_b vdd vdd sg13_lv_pmos w=2u l=0.13u  ; 3 mV at 2 to 3 uA
 
 * CASCODE LEVEL
 * The resistor feeds the stack because a PMOS mirror from pbias would leave triode at 1.08 V with vcas near 0.78 V.
-* The replica runs at the density of the on switches, so every tail sits near the bottom diode voltage at every code.
+* The replica runs near the density of the on switches, so every tail sits near the bottom diode voltage at every code.
 xrcascode feed vcas vss rppd w=0.5u l=46u b=5  ; 142 kohm, 3.1 uA at 1.2 V
-xmn_replica vcas vcas replica vss sg13_lv_nmos w=0.8u l=0.5u  ; 2.5 uA/um, as the on switches
-xmn_level replica replica vss vss sg13_lv_nmos w=8.4u l=10u ng=21  ; half the unit density at 2 uA
+xmn_replica vcas vcas replica vss sg13_lv_nmos w=0.8u l=0.5u  ; 3.9 uA/um, the on switches about 3
+xmn_level replica replica vss vss sg13_lv_nmos w=8.4u l=10u ng=21  ; about half the unit density at 3.1 uA
 xccascode vcas vss cap_cmim w=15u l=15u  ; holds vcas while the drivers switch
 
 * STEERING
@@ -23,15 +29,15 @@ xinv_p0 code0_b code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinv_n0 code0_b code0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdrv_p0 gate0 code0_b vcas vcas sg13_lv_pmos w=0.3u l=0.13u
 xdrv_n0 gate0 code0_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsw_out0 out gate0 tail0 vss sg13_lv_nmos w=0.15u l=0.5u  ; half the density of the others, at minimum width
-xsw_vdd0 vdd code0_b tail0 vss sg13_lv_nmos w=0.15u l=0.5u
+xsw_out0 out gate0 tail0 vss sg13_lv_nmos w=0.15u l=0.25u  ; minimum width, short so that its tail sits with the others'
+xsw_vdd0 vdd code0_b tail0 vss sg13_lv_nmos w=0.15u l=0.25u
 
 xinv_p1 code1_b code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinv_n1 code1_b code1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdrv_p1 gate1 code1_b vcas vcas sg13_lv_pmos w=0.3u l=0.13u
 xdrv_n1 gate1 code1_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsw_out1 out gate1 tail1 vss sg13_lv_nmos w=0.15u l=0.5u
-xsw_vdd1 vdd code1_b tail1 vss sg13_lv_nmos w=0.15u l=0.5u
+xsw_out1 out gate1 tail1 vss sg13_lv_nmos w=0.15u l=0.35u  ; as bit 0
+xsw_vdd1 vdd code1_b tail1 vss sg13_lv_nmos w=0.15u l=0.35u
 
 xinv_p2 code2_b code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinv_n2 code2_b code2 vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -203,7 +209,8 @@ xunit5_30 tail5 dbias vss trim_unit
 xunit5_31 tail5 dbias vss trim_unit
 .ends
 
-* Unit sigma is about 2.3 % (3.9 mV um, gm/I near 10.6, 4 nm of width), so the midcode step has a 3 sigma DNL near 0.55 LSB.
+* Unit sigma is about 2.5 % (3.9 mV um, gm/I near 9.4, 4 nm of width), so the midcode step has a 3 sigma DNL near 0.6 LSB.
+* A wider unit matches better but has a lower fT, and its noise rises above 20 MHz.
 .subckt trim_unit drain gate vss
-xmn_unit drain gate vss vss sg13_lv_nmos w=0.4u l=10u  ; 190.5 nA, long and narrow for matching and low gm/I
+xmn_unit drain gate vss vss sg13_lv_nmos w=0.3u l=10u  ; 190.5 nA, long and narrow for matching and low gm/I
 .ends

@@ -118,6 +118,51 @@ No cascode on the 14 uA mirror
 
 pbias sits at 0.235 V at ss, 1.08 V and 85 C, which leaves no room for two saturation voltages of 0.11 to 0.15 V each. The mirror stays plain, and its ratio still drifts from 0.645 to 0.844 with DIBL.
 
+DAC reference, enable and noise
+-------------------------------
+
+These were met while moving the ``dbias`` diode into ``trim_dac``, adding its enable and lowering its noise. DAC figures come from ``make trim_dac`` and ``make trim_dac-CORNER`` on the schematic, the settling from the benches ``dac`` and ``bias`` (``signoff sim``) and from a hand-run copy of the DAC bench that also reads the fixed source's current, and the front end's noise from ``signoff sim signoff/anstil.toml noise`` on the extracted core. The DAC's share of the front end's noise is taken on each noise run's own deck, with the DAC and its source replaced by a noiseless current of the same value.
+
+==========================  ========================  ========================
+at slow                     before                    after
+==========================  ========================  ========================
+front end ``in_rms_na``     54.56 nA                  53.60 nA
+DAC and source share        19.07 nA                  16.11 nA
+``noise_rms_code32_na``     17.25 nA                  14.65 nA
+==========================  ========================  ========================
+
+The units' own channel noise is most of what is left: 32 units of 0.3 by 10 um give about 12.7 nA at code 32 with their gates held ideally, and the degenerated source about 8 nA. A narrower or shorter unit lowers it further (0.2 by 10 um took about 0.3 nA more off the front end) at the cost of matching, and we kept the unit's sigma near 2.5 %.
+
+Degeneration alone raised the noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rppd degeneration under the fixed source, the pbias diode and the dbias branch, with no filter, gave 54.71 nA at slow against 54.56 nA. The source's own noise fell, but the 1 um PMOS fingers left about 150 fF on pbias instead of about 380 fF (estimated from the gate areas), so its pole rose from about 26 to about 54 MHz and the noise of pbias reached the source over more of the band. An RC filter on the source's gate (60 kohm, 200 fF) takes it out above about 12 MHz.
+
+A slower filter delayed the sink as well
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 80 kohm and 290 fF the source settled within half an LSB 192 ns after ``en`` at slow and cold. The filter's charge flows through pbias, so pbias and the dbias branch lagged with it, and the sink took 179 ns. With 240 kohm and 100 fF the whole DAC took 231 ns at slow. 60 kohm and 200 fF settle the source in 106 ns and the whole DAC at code 32 in 156 ns, for 0.05 nA more noise.
+
+Gate resistor on the units slowed the settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+10 kohm between the reference diode and the unit gates lowered the front end's noise by 0.12 nA, but with the unit gates it added a second pole, and the DAC settled in 235 ns at slow instead of 108 ns. It was removed.
+
+Bit 0 switch left saturation at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bit 0 switch ran at half the others' density and had -2 mV of margin at fast with ``out`` at 0.55 V. Lengthening it to 1 um for equal density made it worse (-14 mV), because a longer channel has a lower threshold in this kit, and its tail rose. The switches of bits 0 and 1 are now shortened to 0.25 and 0.35 um, which gives 30.5 mV or more at the four corners and 15 mV at the worst crossing (ss, 1.32 V, -20 C).
+
+Cascode feed of 142 kohm
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The feed of the cascode level was labelled 290 kohm and 2 uA. rppd's ``l`` is the length of one of its ``b + 1`` segments, so the strip is 142 kohm and carried 3.1 uA at tt, with ``en`` low as well, where 1.5 uA had been inferred from the label. The comments now give the simulated values. With the feed opened, the supply current of ``make trim_dac`` with ``en`` low is that of the bench's bias source alone (``idd_off_ua`` 21.06 to 21.31 uA at the four corners), where it was 1.6 to 4.5 uA more.
+
+Dummy units on dbias would miss the settling budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``dac`` bench with 50 more unit gates on ``dbias``, as a ring of dummy units with their gates on the diode would add, settles in 261 ns at slow against the 225 ns budget (158 ns without). We plan the dummy units of the drawn array with their gates on vss.
+
 Layout notes
 ------------
 
@@ -301,8 +346,8 @@ Open against the budgets
 
 These figures miss a budget of the architecture but no row of the specification. The DAC figures come from ``make trim_dac`` at tt, slow, cold and fast and from ``make crossings``, on the schematic. The wiring figures come from ``signoff extract signoff/tia_core.toml tia_core`` of the drawn core.
 
-- The fixed source runs from 6.55 to 8.76 uA and the DAC full scale from 11.1 to 15.1 uA over the corners and crossings, against 7 and 12 uA. The 14 uA mirror of nbias in ``bias_mirror`` has its drain at pbias while its diode sits at 0.28 to 0.37 V, and at L of 1 um its DIBL moves the ratio from 0.645 to 0.844. A cascode does not fit under pbias at slow (see above). The trim range still covers every offset met at the corners and crossings.
-- The DAC and the fixed source give 19 to 21 nA rms of noise from 1 to 120 MHz against 13 nA.
+- The fixed source runs from 6.70 to 9.01 uA and the DAC full scale from 11.4 to 15.5 uA over the corners and crossings, against 7 and 12 uA. The 14 uA mirror of nbias in ``bias_mirror`` has its drain at pbias, now 0.30 to 0.60 V with the degenerated diode, while its own diode sits at 0.29 to 0.38 V, and at L of 1 um its DIBL moves the ratio from 0.66 to 0.86. A cascode did not fit under the former pbias of 0.22 V at slow (see above). The trim range still covers every offset met at the corners and crossings.
+- The DAC and the fixed source give 13.0 to 14.7 nA rms of noise from 1 to 120 MHz at code 32 over the four corners (16.2 to 18.3 nA at code 63), against 13 nA. Their share of the front end's noise is 13.8 to 16.1 nA.
 - The input pair runs at 50 uA a side (gm1 0.70 mS) instead of 35 uA, to bring the op-amp's noise down, at a cost of 30 uA of supply. The front end's noise is above the 35 nA budget at every corner, and under the 60 nA limit.
 - The extracted wiring is 31.6 fF on ``in`` and 48.7 fF on ``out``, against 10 to 20 fF and 20 to 30 fF. On ``out`` most of it (29.7 fF) is Metal1 between the interleaved drain and source strips of M6's 45 fingers. On ``in`` it is the gate pads of the 24 pair fingers and the route to the strips (16.2 fF to vss, 7.8 fF to the tail track, which follows ``in``). The mirror node ``x1`` carries 24.5 fF and ``x2`` 54.3 fF. The phase margin was taken back on the schematic (see above).
 - Cf is 200 fF, at the top of its range.
