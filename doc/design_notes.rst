@@ -346,6 +346,26 @@ Asynchronous enable without an input delay
 
 ``check_setup`` warned that ``en`` had no input delay, since it carried only its bound (``set_max_delay 5 -ignore_clock_latency``). A zero input delay against ``clk`` names a clock for it. The bound still replaces the recovery check, and its hold check stays false, since the synchroniser times the release.
 
+Power-down notes
+----------------
+
+These were met while adding the enables of ``tia_core`` and ``trim_dac`` and the bench ``powerdown``, on single ``signoff sim`` runs of ``signoff/anstil.toml`` with the core extracted.
+
+Most of the idle current was the cascode feed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``powerdown`` run, before ``trim_dac`` had its enable, read 3.16 uA at tt. The device currents at the end of that run put 3.08 uA in the replica and level diodes of the DAC's cascode stack and about 70 nA in everything else. The feed is 142 kohm, not the 290 kohm its comment gave, because the kit's rppd takes ``l`` per segment of a bent resistor. A PMOS switch now opens the feed while ``en`` is low, and the front end draws 0.017 to 0.18 uA at the locked corners.
+
+Unused gate pads under the Metal2 area rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clamps and their inverter are one-finger devices of 1 um, whose generator puts a Metal2 pad of 0.2 by 0.29 um on each end of the gate. The pads that no wire reaches were under the 0.144 um2 of M2.d. Each grows by 0.65 um away from its strips.
+
+A measure read in another measure's value
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cal bench first found the time at which ``vcas`` reached 99% of its final value, with ``.meas ... when v(...)='0.99 * vcas_final'``. ngspice reads a quoted value when it parses the deck, before any measure runs, and stopped with ``Undefined parameter [vcas_final]``. The bench now reads ``vcas`` at the untrimmed reading and 1 us after ``en`` and prints the error between them.
+
 Open against the budgets
 ------------------------
 
