@@ -195,6 +195,33 @@ fault_model:
 	  grep -q "^model $$corner: .*bw_mhz=" runs/fault_model.txt || { echo "no model figures at $$corner" >&2; exit 1; }; \
 	done
 
+# The input noise split by contributor at every corner and crossing: the noise bench's deck with Rf, the DAC
+# (with its fixed source and bias) and both swapped in turn for noiseless equivalents, as a bench of configurations
+# that add it to $(CONFIG) and to the crossings.
+SPLIT_BENCH := '\n[[bench]]\nname = "noise_split"\ncommand = "$(RECORD_WRITE) noise_split"\ncell = ["tia_core", "bias_mirror", "trim_dac", "comparator"]\n'
+SPLIT_CORNERS = $(SIGNOFF) sim $(RECORDS)/noise_split.toml noise_split --corner tt,slow,cold,fast -j 2 --out $(RECORDS)/noise_split
+SPLIT_CROSSINGS = $(SIGNOFF) sim $(RECORDS)/noise_split_crossings.toml noise_split -j 2 --out $(RECORDS)/noise_split_crossings
+
+.PHONY: noise_split
+noise_split: layout
+	rm -rf $(RECORDS)/noise_split $(RECORDS)/noise_split_crossings
+	mkdir -p $(RECORDS) runs
+	printf 'include = "$(CONFIG)"\n'$(SPLIT_BENCH) > $(RECORDS)/noise_split.toml
+	printf 'include = "crossings/anstil.toml"\n'$(SPLIT_BENCH) > $(RECORDS)/noise_split_crossings.toml
+	status=0; \
+	$(SPLIT_CORNERS) > $(RECORDS)/noise_split.log 2>&1 || status=1; \
+	$(SPLIT_CROSSINGS) > $(RECORDS)/noise_split_crossings.log 2>&1 || status=1; \
+	{ echo "# made by: make noise_split"; echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "# view: extracted tia_core, schematic bias_mirror, trim_dac and comparator"; \
+	  echo "# band: the noise bench's own, 1 to 120.2 MHz (benches/noise.sp)"; \
+	  echo "# rf_na: Rf's strips with the kit's noise switch off (sw_noise=0), same resistance and capacitance"; \
+	  echo "# dac_na: the DAC, its fixed source and bias as a noiseless dac_ua into in with dac_ff on in (at 100 MHz)"; \
+	  echo "# opamp_na: the op-amp and the rest, by difference; without_rf_and_dac_na is the same run directly"; \
+	  echo "# ran: $(SPLIT_CORNERS)"; echo "# ran: $(SPLIT_CROSSINGS)"; \
+	  echo "[corners]"; cat $(RECORDS)/noise_split.log; echo "[crossings]"; cat $(RECORDS)/noise_split_crossings.log; \
+	} > runs/noise_split.txt; \
+	exit $$status
+
 # The figures of the last make check, copied so that the plots draw from runs/ alone.
 signoff_record:
 	mkdir -p runs

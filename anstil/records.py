@@ -14,6 +14,7 @@ import numpy as np
 
 from anstil import model
 from anstil.model_bench import BenchError, failures, figure, fit_transfer, read_table, simulate
+from anstil.spice import NetlistError, subcircuits
 from anstil.thd import harmonics, thd_db
 from anstil.waveform import WaveformError, read_columns
 
@@ -33,6 +34,9 @@ SMALLEST_SWING = 1e-6
 ZT_POINTS_A_DECADE = 20  # of the transistor .ac's 100
 NOISE_DECK = Path("benches/noise.sp")
 NOISE_DENSITY = "noise_density.txt"
+CORE_PATH = "xdut.xblocks.xcore."  # tia_core as the noise bench flattens it
+DAC_PATH = "xdut.xblocks.xdac."
+DAC_CAPACITANCE_AT = 100e6  # Hz, where the op-amp's noise across the input capacitance is largest
 
 VIEW_MODEL = "model"
 VIEW_CORE = "extracted"
@@ -602,10 +606,88 @@ def noise_bench():
     print(f"in_rms_na = {figure(log, 'in_rms_na'):.4f}")
 
 
+# NOISE SPLIT BENCH
+def feedback_strips(netlist_text):
+    """The rppd strips of Rf from in to fb below tia_core, as ngspice names their resistors."""
+    cells = subcircuits(netlist_text)
+
+    def strips(name, prefix, nets):
+        ports, instances = cells[name]
+        local = dict(zip(ports, nets))
+        found = []
+        for instance, nodes, master in instances:
+            actual = [local.get(node, prefix + node) for node in nodes]
+            if master == "rppd":
+                found.append((prefix + instance, actual[:2]))
+            elif master in cells:
+                found += strips(master, f"{prefix}{instance}.", actual)
+        return found
+
+    resistors = strips("tia_core", "", cells["tia_core"][0])
+    chain, net = [], "in"
+    while net != "fb":
+        step = [(name, ends) for name, ends in resistors if net in ends and name not in chain]
+        if len(step) != 1:
+            raise NetlistError(f"{len(step)} strips of Rf at {net} in tia_core")
+        chain.append(step[0][0])
+        net = step[0][1][1] if step[0][1][0] == net else step[0][1][0]
+    return [f"n.{CORE_PATH}{name}.nr1" for name in chain]
+
+
+def with_dac(netlist_text, body):
+    """The netlist with trim_dac renamed trim_dac_source and a trim_dac of its ports around body."""
+    ports = subcircuits(netlist_text)["trim_dac"][0]
+    text = re.sub(r"^(\.subckt\s+)trim_dac(\s)", r"\1trim_dac_source\2", netlist_text, flags=re.I | re.M)
+    text = re.sub(r"^(\.ends\s+)trim_dac\s*$", r"\1trim_dac_source", text, flags=re.I | re.M)
+    return text + f"\n.subckt trim_dac {' '.join(ports)}\n{body}\n.ends\n"
+
+
+def noise_split():
+    """The noise bench's deck at one corner, with Rf, the DAC and both swapped in turn for noiseless equivalents.
+
+    Rf's strips keep their resistance and capacitance with the kit's noise switch off. The DAC with its fixed
+    source and bias becomes a noiseless current of its own value at the corner, with its capacitance on in.
+    """
+    folder, header = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"])
+    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    sweep = re.search(r"^\s*(noise\s.*)$", NOISE_DECK.read_text(), re.M)[1]
+    quiet_rf = [f"alter {strip} sw_noise=0" for strip in feedback_strips(netlist_text)]
+    dac_ports = subcircuits(netlist_text)["trim_dac"][0]
+    measured, quiet = folder / "measured", folder / "quiet"
+    measured.mkdir(exist_ok=True)
+    quiet.mkdir(exist_ok=True)
+    sensed = measured / "cells_dac_sensed.spice"
+    sensed.write_text(with_dac(netlist_text, f"vsense {dac_ports[0]} source 0\nxsource source "
+                                             f"{' '.join(dac_ports[1:])} trim_dac_source"))
+    sense = f"i(v.{DAC_PATH}vsense)"
+    log = simulate(NOISE_DECK, measured, header, sensed, quiet_rf + [
+        sweep, "let quiet_rf_na = noise4.inoise_total * 1e9", "print quiet_rf_na",
+        "op", f"let dac_ua = {sense} * 1e6", "print dac_ua",
+        f"ac lin 1 {DAC_CAPACITANCE_AT:g} {DAC_CAPACITANCE_AT:g}",
+        f"let dac_ff = imag({sense} / v(in)) / (2 * pi * {DAC_CAPACITANCE_AT:g}) * 1e15", "print dac_ff"])
+    total, quiet_rf_na, dac_ua, dac_ff = (figure(log, name) for name in ("in_rms_na", "quiet_rf_na", "dac_ua", "dac_ff"))
+    noiseless = quiet / "cells_dac_noiseless.spice"
+    noiseless.write_text(with_dac(netlist_text, f"idac {dac_ports[0]} vss dc {dac_ua:.6g}u\n"
+                                                f"cdac {dac_ports[0]} vss {dac_ff:.6g}f"))
+    log = simulate(NOISE_DECK, quiet, header, noiseless, quiet_rf + [
+        sweep, "let quiet_both_na = noise4.inoise_total * 1e9", "print quiet_both_na"])
+    quiet_dac_na, quiet_both_na = figure(log, "in_rms_na"), figure(log, "quiet_both_na")
+    rf_na = math.sqrt(max(total ** 2 - quiet_rf_na ** 2, 0.0))
+    dac_na = math.sqrt(max(total ** 2 - quiet_dac_na ** 2, 0.0))
+    print(f"dac_ua = {dac_ua:.4f}")
+    print(f"dac_ff = {dac_ff:.3f}")
+    print(f"in_rms_na = {total:.3f}")
+    print(f"rf_na = {rf_na:.3f}")
+    print(f"dac_na = {dac_na:.3f}")
+    print(f"opamp_na = {math.sqrt(max(total ** 2 - rf_na ** 2 - dac_na ** 2, 0.0)):.3f}")
+    print(f"without_dac_na = {quiet_dac_na:.3f}")
+    print(f"without_rf_and_dac_na = {quiet_both_na:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="records of the make targets")
     parser.add_argument("record", choices=["dynamic_range", "calibration", "curves", "signoff_values",
-                                           "noise_bench"])
+                                           "noise_bench", "noise_split"])
     parser.add_argument("folder", nargs="?", help="the records' run folders, or the sign-off's")
     parser.add_argument("--out", nargs="*", default=[], help="CSV files to write")
     parser.add_argument("--ran", action="append", default=[], help="a command whose runs the record reads")
@@ -613,6 +695,9 @@ def main(argv=None):
     try:
         if args.record == "noise_bench":
             noise_bench()
+            return
+        if args.record == "noise_split":
+            noise_split()
             return
         outputs = {"curves": 2}.get(args.record, 1)
         if not args.folder or len(args.out) != outputs:
@@ -625,7 +710,7 @@ def main(argv=None):
             count = curves(args.folder, *args.out, args.ran)
         else:
             count = signoff_values(args.folder, args.out[0])
-    except (RecordError, BenchError, KeyError, OSError) as error:
+    except (RecordError, BenchError, NetlistError, KeyError, OSError) as error:
         sys.exit(f"records: {error}")
     if count:
         sys.exit(f"records: {count} failed rows in {', '.join(args.out)}")

@@ -341,6 +341,43 @@ def test_deck_without_control_block_fails(tmp_path):
         prepare(deck, tmp_path / "header.spice", tmp_path / "cells.spice", ["wrdata x v(a)"])
 
 
+# NOISE SPLIT
+FLAT_CORE = """.subckt tia_core in ref out fb nbias vdd vss
+X3 n2 fb vss rppd l=6.18u w=2u
+X9 vss vss vss rppd l=6.18u w=2u
+X1 n1 in vss rppd l=6.18u w=2u
+X4 miller x2 vss rppd l=15u w=0.5u
+X7 n1 n2 vss rppd l=6.18u w=2u
+.ends
+"""
+DRAWN_DAC = """.subckt trim_dac out code0 pbias dbias vdd vss
+xunit out dbias vss trim_unit
+.ends trim_dac
+"""
+
+
+def test_feedback_strips_run_from_in_to_fb():
+    assert records.feedback_strips(FLAT_CORE) == [f"n.xdut.xblocks.xcore.{name}.nr1" for name in ("x1", "x7", "x3")]
+
+
+def test_feedback_strips_below_the_schematic_levels():
+    text = (".subckt tia_core in ref out fb nbias vdd vss\nxopamp in ref out nbias vdd vss tia_opamp\n"
+            "xfeedback in fb vss tia_feedback\n.ends\n" + Path("cells/tia_feedback.spice").read_text())
+    strips = records.feedback_strips(text)
+    assert strips[0] == "n.xdut.xblocks.xcore.xfeedback.xr1.nr1" and len(strips) == 6
+
+
+def test_broken_feedback_chain_fails():
+    with pytest.raises(records.NetlistError, match="strips of Rf at n2"):
+        records.feedback_strips(FLAT_CORE.replace("X3 n2 fb", "X3 n5 fb"))
+
+
+def test_noiseless_dac_takes_the_ports():
+    text = records.with_dac(DRAWN_DAC, "idac out vss dc 1u")
+    assert ".subckt trim_dac_source out code0 pbias dbias vdd vss" in text and ".ends trim_dac_source" in text
+    assert text.endswith(".subckt trim_dac out code0 pbias dbias vdd vss\nidac out vss dc 1u\n.ends\n")
+
+
 # COMMAND LINE
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
