@@ -122,7 +122,7 @@ RECORD_WRITE = $(PYTHON) -m anstil.records
 
 .PHONY: record_models dynamic_range calibration curves signoff_record plots records
 
-records: dynamic_range calibration curves views fault_model signoff_record plots
+records: dynamic_range calibration curves views fault_model noise_split signoff_record plots
 
 record_models: layout
 	rm -rf $(RECORDS)/model $(RECORDS)/model_low

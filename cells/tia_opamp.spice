@@ -1,12 +1,13 @@
 .subckt tia_opamp inn inp out nbias vdd vss
 * INPUT PAIR
-* M1 and M2 lie in one row of 2 um fingers, interleaved ABBA, with a shorted dummy finger at each end.
-* A 1 um channel brings Vth below its pocket-implant value, which leaves the tail saturated at ss -20 C.
-xm1 x1 inn tail vss sg13_lv_nmos w=24u l=1u ng=12  ; gm 0.7 mS at 50 uA
-xm2 x2 inp tail vss sg13_lv_nmos w=24u l=1u ng=12
+* M1 and M2 lie in one row of 4 um fingers, interleaved ABBA, with a shorted dummy finger at each end.
+* At the gate area of 24 by 1 um, a 0.5 um channel twice as wide gives half as much gm again at the same current.
+* Its pocket implant raises Vth, but the fourfold W/L lowers Vgs, which leaves the tail more margin at ss -20 C.
+xm1 x1 inn tail vss sg13_lv_nmos w=48u l=0.5u ng=12  ; gm 1.26 mS at 65 uA
+xm2 x2 inp tail vss sg13_lv_nmos w=48u l=0.5u ng=12
 * Each end dummy shares the outer drain diffusion of M1, so its drain is on x1 as drawn.
-xmdummy1 x1 vss vss vss sg13_lv_nmos w=2u l=1u ng=1
-xmdummy2 x1 vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmdummy1 x1 vss vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmdummy2 x1 vss vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * MIRROR LOAD
 * Short and wide for a high mirror pole, and for a Vsg that leaves M1 saturated at ss 85 C.
@@ -14,7 +15,8 @@ xm3 x1 x1 vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4  ; mirror pole near 3 GHz at tt
 xm4 x2 x1 vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4
 
 * TAIL
-xm5 tail nbias vss vss sg13_lv_nmos w=100u l=1u ng=50  ; 100 uA
+* At the nbias diode's gate voltage, 5 um fingers carry 25 to 39% more current a micron than its 2 um fingers.
+xm5 tail nbias vss vss sg13_lv_nmos w=100u l=1u ng=20  ; 125 uA, two rows no wider than the pair
 
 * SECOND STAGE
 xm6 out x2 vdd vdd sg13_lv_pmos w=180u l=0.15u ng=45  ; gm 12 mS at 1.2 mA
@@ -27,8 +29,8 @@ xm10 nload pload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8  ; twice M9
 xm11 nload nload vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * COMPENSATION
-* Rz sets a left-half-plane zero near 320 MHz, whose lead at the crossover holds the margin with best-case
-* passives once the mirror node carries its drawn wiring.
-xrz x2 miller vss rppd w=0.5u l=15u  ; 7.8 kohm
-xcc miller out cap_cmim w=6.5u l=6.5u  ; 64 fF
+* Cc follows the pair's gm. Rz sets a left-half-plane zero near 600 MHz: a larger Rz adds margin at the
+* crossings, but damps the response at slow below the 160 MHz stretch bandwidth.
+xrz x2 miller vss rppd w=0.5u l=6u  ; 3.2 kohm
+xcc miller out cap_cmim w=7.5u l=7.5u  ; 85 fF
 .ends

@@ -6,7 +6,7 @@ Anstil is a linear shunt-feedback transimpedance front end for the photodiode of
 Design
 ------
 
-A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V reference. Its input pair is one row of 2 um fingers interleaved A B B A with a dummy at each end, and its second stage is a PMOS common source at 1.2 mA. A 5 kohm rppd resistor of six equal strips, shunted by 200 fF of cap_cmim, closes the loop from ``out`` to ``in``. A 64 fF Miller capacitor with a 7.8 kohm nulling resistor sets the crossover. The op-amp and its feedback network are drawn as one cell, ``tia_core``, and every figure of the front end below is simulated on its extraction unless the table says otherwise.
+A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V reference. Its input pair is one row of 4 by 0.5 um fingers interleaved A B B A with a dummy at each end, and its second stage is a PMOS common source at 1.2 mA. A 5 kohm rppd resistor of six equal strips, shunted by 200 fF of cap_cmim, closes the loop from ``out`` to ``in``. An 85 fF Miller capacitor with a 3.2 kohm nulling resistor sets the crossover. The op-amp and its feedback network are drawn as one cell, ``tia_core``, and every figure of the front end below is simulated on its extraction unless the table says otherwise.
 
 At enable a 6-bit successive-approximation search, ``cal_sar``, sets a current DAC at ``in`` (63 units of about 190 nA against a fixed 7 uA source) so that ``out`` sits on the reference while the laser is dark. A gated preamplifier and a StrongARM latch make one decision per 50 ns clock cycle. After six decisions the comparator stops and the code is held. The logic is SystemVerilog, run in ngspice through ``d_cosim`` with Verilator in the whole-circuit benches, and taken through the OpenROAD flow on the kit's standard cells.
 

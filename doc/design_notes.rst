@@ -118,6 +118,71 @@ No cascode on the 14 uA mirror
 
 pbias sits at 0.235 V at ss, 1.08 V and 85 C, which leaves no room for two saturation voltages of 0.11 to 0.15 V each. The mirror stays plain, and its ratio still drifts from 0.645 to 0.844 with DIBL.
 
+Noise margin
+------------
+
+These were met while bringing the input noise to 50 nA or less, and the op-amp's side to 48 nA or less with the DAC made noiseless, at every locked corner and crossing. Every figure is on the extraction of the drawn core with the other blocks as schematics, from ``signoff sim`` of ``signoff/anstil.toml`` at the locked corners and of ``crossings/anstil.toml`` at the crossings (benches noise, loop, ac, sat and thd), and from ``make noise_split``. The crossing named below is ss, 1.08 V, 85 C with best-case passives, where the noise and the phase margin were worst.
+
+Noise split by contributor
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make noise_split`` (``runs/noise_split.txt``) runs the noise bench's own deck, 1 to 120.2 MHz, at every corner and crossing, then again with Rf's six strips noiseless, with the DAC, its fixed source and its bias replaced by a noiseless current, and with both. The strips keep their resistance and capacitance, since only the kit's noise switch of each r3_cmc resistor is turned off (``sw_noise=0``). The replacement current is the DAC's own at that corner, about -0.9 uA into ``in`` at code 100000, with the DAC's capacitance on ``in`` read at 100 MHz (9 to 13 fF). The op-amp and the rest is the difference, and the run with both swapped gives the same figure to 0.001 nA, so the three shares are independent. The figures before the repair are the same target's record made before it.
+
+=================================  ==========  ==========  =============  =============
+nA rms, 1 to 120.2 MHz             slow,       slow,       crossing,      crossing,
+                                   before      after       before         after
+=================================  ==========  ==========  =============  =============
+all                                54.56       41.38       56.14          42.94
+Rf                                 20.57       20.63       22.58          22.67
+DAC, fixed source and bias         17.54       17.43       17.51          17.40
+op-amp and the rest                47.40       31.35       48.33          32.05
+all but the DAC                    51.67       37.53       53.34          39.26
+=================================  ==========  ==========  =============  =============
+
+The first split gave the DAC 19.1 nA at slow, because its noiseless replacement took away its capacitance on ``in`` as well. The op-amp's noise across those 12 fF is 7.5 nA of it in quadrature, and belongs to the op-amp's share. A ``.noise`` run with a summary of every device at the crossing, each device's share of the output noise scaled to the input figure, put the mirror first at about 37 nA (30 of channel noise, 15 of induced gate noise and 14 of flicker noise over its 1.6 um2 a side), then the pair at 28 nA and Rf at 22 nA. M9 and M10, the reference's 200 ohm source, the bias mirror and M8 gave 6 to 9 nA each.
+
+Raising the pair's current lost the stretch bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first attempt kept the 24u/1u pair and raised the tail to 150 uA (fifty 3 um fingers), with Cc raised to 88 fF and Rz cut to 5.8 kohm to hold the zero. It gave 47.3 nA without the DAC at slow and 49.0 at the crossing. gm1 rose by 35% for 60% more current, and the mirror's gm rose by 32% with it. The crossover moved to 250 MHz at slow with 67.5 degrees of margin, which damped the response: the bandwidth at slow fell to 154.4 MHz, under the 160 MHz stretch. The pair's Vgs rose by 35 mV, so the tail's margin at cold fell from 56 to 25 mV. A mirror of 16u/0.4u a side, the same W/L over four times the area, halved its flicker noise and gave 45.6 and 47.1 nA and 164.7 MHz, but left 48.8 degrees at the crossing. Twice the current in the load bias chain gained 0.15 nA and was dropped.
+
+The 1 um pair gave a third of its gm away
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair's 1 um channel had been chosen against a shorter one of the same W/L, whose pocket implant raises Vth. At the same gate area the comparison turns over: in single-device sweeps at ss, 48u/0.5u runs at 0.87 mS for 50 uA at 85 C against 0.58 mS for 24u/1u, with 54 mV less Vgs, and at -20 C at 1.17 against 0.79 mS with 29 mV less. The second attempt drew the pair as 48u/0.5u a side in twelve 4 um fingers, which keeps the row's order and finger count and shortens the row, with the old Cc and Rz. It gave 37.5 nA without the DAC at slow and 39.2 at the crossing, with 54.8 degrees there. But the crossover went to 380 MHz at slow, and the response lost the slight peaking that carried it past 160 MHz: 159.8 MHz at slow and 157.8 at cold.
+
+Tail fingers of 5 um carry more a micron
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail went to two rows of ten 5 um fingers, to stay within the shorter pair row. At the gate voltage of the nbias diode's 2 um fingers, a 5 um finger carries 25 to 39% more current a micron over the corners (single-device runs), so the 100 um tail runs at 125 uA at slow instead of 100. We kept it as the repair's raised current, with Cc raised with it. The pair's lower Vgs still leaves the tail 71 mV of margin at cold, against 56 mV before.
+
+Rz held the margin that the bandwidth needed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pair's gm the zero of the 7.8 kohm Rz at 320 MHz lay below the crossover, and its lead held 61 degrees at slow, too damped for the stretch bandwidth. A smaller Rz gives less lead: with Cc at 64 fF, 5.8, 4.2 and 2.7 kohm gave 165.1, 170.8 and 178.6 MHz at slow and 53.4, 51.4 and 48.7 degrees at the crossing, and a larger Cc gave more margin and less bandwidth. Cc of 85 fF with Rz of 3.2 kohm, a zero near 600 MHz, gives 166.5 MHz at slow with the crossover back near 280 MHz, 53.2 degrees at the crossing and 59.0 at fast.
+
+The repair, against the figures before it (worst over the locked corners, and over the six crossings):
+
+=============================================  ==================  ==================
+figure                                         before              after
+=============================================  ==================  ==================
+noise, locked corners (nA)                     54.56 at slow       41.38 at slow
+noise, crossings (nA)                          56.14               42.94
+noise without the DAC, locked corners (nA)     51.67 at slow       37.53 at slow
+noise without the DAC, crossings (nA)          53.34               39.26
+phase margin, locked corners (deg)             55.09 at fast       59.03 at fast
+phase margin, crossings (deg)                  49.53               53.18
+bandwidth at slow (MHz)                        161.54              166.52
+least bandwidth, locked corners (MHz)          161.54 at slow      165.79 at cold
+THD at 1.08 V, -20 C (dBc)                     -63.87 at cold      -65.52 at cold
+saturation margin at 1.08 V, -20 C (mV)        45.28 at cold       43.12 at cold
+tail margin at cold (mV)                       56                  71
+drawn core alone, ``bw`` (MHz)                 160.9 at slow       164.0 at cold
+supply current at tt (mA)                      1.47                1.50
+=============================================  ==================  ==================
+
+The saturation margin is M6's at the crest of the tone. It fell by 2 mV because the mirror's Vsg, now 43 mV above M6's at slow, offsets the loop by about 3 mV and lifts ``out`` with it. At the crossings THD is -63.1 dBc or less and the saturation margin 15.9 mV or more (sf, 1.08 V, 85 C; 18.4 mV before). The wiring on ``in`` fell from 31.6 to 22.7 fF with the shorter row. At tt the offset after trim reads -0.68 and -0.15 mV at 0 and 2 uA of dark current, and -7.04 to 6.59 mV as mean and 3 sigma over 20 mismatch samples (-8.69 to 7.72 before). The model's bandwidth is within 0.32% of the transistors' at every corner.
+
 Layout notes
 ------------
 
@@ -187,6 +252,21 @@ The mirror node loaded by its neighbours
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first drawn core lost about 4 degrees of phase margin against the schematic (49.6 against 53.6 degrees at tt, ``signoff sim`` of ``loop`` on the extraction). Removing the extracted capacitors of one net at a time showed that most of it came from the mirror node ``x1`` (24.6 fF of wiring against 3 fF estimated, 3.5 degrees), coupled to ``x2``, ``tail`` and ``vdd``. Spacing the tail and ``x2`` tracks 0.4 um from the ``x1`` track over the pair gained 0.4 degrees. The rest was taken up on the schematic, which is now tuned against the extraction.
+
+Gate pads of the shorter pair under M2.d
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With gates of 0.5 um the generator's Metal2 pad over each gate contact of the pair is 0.28 by 0.29 um, under the 0.144 um2 of M2.d, and the kit's deck flagged every one. Each pad now reaches 0.42 um outwards on Metal2, away from the strips' vias.
+
+Tail rows wider than the pair row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pair in 0.5 um fingers and the tail still in fifty 2 um fingers, the tail rows stood about 6 um beyond the pair row at each end, under the ``ref`` riser and the vss spine that the script places by the pair's edge. LVS found ``ref`` joined to ``nbias`` and vss, and the matching test read the B fingers on those nets. The tail is now ten 5 um fingers a row, narrower than the pair. Drawing the pair as 24 fingers of 2 um a side instead kept the tail, but lengthened the row, the ``in`` bus and the ``x1`` track, and changed the finger count that the matching test holds.
+
+M8 and M11 off their rail necks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M8 and M11 stood at the centre line of the lower tail row. With the taller 5 um tail fingers their rings rose off the necks to the vss rail, and LVS found them joined to vss only through the substrate. Each is now placed by its own height on the lowest ring line, which is where it stood before.
 
 DAC bench bled the bias current to ground
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,6 +383,6 @@ These figures miss a budget of the architecture but no row of the specification.
 
 - The fixed source runs from 6.55 to 8.76 uA and the DAC full scale from 11.1 to 15.1 uA over the corners and crossings, against 7 and 12 uA. The 14 uA mirror of nbias in ``bias_mirror`` has its drain at pbias while its diode sits at 0.28 to 0.37 V, and at L of 1 um its DIBL moves the ratio from 0.645 to 0.844. A cascode does not fit under pbias at slow (see above). The trim range still covers every offset met at the corners and crossings.
 - The DAC and the fixed source give 19 to 21 nA rms of noise from 1 to 120 MHz against 13 nA.
-- The input pair runs at 50 uA a side (gm1 0.70 mS) instead of 35 uA, to bring the op-amp's noise down, at a cost of 30 uA of supply. The front end's noise is above the 35 nA budget at every corner, and under the 60 nA limit.
-- The extracted wiring is 31.6 fF on ``in`` and 48.7 fF on ``out``, against 10 to 20 fF and 20 to 30 fF. On ``out`` most of it (29.7 fF) is Metal1 between the interleaved drain and source strips of M6's 45 fingers. On ``in`` it is the gate pads of the 24 pair fingers and the route to the strips (16.2 fF to vss, 7.8 fF to the tail track, which follows ``in``). The mirror node ``x1`` carries 24.5 fF and ``x2`` 54.3 fF. The phase margin was taken back on the schematic (see above).
+- The input pair runs at about 63 uA a side (gm1 1.05 mS at slow) instead of 35 uA, to bring the op-amp's noise down, at a cost of about 55 uA of supply. The front end's noise is above the 35 nA budget at tt, slow and the hot crossings, and under the 60 nA limit (see "Noise margin" above).
+- The extracted wiring is 22.7 fF on ``in`` and 48.8 fF on ``out``, against 10 to 20 fF and 20 to 30 fF. On ``out`` most of it (29.7 fF) is Metal1 between the interleaved drain and source strips of M6's 45 fingers. On ``in`` it is the gate pads of the 24 pair fingers and the route to the strips (13.3 fF to vss, 2.1 fF to the tail track, which follows ``in``). The mirror node ``x1`` carries 26.2 fF and ``x2`` 50.9 fF. The phase margin was taken back on the schematic (see above).
 - Cf is 200 fF, at the top of its range.

@@ -7,17 +7,17 @@ from typing import NamedTuple
 import klayout.db as kdb
 
 # DEVICE SIZES (one finger's width, length, fingers; from cells/tia_opamp.spice)
-PAIR_W, PAIR_L, PAIR_FINGERS = 2.0, 1.0, 12  # M1 and M2, fingers a side, even
+PAIR_W, PAIR_L, PAIR_FINGERS = 4.0, 0.5, 12  # M1 and M2, fingers a side, even
 MIRROR_W, MIRROR_L, MIRROR_FINGERS = 2.0, 0.2, 4  # M3 and M4, fingers a side, even
-TAIL_W, TAIL_L, TAIL_FINGERS = 2.0, 1.0, 50  # M5, drawn as two rows, so even
+TAIL_W, TAIL_L, TAIL_FINGERS = 5.0, 1.0, 20  # M5, drawn as two rows, so even
 M6_W, M6_L, M6_FINGERS = 4.0, 0.15, 45
 M7_W, M7_L, M7_FINGERS = 2.0, 1.0, 23
 M8_W, M8_L, M8_FINGERS = 2.0, 1.0, 10
 M9_W, M9_L, M9_FINGERS = 2.0, 0.5, 4  # M9 and M10 share one row, so W and L agree; even
 M10_W, M10_L, M10_FINGERS = 2.0, 0.5, 8  # even
 M11_W, M11_L, M11_FINGERS = 2.0, 1.0, 1
-RZ_W, RZ_L = 0.5, 15.0
-CC_W, CC_L = 6.5, 6.5
+RZ_W, RZ_L = 0.5, 6.0
+CC_W, CC_L = 7.5, 7.5
 
 # FEEDBACK NETWORK SIZES
 STRIP_WIDTH = 2.0  # um, as the schematic
@@ -221,8 +221,8 @@ def build():
     m6.place(x2_line + 0.8 + m6.hx, ring_top - m6.hy)
 
     m7.place(column_b + m7.outer + m7.hx, tail_a.y)
-    m8.place(column_b + m8.outer + m8.hx, tail_b.y)
-    m11.place(m8.right + 1.0 + m11.outer + m11.hx, tail_b.y)
+    m8.place(column_b + m8.outer + m8.hx, RING_BOTTOM + m8.hy)
+    m11.place(m8.right + 1.0 + m11.outer + m11.hx, RING_BOTTOM + m11.hy)
     spine_right = max(m7.right, m11.right) + 1.0
 
     out_line = m6.x + m6.hx + 1.1
@@ -286,6 +286,10 @@ def build():
     for i in (0, last):
         for sign in (1, -1):
             tcl.paint("m1", pair.gate(i) - 0.2, pair.y + sign * (pair.pad + 0.08), pair.gate(i) + 0.2, pair.y + sign * (pair.hy - 0.04))
+    # Below 1 um the generator's Metal2 gate pads are under M2.d's 0.144 um2, so each reaches outwards.
+    for i in range(pair.fingers):
+        for sign in (1, -1):
+            tcl.paint("m2", pair.gate(i) - 0.14, pair.y + sign * pair.pad, pair.gate(i) + 0.14, pair.y + sign * (pair.pad + 0.42))
     for j, side in ((0, -1), (pair.fingers, 1)):
         tcl.paint("m1", pair.strip(j), pair.y - 0.3, pair.x + side * pair.hx, pair.y + 0.3)
     # The tail track lies next to in, which it follows, and x1 keeps away from in.

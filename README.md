@@ -2,7 +2,7 @@
 
 Anstil is a linear shunt-feedback transimpedance front end for the photodiode of a short-reach multimode VCSEL link. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A two-stage Miller op-amp holds the photodiode cathode at a 0.6 V reference, and a 5 kohm rppd resistor shunted by 200 fF of cap_cmim closes the loop, which gives 74 dBohm over more than 120 MHz. At enable, a successive-approximation search sets a 6-bit current DAC at the input so that the output sits on the reference while the laser is dark. After the search the comparator stops and the code is held.
 
-The input pair is one row of 2 um fingers, interleaved A B B A with M1 at both ends and a dummy finger beyond each end, and Rf is six equal rppd strips in series with a grounded dummy strip at each end. The op-amp and its feedback network are drawn as one cell, `tia_core`, by `layout/tia_core.py`, which drives Magic and the kit's device generators. Every bench of the front end simulates its extraction.
+The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both ends and a dummy finger beyond each end, and Rf is six equal rppd strips in series with a grounded dummy strip at each end. The op-amp and its feedback network are drawn as one cell, `tia_core`, by `layout/tia_core.py`, which drives Magic and the kit's device generators. Every bench of the front end simulates its extraction.
 
 ```
                 ref ────────────────┬──────────────────────────┐
@@ -58,9 +58,9 @@ The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-cas
 
 ![tia_core layout](doc/tia_core_layout.png)
 
-`layout/tia_core.py` draws `tia_core` (about 113 by 44 um, 4,971 um2 as `tia_core.area_um2` of the same sign-off run). The input pair is the row in the middle of the NMOS stack, 26 fingers of 2 by 1 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in two rows, and M7, M8 and M11 to its right. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
+`layout/tia_core.py` draws `tia_core` (about 103 by 43 um, 4,484 um2 as `tia_core.area_um2` of `signoff run signoff/tia_core.toml`). The input pair is the row in the middle of the NMOS stack, 26 fingers of 4 by 0.5 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in two rows of ten 5 um fingers, and M7, M8 and M11 to its right. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
 
-The extracted wiring is 31.6 fF on `in` and 48.7 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
+The extracted wiring is 22.7 fF on `in` and 48.8 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
 
 ## Ports
 
@@ -80,7 +80,7 @@ The extracted wiring is 31.6 fF on `in` and 48.7 fF on `out` (`signoff extract s
 
 | cell | file | contents |
 |---|---|---|
-| tia_opamp | cells/tia_opamp.spice | NMOS pair 24u/1u a side with two end dummies on `x1`, PMOS mirror 8u/0.2u, 100 uA tail, PMOS second stage at 1.2 mA, Miller Cc of 64 fF with a 7.8 kohm nulling rppd |
+| tia_opamp | cells/tia_opamp.spice | NMOS pair 48u/0.5u a side with two end dummies on `x1`, PMOS mirror 8u/0.2u, 125 uA tail, PMOS second stage at 1.2 mA, Miller Cc of 85 fF with a 3.2 kohm nulling rppd |
 | tia_feedback | cells/tia_feedback.spice | Rf of six 833 ohm rppd strips with two grounded dummies, Cf of 200 fF |
 | tia_core | cells/tia_core.spice, layout/tia_core.py | the op-amp and its feedback network, drawn as one cell |
 | bias_mirror | cells/bias_mirror.spice | 20 uA input diode on nbias, pbias (14 uA) and dbias (12 uA into 63 units) branches, enable switches |
@@ -104,6 +104,7 @@ The records of the dynamic range and the calibration are make targets outside CI
 | `make dynamic_range` | `runs/dynamic_range.csv` | THD, HD2 and HD3 of the model against the swing from 1 uA p-p to the output's headroom at every corner, and transistor points at 10 to 80 uA p-p at tt and cold (1.08 V, -20 C) and slow (1.08 V, 85 C) with the model beside them |
 | `make calibration` | `runs/calibration.csv` | the model's residue at 201 dark currents from 0 to 2 uA at every corner, and the whole circuit with the logic at 0, 0.5, 1, 1.5 and 2 uA at tt |
 | `make curves` | `runs/zt_curves.csv`, `runs/noise_density.csv` | Zt and the input noise density against frequency at every corner, model and transistors |
+| `make noise_split` | `runs/noise_split.txt` | the input noise at every corner and crossing split into Rf, the DAC with its fixed source and bias, and the op-amp and the rest, by swapping each for a noiseless equivalent |
 | `make views` | `runs/views.txt` | the short benches and the model at every corner on the extracted core and on the schematic |
 | `make fault_model` | `runs/fault_model.txt` | the bench `model` at every corner on a copy with the planted Cf fault, whose figures the fault moves |
 | `make signoff_record` | `runs/signoff_values.csv` | the offset before and after trim of every mismatch sample of the last `make check` |
@@ -176,4 +177,4 @@ The tests (the layout and the co-simulation library from source, the unit tests,
 
 The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 10 minutes 2 seconds of wall time on 2026-12-22, of which the specification check of `signoff/anstil.toml` took 562 s and its three faults 11 s; the checks of `signoff/tia_core.toml` (DRC, LVS, extraction, the core bench and its two faults) took about 17 s. In that run one `cal` run took 71 s of analysis time in one ngspice thread (tt, 0 uA dark, from ngspice's own total), and the OpenROAD flow routed `cal_sar` in 54 s on two threads. The bench `model` takes about 11 s of CPU a corner and the logic bench about 6 s (both timed by hand at tt). Drawing the layout takes about 1 s of Magic.
 
-The records outside CI took, with two ngspice runs at a time (four in `make views`): `make dynamic_range` 6 min 53 s, `make calibration` 3 min 37 s, `make curves` 44 s, `make views` 1 min 35 s and `make crossings` 11 min 20 s.
+The records outside CI took, with two ngspice runs at a time (four in `make views`): `make dynamic_range` 6 min 53 s, `make calibration` 3 min 37 s, `make curves` 44 s, `make views` 1 min 35 s, `make noise_split` 29 s and `make crossings` 11 min 20 s.
