@@ -48,6 +48,7 @@ COMPARATOR = [
 # must have settled 100 ns before it.
 OWN_LIMITS = {
     "loop.pm_deg": (48, None, "48 degrees at every crossing"),
+    "noise.in_rms_na": (None, 50, "the design's noise margin, as the row noise_margin"),
     "cal.done_ns": (None, 800, "done within 800 ns of enable"),
     "trim_dac.settle_from_enable_ns": (None, 225, "bias settled 100 ns before the first evaluation"),
     "trim_dac.margin_mv": (0, None, "every biased DAC device saturated"),
