@@ -15,8 +15,8 @@ xm3 x1 x1 vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4  ; mirror pole near 3 GHz at tt
 xm4 x2 x1 vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4
 
 * TAIL
-* At the nbias diode's gate voltage, 5 um fingers carry 25 to 39% more current a micron than its 2 um fingers.
-xm5 tail nbias vss vss sg13_lv_nmos w=100u l=1u ng=20  ; 125 uA, two rows no wider than the pair
+* Fingers as the nbias diode's, in four rows no wider than the pair.
+xm5 tail nbias vss vss sg13_lv_nmos w=128u l=1u ng=64  ; 128 uA, 64 fingers of the diode's 2 uA
 
 * SECOND STAGE
 xm6 out x2 vdd vdd sg13_lv_pmos w=180u l=0.15u ng=45  ; gm 12 mS at 1.2 mA

@@ -197,10 +197,10 @@ The 1 um pair gave a third of its gm away
 
 The pair's 1 um channel had been chosen against a shorter one of the same W/L, whose pocket implant raises Vth. At the same gate area the comparison turns over: in single-device sweeps at ss, 48u/0.5u runs at 0.87 mS for 50 uA at 85 C against 0.58 mS for 24u/1u, with 54 mV less Vgs, and at -20 C at 1.17 against 0.79 mS with 29 mV less. The second attempt drew the pair as 48u/0.5u a side in twelve 4 um fingers, which keeps the row's order and finger count and shortens the row, with the old Cc and Rz. It gave 37.5 nA without the DAC at slow and 39.2 at the crossing, with 54.8 degrees there. But the crossover went to 380 MHz at slow, and the response lost the slight peaking that carried it past 160 MHz: 159.8 MHz at slow and 157.8 at cold.
 
-Tail fingers of 5 um carry more a micron
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Tail fingers of 5 um carried more a micron
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tail went to two rows of ten 5 um fingers, to stay within the shorter pair row. At the gate voltage of the nbias diode's 2 um fingers, a 5 um finger carries 25 to 39% more current a micron over the corners (single-device runs), so the 100 um tail runs at 125 uA at slow instead of 100. We kept it as the repair's raised current, with Cc raised with it. The pair's lower Vgs still leaves the tail 71 mV of margin at cold, against 56 mV before.
+The tail first went to two rows of ten 5 um fingers, to stay within the shorter pair row. At the gate voltage of the nbias diode's 2 um fingers, a 5 um finger carries 25 to 39% more current a micron over the corners (single-device runs), so the 100 um tail ran at 125 uA at slow instead of 100, and its ratio rested on the narrow-width effect. The tail is now 64 fingers of the diode's own 2 by 1 um in four rows of 16, each no wider than the pair row, with the nbias and nload buses between the middle two rows. It carries 128 uA, and the figures moved by less than 1 nA, 0.3 degrees and 1.3 MHz (``signoff sim`` of ac, loop, noise, sat and thd at the four corners and of the crossings).
 
 Rz held the margin that the bandwidth needed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -9,7 +9,7 @@ import klayout.db as kdb
 # DEVICE SIZES (one finger's width, length, fingers; from cells/tia_opamp.spice)
 PAIR_W, PAIR_L, PAIR_FINGERS = 4.0, 0.5, 12  # M1 and M2, fingers a side, even
 MIRROR_W, MIRROR_L, MIRROR_FINGERS = 2.0, 0.2, 4  # M3 and M4, fingers a side, even
-TAIL_W, TAIL_L, TAIL_FINGERS = 5.0, 1.0, 20  # M5, drawn as two rows, so even
+TAIL_W, TAIL_L, TAIL_FINGERS = 2.0, 1.0, 64  # M5, drawn as four rows, fingers as the nbias diode's
 M6_W, M6_L, M6_FINGERS = 4.0, 0.15, 45
 M7_W, M7_L, M7_FINGERS = 2.0, 1.0, 23
 M8_W, M8_L, M8_FINGERS = 2.0, 1.0, 10
@@ -31,7 +31,8 @@ CF_SIDE = 11.5  # um, cap_cmim w = l, 200 fF
 FEEDBACK_X, FEEDBACK_Y, FEEDBACK_W, FEEDBACK_H = 0.0, 2.0, 30.0, 20.0
 RAIL_TOP = 1.2  # vss rail, Metal1 and Metal2 from y = 0
 RING_BOTTOM = 1.8  # centre line of the lowest NMOS rings
-ROW_GAP = 3.0  # between the two NMOS rows, for the nbias and nload buses
+ROW_GAP = 3.0  # between the middle two tail rows, for the nbias and nload buses
+STACK_GAP = 0.6  # between the other tail rows
 PAIR_GAP = 1.0  # between the tail row and the pair
 CHANNEL = 3.0  # between the pair and the n-well, for x1, x2, pload and nload
 TRACK = 0.7  # tail and x2 tracks from x1 over the pair, 0.4 um apart to keep the mirror node light
@@ -180,7 +181,7 @@ def necks(tcl, x1, x2, y1, y2, width=0.26, pitch=3.0):
 
 def build():
     assert PAIR_FINGERS % 2 == 0 and MIRROR_FINGERS % 2 == 0, "A B B A rows need an even count a side"
-    assert TAIL_FINGERS % 2 == 0 and M9_FINGERS % 2 == 0 and M10_FINGERS % 2 == 0
+    assert TAIL_FINGERS % 4 == 0 and M9_FINGERS % 2 == 0 and M10_FINGERS % 2 == 0
     assert (M9_W, M9_L) == (M10_W, M10_L), "M9 and M10 share one row"
     assert MIRROR_L < 0.42 and M6_L < 0.42, "longer gates leave no room for the generator's Metal2 strap"
     feedback = feedback_cell()
@@ -189,8 +190,9 @@ def build():
     reduced = "conn_gates 1 viasrc 80 viadrn 80"  # shorter strips leave room for the Metal2 gate strap
 
     pair = Mos(tcl, "pair", nmos, PAIR_W, PAIR_L, 2 * PAIR_FINGERS + 2)
-    tail_a = Mos(tcl, "tail_a", nmos, TAIL_W, TAIL_L, TAIL_FINGERS // 2, reduced)
-    tail_b = Mos(tcl, "tail_b", nmos, TAIL_W, TAIL_L, TAIL_FINGERS // 2, reduced)
+    # Four tail rows from the top: tail_c, tail_a, then the buses, tail_b, tail_d.
+    tail_c, tail_a, tail_b, tail_d = (Mos(tcl, f"tail_{row}", nmos, TAIL_W, TAIL_L, TAIL_FINGERS // 4, reduced) for row in "cabd")
+    tails = (tail_c, tail_a, tail_b, tail_d)
     mirror = Mos(tcl, "mirror", pmos, MIRROR_W, MIRROR_L, 2 * MIRROR_FINGERS, "conn_gates 1")
     load = Mos(tcl, "load_bias", pmos, M9_W, M9_L, M9_FINGERS + M10_FINGERS, reduced)
     # Drain Metal2 on the lower half of each strip and source Metal2 on the upper half, so out and vdd
@@ -207,9 +209,11 @@ def build():
     # PLACEMENT
     left = FEEDBACK_X + FEEDBACK_W + 5.4  # pair's pSD edge, with the spine, ref and x1 to its left
     centre = left + pair.hx + pair.outer
-    tail_b.place(centre, RING_BOTTOM + tail_b.hy)
+    tail_d.place(centre, RING_BOTTOM + tail_d.hy)
+    tail_b.place(centre, tail_d.top + STACK_GAP + tail_b.outer + tail_b.hy)
     tail_a.place(centre, tail_b.top + ROW_GAP + tail_a.outer + tail_a.hy)
-    pair.place(centre, tail_a.top + PAIR_GAP + pair.outer + pair.hy)
+    tail_c.place(centre, tail_a.top + STACK_GAP + tail_c.outer + tail_c.hy)
+    pair.place(centre, tail_c.top + PAIR_GAP + pair.outer + pair.hy)
     right = pair.right
 
     channel = pair.top
@@ -248,7 +252,7 @@ def build():
         tcl.via("via1", x, RAIL_TOP / 2)
     # A rail merged into a ring's side would sit 0.185 um from the gate strap inside, under M1.e's 0.22 um
     # for wide lines, so narrow necks join each ring to its rail.
-    for mos in (tail_b, m8, m11):
+    for mos in (tail_d, m8, m11):
         necks(tcl, mos.x - mos.hx, mos.x + mos.hx, RAIL_TOP, RING_BOTTOM)
     vdd_left, vdd_right = mirror.x - mirror.hx - 0.08, m6.x + m6.hx + 0.08
     vdd_bottom, vdd_top = ring_top + 0.4, ring_top + 1.8
@@ -268,7 +272,7 @@ def build():
     for xs in (spine_left - 0.5, spine_right + 0.5):
         for y in (0.4, 0.9):
             tcl.via("via1", xs, y)
-    for mos in (pair, tail_a, tail_b):
+    for mos in (pair,) + tails:
         ring_stub(tcl, mos, spine_left - 1.0)
         tcl.via("via1", spine_left - 0.5, mos.y)
     ring_stub(tcl, m7, spine_right + 1.0)
@@ -314,13 +318,13 @@ def build():
     tcl.paint("m2", ref_line - 0.2, 2.0, ref_line + 0.2, ref_y + 0.2)
 
     # TAIL
-    for mos in (tail_a, tail_b):
+    for mos in tails:
         strip_vias(tcl, mos, range(0, mos.fingers + 1, 2), [0.5])
         strip_vias(tcl, mos, range(1, mos.fingers + 1, 2), [-0.5])
         tcl.paint("m3", mos.strip(0) - 0.2, mos.y + 0.3, tail_line + 0.2, mos.y + 0.7)
         tcl.paint("m3", spine_left - 1.0, mos.y - 0.7, mos.strip(mos.fingers) + 0.2, mos.y - 0.3)
         tcl.via("via2", spine_left - 0.5, mos.y - 0.5)
-    tcl.paint("m3", tail_line - 0.2, tail_b.y + 0.3, tail_line + 0.2, pair.y + TRACK + 0.15)
+    tcl.paint("m3", tail_line - 0.2, tail_d.y + 0.3, tail_line + 0.2, pair.y + TRACK + 0.15)
 
     # NBIAS AND NLOAD BUSES
     nbias_y = tail_b.top + 0.8
@@ -330,6 +334,9 @@ def build():
         x = tail_a.gate(k)
         tcl.paint("m2", x - 0.15, nbias_y, x + 0.15, tail_a.y - tail_a.pad)
         tcl.paint("m2", x - 0.15, tail_b.y + tail_b.pad, x + 0.15, nbias_y)
+        # The outer rows take their gates from the rows beside the buses.
+        tcl.paint("m2", x - 0.15, tail_a.y + tail_a.pad, x + 0.15, tail_c.y - tail_c.pad)
+        tcl.paint("m2", x - 0.15, tail_d.y + tail_d.pad, x + 0.15, tail_b.y - tail_b.pad)
     tcl.paint("m2", m8.gate(0) - 0.15, m8.y + m8.pad, m8.gate(0) + 0.15, nbias_y)
     tcl.paint("m2", nload_line - 0.2, nload_y - 0.2, m11.x + 0.15, nload_y + 0.2)
     tcl.via("via2", nload_line, nload_y)
