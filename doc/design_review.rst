@@ -121,3 +121,40 @@ Repairs of the first cut
    * - Noise of 51.8 nA at ss, 1.08 V, 85 C with best-case passives, read over 1 to 114.8 MHz, where the noise bench's sweep then ended.
      - Kept under 60 nA on the extraction at every corner and crossing. Over the whole band of 1 to 120 MHz it is 56.1 nA there, the most of any corner or crossing.
      - ``noise`` in ``signoff run``; ``make crossings``.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A fourth review took the specification, the plan's sections on noise margin, drawn blocks and modes, and the circuits as built, and worked cases through them by hand. Its findings and what was done with each are below. The runs named ``signoff run`` are the whole sign-off of ``signoff/anstil.toml`` that ``make check`` makes, with ``tia_core`` extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR1
+     - A switched low-transimpedance branch beside ``in`` cannot carry its current at ss, 1.08 V, -20 C: the switch saturates near 120 uA, so the crest of a 160 uA p-p tone clips into Rf, and below clipping its triode law gives about -38.6 dBc of HD2. A switch wide enough to be linear puts far more than 20 fF on ``in``.
+     - high
+     - Withdrawn from the plan: no switched branch is built. A mode that extends the linear range is planned again around a mean-current cancellation, and reviewed before any design.
+     - None: nothing of the branch exists to test. The range extension comes with its own rows.
+   * - BR2
+     - With ``en`` low the cascode feed of ``trim_dac`` had no enable, and ``x2`` sat at 1.0 V, 0.2 V from turning M6 on. Adding enables after the blocks are drawn would redraw ``tia_core`` and ``trim_dac``.
+     - high
+     - ``tia_core`` has an ``en`` port whose clamps hold ``x2`` at vdd and ``nload`` at vss while ``en`` is low, drawn between M7 and M6. ``trim_dac`` has an ``en`` port whose PMOS switch opens the feed. The first ``powerdown`` run without the DAC's enable read 3.16 uA at tt, 3.08 uA of it in the feed, which is 142 kohm and not 290 kohm (see the design notes).
+     - Row ``powerdown`` (2 uA or less, the bench ``powerdown``) at tt, slow, cold and fast, and row ``vcas_recharge`` (``vcas`` within 1% at the untrimmed reading, from the cal bench) at every corner and dark current, in ``signoff run``; ``make crossings`` records ``powerdown`` at ff, 1.32 V, 85 C.
+   * - BR3
+     - The noise split summed to 52.0 nA at slow over 1 to 114.8 MHz, against 54.6 nA from the bench over 1 to 120.2 MHz, and 50 nA needed more than the named levers.
+     - medium
+     - ``make noise_split`` splits the bench's own band by swapping Rf, the DAC with its source and bias, and both for noiseless equivalents. The op-amp's pair went to 48u/0.5u at the same gate area with a 128 uA tail, Cc to 85 fF and Rz to 3.2 kohm; the DAC's fixed source and PMOS branch are degenerated with a gate filter on the source, and its units narrowed. The slow corner went from 54.6 to about 40 nA.
+     - Rows ``noise`` and ``noise_margin`` (50 nA or less) at every corner in ``signoff run``; ``make noise_split`` (``runs/noise_split.txt``) and ``make crossings`` (``runs/crossings.md``, 50 nA at every crossing).
+   * - BR4
+     - Once the ``dbias`` diode moves into ``trim_dac``, ``bias_mirror`` holds neither the diode nor the unit gates, and ``bias_settle`` at 1% by 1 us would pass a DAC that settles too late for the first evaluation at about 325 ns.
+     - medium
+     - The diode is 63 unit instances inside ``trim_dac``; ``bias_mirror`` drives 12 uA into ``dbias``. The bench ``dac`` holds the DAC alone, fed as ``bias_mirror`` feeds it, to half an LSB at full scale, and the bench ``bias`` holds ``nbias``, ``pbias`` and the ``dbias`` current to 1%. A ring of dummy units with their gates on ``dbias`` would take the DAC to 261 ns at slow, so the drawn array's dummies are planned with their gates on vss.
+     - Rows ``dac_settle_budget`` and ``bias_settle_budget`` (225 ns or less) at every corner in ``signoff run``. The locked rows ``dac_settle`` and ``bias_settle`` (1 us) come with the blocks' own configurations when they are drawn.
+
+Of the lesser points, the comparator's project row at 7 mV and the DAC's settling as its locked row come with the drawn blocks; the fast corner of the three new limits files carries its cap and hbt; the CPU budget is counted in the README's run times; and the planted-fault patches were written again against the changed ``tia_opamp``, ``tia_core`` and ``layout/tia_core.py``, each still caught in ``signoff run``.

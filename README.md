@@ -12,7 +12,7 @@ The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both e
   0 to 2 uA dark)   ├── tia_feedback (Rf ‖ Cf) ─ fb ─┘                             code[5:0]
                     │                                └── slicer, 100 fF                  │
                     └── trim_dac: 7 uA PMOS source in, 0 to 12 uA NMOS sink out <────────┘
- ibias (20 uA) ── bias_mirror ── nbias, pbias, dbias        en ── bias_mirror, cal_sar
+ ibias (20 uA) ── bias_mirror ── nbias, pbias, dbias        en ── bias_mirror, tia_core, trim_dac, cal_sar
 ```
 
 ## Results
@@ -58,7 +58,7 @@ The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-cas
 
 ![tia_core layout](doc/tia_core_layout.png)
 
-`layout/tia_core.py` draws `tia_core` (about 103 by 43 um, 4,484 um2 as `tia_core.area_um2` of `signoff run signoff/tia_core.toml`). The input pair is the row in the middle of the NMOS stack, 26 fingers of 4 by 0.5 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in two rows of ten 5 um fingers, and M7, M8 and M11 to its right. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
+`layout/tia_core.py` draws `tia_core` (about 103 by 43 um, 4,484 um2 as `tia_core.area_um2` of `signoff run signoff/tia_core.toml`). The input pair is the row in the middle of the NMOS stack, 26 fingers of 4 by 0.5 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in four rows of sixteen 2 by 1 um fingers, as the nbias diode's, and M7, M8 and M11 to its right. The power-down clamps on `x2` and `nload` and their inverter of `en` sit between M7 and M6. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
 
 The extracted wiring is 22.7 fF on `in` and 48.8 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
 
@@ -71,7 +71,7 @@ The extracted wiring is 22.7 fF on `in` and 48.8 fF on `out` (`signoff extract s
 | ref | input | 0.6 V | reference, 200 ohm source |
 | ibias | input | 20 uA | bias current into the chip |
 | clk | input | 0 / vdd | 20 MHz calibration clock |
-| en | input | 0 / vdd | enable; the bias is off and the code is 100000 while low |
+| en | input | 0 / vdd | enable; while low the bias is off, the op-amp's gates are clamped, the DAC's cascode feed is open and the code is 100000 |
 | done | output | 0 / vdd | high once the trim search ends |
 | code[5:0] | output | 0 / vdd | trim code, read back for test |
 | vdd, vss | supply | 1.08 to 1.32 V | |
@@ -80,16 +80,16 @@ The extracted wiring is 22.7 fF on `in` and 48.8 fF on `out` (`signoff extract s
 
 | cell | file | contents |
 |---|---|---|
-| tia_opamp | cells/tia_opamp.spice | NMOS pair 48u/0.5u a side with two end dummies on `x1`, PMOS mirror 8u/0.2u, 125 uA tail, PMOS second stage at 1.2 mA, Miller Cc of 85 fF with a 3.2 kohm nulling rppd |
+| tia_opamp | cells/tia_opamp.spice | NMOS pair 48u/0.5u a side with two end dummies on `x1`, PMOS mirror 8u/0.2u, 128 uA tail, PMOS second stage at 1.2 mA, Miller Cc of 85 fF with a 3.2 kohm nulling rppd, and clamps that hold `x2` at vdd and `nload` at vss while `en` is low |
 | tia_feedback | cells/tia_feedback.spice | Rf of six 833 ohm rppd strips with two grounded dummies, Cf of 200 fF |
 | tia_core | cells/tia_core.spice, layout/tia_core.py | the op-amp and its feedback network, drawn as one cell |
-| bias_mirror | cells/bias_mirror.spice | 20 uA input diode on nbias, pbias (14 uA) and dbias (12 uA into 63 units) branches, enable switches |
-| trim_dac | cells/trim_dac.spice | 63 units of 190.5 nA (2^k a bit) steered through a cascode level, fixed 7 uA PMOS source |
+| bias_mirror | cells/bias_mirror.spice | 20 uA input diode on nbias, a degenerated PMOS diode on pbias (14 uA), 12 uA into the DAC's diode on dbias, enable switches |
+| trim_dac | cells/trim_dac.spice | 63 units of 190.5 nA (2^k a bit) steered through a cascode level whose feed opens while `en` is low, the 63-unit reference diode on `dbias`, and a fixed 7 uA PMOS source degenerated by rppd with a filtered gate |
 | comparator | cells/comparator.spice | gated preamplifier (8 um2 pair), StrongARM latch, NAND SR latch |
 | cal_sar | rtl/cal_sar.sv | enable synchroniser, four settling cycles, six bit cycles, then done |
 | anstil_analog, anstil | cells/anstil_analog.spice, cells/anstil.spice | the analog blocks; the blocks with the logic in ngspice's d_cosim, driven through the kit's sg13g2_buf_1 |
 
-Every MOS device is given with as=0, so the kit computes its junction areas from w and ng. One operating point at tt showed M1 of the input pair with as = 5.16 pm2, ad = 4.56 pm2 and 4.4 fF of drain junction, as the kit's formula gives for 12 fingers. The schematics of the blocks that are not drawn yet carry estimated wire loads as labelled capacitors on their own nets, and `anstil_analog` carries those between the blocks. `tia_core` and `tia_opamp` carry none, because the extraction of the drawn core brings its own.
+Every MOS device is given with as=0, so the kit computes its junction areas from w and ng. One operating point at tt of the first cut's pair (24u/1u in 12 fingers) showed M1 with as = 5.16 pm2, ad = 4.56 pm2 and 4.4 fF of drain junction, as the kit's formula gives for 12 fingers. The schematics of the blocks that are not drawn yet carry estimated wire loads as labelled capacitors on their own nets, and `anstil_analog` carries those between the blocks. `tia_core` and `tia_opamp` carry none, because the extraction of the drawn core brings its own.
 
 The calibration takes 13 clock cycles from the first edge after `en`: two synchroniser cycles, one start cycle, four settling cycles and six bit cycles. `done` rises 640 ns after `en` in the cal bench. The residual offset is read exactly 1 us after `en`, and the untrimmed offset in the last settling cycle.
 
@@ -152,7 +152,7 @@ The routed block has 100 cells without fill (21 flip-flops) on a die of 99.84 by
 | Magic with the kit's device generators | draws `tia_core` from `layout/tia_core.py`, and extracts it for LVS |
 | netgen | LVS of the drawn core |
 | KLayout, and its Python module | the kit's DRC deck; EXTBlock over the rppd bodies, the matching test and the layout picture |
-| Python 3 with NumPy, pytest, klayout and matplotlib | the model, the THD, saturation and matching measurements, the flow's report reader, the records and the plots, and their tests |
+| Python 3 with NumPy, SciPy, pytest, klayout and matplotlib | the model, the THD, saturation and matching measurements, the flow's report reader, the records and the plots, and their tests |
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to the specification |
 
 `signoff` is a tool that the project needs: it is installed on the machine, and the project does not build or change it. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. `signoff/pending` lists every figure or part not yet met, and is empty now.
