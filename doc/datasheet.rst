@@ -6,9 +6,9 @@ Anstil is a linear shunt-feedback transimpedance front end for the photodiode of
 Design
 ------
 
-A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V reference. Its input pair is one row of 4 by 0.5 um fingers interleaved A B B A with a dummy at each end, and its second stage is a PMOS common source at 1.2 mA. A 5 kohm rppd resistor of six equal strips, shunted by 200 fF of cap_cmim, closes the loop from ``out`` to ``in``. An 85 fF Miller capacitor with a 3.2 kohm nulling resistor sets the crossover. The op-amp and its feedback network are drawn as one cell, ``tia_core``, and every figure of the front end below is simulated on its extraction unless the table says otherwise.
+A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V reference. Its input pair is one row of 4 by 0.5 um fingers interleaved A B B A with a dummy at each end, and its second stage is a PMOS common source at 1.2 mA. A 5 kohm rppd resistor of six equal strips, shunted by 200 fF of cap_cmim, closes the loop from ``out`` to ``in``. The pair's tail runs at 128 uA, and an 85 fF Miller capacitor with a 3.2 kohm nulling resistor sets the crossover. The op-amp and its feedback network are drawn as one cell, ``tia_core``, and every figure of the front end below is simulated on its extraction unless the table says otherwise.
 
-At enable a 6-bit successive-approximation search, ``cal_sar``, sets a current DAC at ``in`` (63 units of about 190 nA against a fixed 7 uA source) so that ``out`` sits on the reference while the laser is dark. A gated preamplifier and a StrongARM latch make one decision per 50 ns clock cycle. After six decisions the comparator stops and the code is held. The logic is SystemVerilog, run in ngspice through ``d_cosim`` with Verilator in the whole-circuit benches, and taken through the OpenROAD flow on the kit's standard cells.
+At enable a 6-bit successive-approximation search, ``cal_sar``, sets a current DAC at ``in`` (63 units of about 190 nA, copied from a 63-unit diode inside the DAC, against a fixed 7 uA source) so that ``out`` sits on the reference while the laser is dark. A gated preamplifier and a StrongARM latch make one decision per 50 ns clock cycle. After six decisions the comparator stops and the code is held. The logic is SystemVerilog, run in ngspice through ``d_cosim`` with Verilator in the whole-circuit benches, and taken through the OpenROAD flow on the kit's standard cells.
 
 A Python model (``anstil/model.py``) computes the closed-loop transimpedance, the noise spectrum, the second- and third-order distortion and the calibration residue from parameters that the bench ``model`` fits at each corner to block simulations of the extracted core.
 
@@ -23,7 +23,7 @@ out        output     0.6 to 0.85 V     transimpedance output to the slicer (100
 ref        input      0.6 V             reference, 200 ohm source
 ibias      input      20 uA             bias current into the chip
 clk        input      0 / vdd           20 MHz calibration clock
-en         input      0 / vdd           enable; bias off and code 100000 while low
+en         input      0 / vdd           enable; bias off, gates clamped, code 100000 while low
 done       output     0 / vdd           high once the trim search ends
 code[5:0]  output     0 / vdd           trim code, read back for test
 vdd, vss   supply     1.08 to 1.32 V
@@ -62,12 +62,12 @@ hold           \-      ``done`` high 13 rising edges after ``en``, comparator of
 Results
 -------
 
-Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``make check`` (``signoff run`` on ``signoff/anstil.toml`` and ``signoff/tia_core.toml``) of 2026-12-22 00:35 UTC; *views* is ``make views`` of 2026-12-22 00:51 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
+Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``make check`` (``signoff run`` on ``signoff/anstil.toml`` and ``signoff/tia_core.toml``) of 2026-12-22 03:46 UTC; *views* is ``make views`` of VIEWS_DATE (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
 
 Extracted core
 ~~~~~~~~~~~~~~
 
-``tia_core`` is the extraction of its drawn layout (Magic, wiring capacitance, ``pre_layout=0`` devices); ``bias_mirror``, ``trim_dac`` and ``comparator`` are schematics, which no layout is planned for yet.
+``tia_core`` is the extraction of its drawn layout (Magic, wiring capacitance, ``pre_layout=0`` devices); ``bias_mirror``, ``trim_dac`` and ``comparator`` are schematics until they are drawn. The DAC and bias settling rows run those blocks alone, on their schematics. A limit marked "own row" is the project's design budget, tighter than the specification's or beyond it.
 
 .. list-table::
    :header-rows: 1
@@ -81,81 +81,105 @@ Extracted core
      - run
    * - transimpedance at 10 MHz (dBohm)
      - 72 to 76
-     - 73.04 fast
-     - 73.94
-     - 74.80 slow
+     - 73.03 fast
+     - 73.93
+     - 74.78 slow
      - check
    * - -3 dB bandwidth (MHz)
      - 120 (stretch 160)
-     - 161.5 slow
-     - 203.6
-     - 260.5 fast
+     - 167.1 slow
+     - 209.7
+     - 269.2 fast
      - check
    * - -3 dB bandwidth of the drawn core alone (MHz)
      - 120
-     - 160.9 slow
-     - 202.6
-     - 259.6 fast
+     - 165.5 cold
+     - 207.5
+     - 266.4 fast
      - check
    * - loop phase margin (deg)
-     - 45
-     - 55.1 fast
-     - 58.6
-     - 63.1 cold
+     - 45 (own row 50)
+     - 58.8 fast
+     - 62.1
+     - 66.4 cold
      - check
    * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
      - -40 (stretch -50)
-     - -69.3 fast
-     - -66.5
-     - -63.9 cold
+     - -70.6 fast
+     - -67.9
+     - -65.4 cold
      - check
    * - least Vds - Vdsat, 1.08 V, -20 C (mV)
      - 0
-     - 45.3 cold
-     - 62.6
-     - 81.3 fast
+     - 43.8 cold
+     - 61.0
+     - 79.7 fast
      - check
    * - input noise, 1 to 120 MHz (nA rms)
-     - 60
-     - 41.6 cold
-     - 46.9
-     - 54.6 slow
+     - 60 (own row 50)
+     - 31.8 cold
+     - 35.8
+     - 40.2 slow
      - check
    * - offset after trim, 0 and 2 uA dark (mV)
      - -12 to 12
-     - -0.89 cold, 0 uA
-     - -0.60 at 0 uA, -0.07 at 2 uA
-     - -0.07 tt, 2 uA
+     - -0.87 slow, 2 uA
+     - -0.87 at 0 uA, -0.70 at 2 uA
+     - -0.15 slow, 0 uA
      - check
    * - offset after trim under mismatch, mean and 3 sigma (mV)
      - -12 to 12
-     - -8.69 at 0 uA
+     - -9.20 at 2 uA
      -
-     - 7.72 at 0 uA
+     - 7.24 at 2 uA
      - check
    * - offset before trim under mismatch (mV)
      - reported
-     - -9.61
+     - -4.45
      -
-     - 11.61
+     - 11.60
      - check
    * - supply current after calibration (mA)
      - 4
      -
-     - 1.47
+     - 1.50
      -
      - check
    * - transimpedance after its own trim, from a transient (dBohm)
      - 72 to 76
-     - 73.04 fast
-     - 73.94
-     - 74.79 slow
+     - 73.03 fast
+     - 73.93
+     - 74.77 slow
      - check
    * - model bandwidth against the transistors (%)
      - 10
-     - 0.12 cold
-     - 2.72
-     - 3.51 fast
+     - 0.04 cold
+     - 0.30
+     - 0.43 fast
+     - check
+   * - supply current with en low, 2 us after it falls (uA)
+     - own row 2
+     - 0.021 cold
+     - 0.086
+     - 0.214 slow
+     - check
+   * - DAC's cascode level at the untrimmed reading against its final value (%)
+     - own row -1 to 1
+     - -0.004 slow
+     - 0.000
+     - 0.000 fast
+     - check
+   * - DAC alone at full scale, settled to half an LSB after en (ns)
+     - own row 225
+     - 123.4 fast
+     - 138.0
+     - 158.2 slow
+     - check
+   * - bias_mirror alone, nbias, pbias and the dbias current settled to 1% after en (ns)
+     - own row 225
+     - 61.2 fast
+     - 74.4
+     - 89.4 slow
      - check
 
 The offset rows run the whole circuit with ``cal_sar`` in ``d_cosim``; the mismatch rows take 20 samples at tt with the sign-off's fixed seeds.

@@ -435,7 +435,7 @@ These were met while adding the enables of ``tia_core`` and ``trim_dac`` and the
 Most of the idle current was the cascode feed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first ``powerdown`` run, before ``trim_dac`` had its enable, read 3.16 uA at tt. The device currents at the end of that run put 3.08 uA in the replica and level diodes of the DAC's cascode stack and about 70 nA in everything else. The feed is 142 kohm, not the 290 kohm its comment gave, because the kit's rppd takes ``l`` per segment of a bent resistor. A PMOS switch now opens the feed while ``en`` is low, and the front end draws 0.017 to 0.18 uA at the locked corners.
+The first ``powerdown`` run, before ``trim_dac`` had its enable, read 3.16 uA at tt. The device currents at the end of that run put 3.08 uA in the replica and level diodes of the DAC's cascode stack and about 70 nA in everything else. The feed is 142 kohm, not the 290 kohm its comment gave, because the kit's rppd takes ``l`` per segment of a bent resistor. A PMOS switch now opens the feed while ``en`` is low, and the front end draws 0.017 to 0.18 uA at the locked corners. At ff, 1.32 V, 85 C with best-case passives, which ``make crossings`` records, it draws 2.70 uA (2.55 uA at 1.08 V), all of it subthreshold leakage: in that run the two on switches of the extracted core that hold a gate off carry 1.06 and 0.49 uA, and the 14 uA branch of ``bias_mirror`` leaks 0.17 uA through its pbias switch. The row's 2 uA binds at the locked corners, where leakage is far lower.
 
 Unused gate pads under the Metal2 area rule
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
