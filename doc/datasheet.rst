@@ -10,6 +10,8 @@ A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V refer
 
 At enable a 6-bit successive-approximation search, ``cal_sar``, sets a current DAC at ``in`` (63 units of about 190 nA, copied from a 63-unit diode inside the DAC, against a fixed 7 uA source) so that ``out`` sits on the reference while the laser is dark. A gated preamplifier and a StrongARM latch make one decision per 50 ns clock cycle. After six decisions the comparator stops and the code is held. The logic is SystemVerilog, run in ngspice through ``d_cosim`` with Verilator in the whole-circuit benches, and taken through the OpenROAD flow on the kit's standard cells.
 
+While ``en`` is low the bias is off, clamps hold the op-amp's second-stage gates off, and the DAC's cascode feed is open. The front end then draws 0.021 to 0.214 uA over the four corners (*check*) and 2.70 uA at ff, 1.32 V, 85 C with best-case passives (``make crossings``, ``runs/crossings.md``), the bench's bias current aside.
+
 A Python model (``anstil/model.py``) computes the closed-loop transimpedance, the noise spectrum, the second- and third-order distortion and the calibration residue from parameters that the bench ``model`` fits at each corner to block simulations of the extracted core.
 
 Ports
@@ -62,7 +64,7 @@ hold           \-      ``done`` high 13 rising edges after ``en``, comparator of
 Results
 -------
 
-Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``make check`` (``signoff run`` on ``signoff/anstil.toml`` and ``signoff/tia_core.toml``) of 2026-12-22 03:46 UTC; *views* is ``make views`` of VIEWS_DATE (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
+Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``make check`` (``signoff run`` on ``signoff/anstil.toml`` and ``signoff/tia_core.toml``) of 2026-12-22 03:46 UTC; *views* is ``make views`` of 2026-12-22 04:06 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
 
 Extracted core
 ~~~~~~~~~~~~~~
@@ -201,53 +203,53 @@ Every block is its schematic; ``tia_core`` carries no estimated wire load, since
      - run
    * - transimpedance at 10 MHz (dBohm)
      - 72 to 76
-     - 73.04 fast
-     - 73.94
-     - 74.80 slow
+     - 73.03 fast
+     - 73.93
+     - 74.78 slow
      - views
    * - -3 dB bandwidth (MHz)
      - 120 (stretch 160)
-     - 155.7 slow
-     - 195.8
-     - 250.3 fast
+     - 161.5 slow
+     - 202.1
+     - 258.7 fast
      - views
    * - loop phase margin (deg)
      - 45
-     - 59.5 fast
-     - 63.0
-     - 67.4 cold
+     - 63.0 fast
+     - 66.4
+     - 70.6 cold
      - views
    * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
      - -40 (stretch -50)
-     - -68.5 fast
-     - -65.9
-     - -63.4 cold
+     - -70.2 fast
+     - -67.5
+     - -65.1 cold
      - views
    * - least Vds - Vdsat, 1.08 V, -20 C (mV)
      - 0
-     - 45.3 cold
-     - 62.6
-     - 81.3 fast
+     - 43.8 cold
+     - 61.0
+     - 79.7 fast
      - views
    * - input noise, 1 to 120 MHz (nA rms)
      - 60
-     - 40.8 cold
-     - 46.0
-     - 53.3 slow
+     - 31.4 cold
+     - 35.4
+     - 39.6 slow
      - views
    * - model bandwidth against the transistors (%)
      - 10
-     - 1.76 tt
-     - 1.76
-     - 5.61 slow
+     - 0.06 slow
+     - 0.14
+     - 0.34 fast
      - views
 
-The schematic misses the stretch bandwidth at slow (155.7 MHz against 160); the extraction meets it. The schematic's devices carry the kit's layout estimates (``pre_layout=1``), which the extraction replaces with drawn junctions.
+On the schematic the bandwidth at slow is 161.5 MHz, against 167.1 MHz on the extraction. The schematic's devices carry the kit's layout estimates (``pre_layout=1``), which the extraction replaces with drawn junctions.
 
 Model
 ~~~~~
 
-Parameters fitted at each corner by the bench ``model`` to block simulations of the extracted core and the schematic blocks. On the schematic the model's bandwidth lies within 1.8 to 5.6 % of the transistors' (views).
+Parameters fitted at each corner by the bench ``model`` to block simulations of the extracted core and the schematic blocks. On the schematic the model's bandwidth lies within 0.06 to 0.34 % of the transistors' (views).
 
 .. list-table::
    :header-rows: 1
@@ -261,45 +263,45 @@ Parameters fitted at each corner by the bench ``model`` to block simulations of 
      - run
    * - transimpedance at 10 MHz (dBohm)
      - 72 to 76
-     - 73.04 fast
-     - 73.94
-     - 74.80 slow
+     - 73.03 fast
+     - 73.93
+     - 74.78 slow
      - views
    * - -3 dB bandwidth (MHz)
      - 120
-     - 157.9 slow
-     - 198.1
-     - 251.4 fast
+     - 166.7 slow
+     - 209.0
+     - 268.0 fast
      - views
    * - input noise, 1 to 120 MHz (nA rms)
      - 60
-     - 41.4 cold
-     - 46.7
-     - 54.0 slow
+     - 31.7 cold
+     - 35.8
+     - 39.9 slow
      - views
    * - THD, 40 uA p-p at 10 MHz, each corner's own supply and temperature (dBc)
      -
-     - -80.5 fast
-     - -70.4
-     - -57.4 slow
+     - -82.9 fast
+     - -73.0
+     - -60.1 slow
      - views
    * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
      - -40 (stretch -50)
-     - -64.5 tt
-     - -64.5
-     - -62.1 cold
+     - -67.1 tt
+     - -67.1
+     - -64.8 cold
      - records
    * - swing at which the output's upper peak reaches the level where its gain halves, mean max(30 uA, swing / 2) (uA p-p)
      -
-     - 46.0 slow
-     - 78.7
-     - 112.1 fast
+     - 45.5 slow
+     - 78.2
+     - 111.6 fast
      - records
    * - largest residue after trim over 0 to 2 uA dark (mV)
      - -12 to 12
-     - -1.07 fast
-     - -1.03
-     - -0.96 cold
+     - -1.10 fast
+     - -1.09
+     - -0.99 cold
      - records
 
 Model against transistors
@@ -315,32 +317,32 @@ Model against transistors
      - difference
      - run
    * - bandwidth at tt (MHz)
-     - 198.1
-     - 203.6
-     - -2.7 %
+     - 209.0
+     - 209.7
+     - -0.3 %
      - views
    * - noise at tt, 1 to 120 MHz (nA rms)
-     - 46.7
-     - 46.9
-     - -0.4 %
+     - 35.8
+     - 35.8
+     - -0.2 %
      - views
    * - THD at tt, 40 uA p-p, 1.08 V, -20 C (dBc)
-     - -64.5
-     - -66.5
-     - +2.0 dB
+     - -67.1
+     - -67.9
+     - +0.7 dB
      - records
    * - THD at cold, 40 uA p-p (dBc)
-     - -62.1
-     - -63.9
-     - +1.7 dB
+     - -64.8
+     - -65.4
+     - +0.6 dB
      - records
    * - residue after trim at tt, 0, 1 and 2 uA dark (mV)
-     - -0.93, -0.12, -0.35
-     - -0.60, -0.88, -0.07
-     - +0.33, -0.76, +0.28
+     - -0.11, -0.55, -0.99
+     - -0.87, -0.26, -0.70
+     - +0.76, -0.29, -0.29
      - records
 
-The model's THD is 1.7 to 2.0 dB above the transistors' at the row's tone, all of it from the second harmonic: the static transfer about the tone's mean does not hold the distortion as the loop sees it at 10 MHz. The search ends on the largest code whose output lies at or below the reference, so the residue lies between one LSB below the reference and the reference itself, about -0.5 mV on average. The model's residue uses an ideal binary DAC with the measured mean LSB, so it may differ from the transistors by up to about one LSB at the output (1 mV); at 1 uA the two searches end one code apart.
+The model's THD is 0.6 to 0.7 dB above the transistors' at the row's tone, from the second harmonic: the static transfer about the tone's mean does not hold the distortion as the loop sees it at 10 MHz. The search ends on the largest code whose output lies at or below the reference, so the residue lies between one LSB below the reference and the reference itself, about -0.5 mV on average. The model's residue uses an ideal binary DAC with the measured mean LSB, so it may differ from the transistors by up to about one LSB at the output (1 mV); at 0 and 1.5 uA the two searches end one code apart.
 
 Comparator
 ~~~~~~~~~~
@@ -406,4 +408,4 @@ Curves
 
 .. figure:: tia_core_layout.png
 
-   The drawn core, ``tia_core``, about 113 by 44 um (``layout/picture.py`` from the built GDS).
+   The drawn core, ``tia_core``, about 103 by 46 um (``layout/picture.py`` from the built GDS).

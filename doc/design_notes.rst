@@ -229,6 +229,8 @@ supply current at tt (mA)                      1.47                1.50
 
 The saturation margin is M6's at the crest of the tone. It fell by 2 mV because the mirror's Vsg, now 43 mV above M6's at slow, offsets the loop by about 3 mV and lifts ``out`` with it. At the crossings THD is -63.1 dBc or less and the saturation margin 15.9 mV or more (sf, 1.08 V, 85 C; 18.4 mV before). The wiring on ``in`` fell from 31.6 to 22.7 fF with the shorter row. At tt the offset after trim reads -0.68 and -0.15 mV at 0 and 2 uA of dark current, and -7.04 to 6.59 mV as mean and 3 sigma over 20 mismatch samples (-8.69 to 7.72 before). The model's bandwidth is within 0.32% of the transistors' at every corner.
 
+With the DAC's repair and the tail of 2 um fingers merged, ``make noise_split`` of 04:08 UTC reads 40.2 nA at slow (Rf 20.6, the DAC with its source and bias 14.8, the op-amp and the rest 31.2) and 42.1 nA at the crossing (22.7, 15.4 and 31.9), and the sign-off of ``make check`` 31.8 to 40.2 nA over the four corners.
+
 Layout notes
 ------------
 

@@ -17,50 +17,56 @@ The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both e
 
 ## Results
 
-The figures below come from `signoff run signoff/anstil.toml` and `signoff run signoff/tia_core.toml` as `make check` runs them, on 2026-12-22. In every bench `tia_core` is the extraction of its drawn layout (Magic, wiring capacitance, `pre_layout=0` devices), and `bias_mirror`, `trim_dac` and `comparator` are schematics, which no layout is planned for yet. The sign-off's own table marks the rows of `signoff/anstil.toml` as met on the schematic because those three blocks are schematics in every bench. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). The model column gives the least and greatest figure of the Python model over the same corners, fitted by the bench `model` to block runs on the extracted core (`runs/views.txt` from `make views`, and `runs/dynamic_range.csv` and `runs/calibration.csv` for THD at 1.08 V and -20 C and the residue). `doc/datasheet.rst` has the schematic's figures beside these.
+The figures below come from `signoff run signoff/anstil.toml` and `signoff run signoff/tia_core.toml` as `make check` runs them, on 2026-12-22 (finished 03:46 UTC). In every bench `tia_core` is the extraction of its drawn layout (Magic, wiring capacitance, `pre_layout=0` devices), and `bias_mirror`, `trim_dac` and `comparator` are schematics, which are drawn in the next stage. The sign-off's own table marks the rows of `signoff/anstil.toml` as met on the schematic because those three blocks are schematics in every bench. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). The model column gives the least and greatest figure of the Python model over the same corners, fitted by the bench `model` to block runs on the extracted core (`runs/views.txt` from `make views`, and `runs/dynamic_range.csv` and `runs/calibration.csv` for THD at 1.08 V and -20 C and the residue). `doc/datasheet.rst` has the schematic's figures beside these.
 
 | row | limit | min | tt | max | worst at | view | model |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.04 | 73.94 | 74.80 | fast | core extracted | 73.04 to 74.80 |
-| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 161.5 | 203.6 | 260.5 | slow | core extracted | 157.9 to 251.4 |
-| loop phase margin (deg) | 45 or more | 55.1 | 58.6 | 63.1 | fast | core extracted | |
-| THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -69.3 | -66.5 | -63.9 | cold | core extracted | -64.5 at tt, -62.1 at cold |
-| least Vds - Vdsat at 1.08 V, -20 C (mV) | 0 or more | 45.3 | 62.6 | 81.3 | cold | core extracted | |
-| input noise current, 1 to 120 MHz (nA rms) | 60 or less | 41.6 | 46.9 | 54.6 | slow | core extracted | 41.4 to 54.0 |
-| offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.89 | -0.60, -0.07 | -0.07 | cold, 0 uA | core extracted, with the logic | -1.07 to 0 over 0 to 2 uA |
-| offset after trim under mismatch, mean and 3 sigma (mV) | -12 to 12 | -8.69 | | 7.72 | tt, 0 uA | core extracted, with the logic, 20 samples | |
-| offset before trim under mismatch (mV) | reported | -9.61 | | 11.61 | | core extracted, with the logic, 20 samples | |
-| supply current after calibration (mA) | 4 or less | | 1.47 | | tt | core extracted, with the logic | |
-| transimpedance of the whole circuit after its own trim (dBohm) | 72 to 76 | 73.04 | 73.94 | 74.79 | fast | core extracted, with the logic | |
-| bandwidth of the drawn core alone (MHz) | 120 or more | 160.9 | 202.6 | 259.6 | slow | extracted (`signoff/tia_core.toml`) | |
-| model bandwidth against the transistors (%) | 10 or less | 0.12 | 2.72 | 3.51 | fast | model against core extracted | |
+| transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.78 | fast | core extracted | 73.03 to 74.78 |
+| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 167.1 | 209.7 | 269.2 | slow | core extracted | 166.7 to 268.0 |
+| loop phase margin (deg) | 45 or more (own row 50) | 58.8 | 62.1 | 66.4 | fast | core extracted | |
+| THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -70.6 | -67.9 | -65.4 | cold | core extracted | -67.1 at tt, -64.8 at cold |
+| least Vds - Vdsat at 1.08 V, -20 C (mV) | 0 or more | 43.8 | 61.0 | 79.7 | cold | core extracted | |
+| input noise current, 1 to 120 MHz (nA rms) | 60 or less (own row 50) | 31.8 | 35.8 | 40.2 | slow | core extracted | 31.7 to 39.9 |
+| offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.87 | -0.87, -0.70 | -0.15 | slow, 2 uA | core extracted, with the logic | -1.10 to 0 over 0 to 2 uA |
+| offset after trim under mismatch, mean and 3 sigma (mV) | -12 to 12 | -9.20 | | 7.24 | tt, 2 uA | core extracted, with the logic, 20 samples | |
+| offset before trim under mismatch (mV) | reported | -4.45 | | 11.60 | | core extracted, with the logic, 20 samples | |
+| supply current after calibration (mA) | 4 or less | | 1.50 | | tt | core extracted, with the logic | |
+| transimpedance of the whole circuit after its own trim (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.77 | fast | core extracted, with the logic | |
+| bandwidth of the drawn core alone (MHz) | 120 or more | 165.5 | 207.5 | 266.4 | cold | extracted (`signoff/tia_core.toml`) | |
+| model bandwidth against the transistors (%) | 10 or less | 0.04 | 0.30 | 0.43 | fast | model against core extracted | |
+| supply current with `en` low, 2 us after it falls (uA) | own row, 2 or less | 0.021 | 0.086 | 0.214 | slow | core extracted, with the logic | |
+| DAC's cascode level at the untrimmed reading against its final value (%) | own row, -1 to 1 | -0.004 | 0.000 | 0.000 | slow | core extracted, with the logic | |
+| DAC alone at full scale, settled to half an LSB after `en` (ns) | own row, 225 or less | 123.4 | 138.0 | 158.2 | slow | schematic, `trim_dac` alone | |
+| `bias_mirror` alone, settled to 1% after `en` (ns) | own row, 225 or less | 61.2 | 74.4 | 89.4 | slow | schematic, `bias_mirror` alone | |
 | failed checks of the logic bench | 0 | | 0 | | | RTL, Verilator, 400 cases | |
 | unknown output bits after reset | 0 | | 0 | | | RTL, Icarus | |
 | routing violations of the logic | 0 | | 0 | | | OpenROAD flow, routed | |
 | worst setup slack, slow and fast, 5% derate (ns) | 0 or more | | 3.853 | | slow | OpenROAD flow, routed | |
 | worst hold slack, slow and fast, 5% derate (ns) | 0 or more | | 0.127 | | fast | OpenROAD flow, routed | |
 
+The rows marked "own row" are the project's, in `signoff/anstil.toml` beside the locked ones: `noise_margin` and `pm_margin` hold the design's margins, `powerdown` the current with `en` low, `vcas_recharge` the DAC's cascode level before the untrimmed reading, and `dac_settle_budget` and `bias_settle_budget` the settling that the first evaluation needs, 100 ns before it.
+
 Both configurations end SIGNOFF PASS. `signoff run signoff/tia_core.toml` finds zero errors in the kit's KLayout DRC deck, an LVS match in netgen, and the row `bw` met on the extraction at every corner. Five planted faults are caught:
 
 | fault | slip | caught by |
 |---|---|---|
-| `miller_to_ground` | the Miller capacitor returned to vss, in the schematic and the drawing | `pm`, 38.6 deg at fast |
-| `cf_half_value` | Cf sized at 100 fF, in the schematic and the drawing | `pm`, 37.9 deg at fast; the model's bandwidth moves with it, from 198.1 to 271.2 MHz at tt, against 301.7 MHz on the transistors (`make fault_model`, `runs/fault_model.txt`) |
+| `miller_to_ground` | the Miller capacitor returned to vss, in the schematic and the drawing | `pm`, 38.7 deg at fast |
+| `cf_half_value` | Cf sized at 100 fF, in the schematic and the drawing | `pm`, 41.0 deg at fast; the model's bandwidth moves with it, from 209.0 to 328.7 MHz at tt, against 337.2 MHz on the transistors (`make fault_model`, `runs/fault_model.txt`) |
 | `pair_drain_on_x2` | the drains of M1 wired to `x2` in the drawing | LVS of `signoff/tia_core.toml` |
 | `split_pair_row` | the pair row drawn A A A A B B B B | the matching test |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
 
-The model's THD at the row's tone is 2.0 dB above the transistors' at tt and 1.7 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 46 uA p-p, and the extracted core gives -58.4 dBc at the 40 uA tone and -51.3 dBc at 60 uA (the same record).
+The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted core gives -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
 
-The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` with the core extracted. Every row is met there. The least phase margin is 49.5 degrees and the most noise 56.1 nA, both at ss, 1.08 V, 85 C with best-case passives.
+The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ff, 1.32 V, 85 C with best-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` with the core extracted. Every row is met there. The least phase margin is 52.9 degrees and the most noise 42.1 nA, both at ss, 1.08 V, 85 C with best-case passives, and the least saturation margin 16.2 mV at sf, 1.08 V, 85 C. With `en` low the front end draws 2.70 uA at ff, 1.32 V, 85 C and 2.55 uA at ff, 1.08 V, 85 C, both with best-case passives, where the 2 uA row does not bind; `doc/design_notes.rst` says where it flows. `make noise_split` (`runs/noise_split.txt`) splits the noise by contributor at every corner and crossing.
 
 ## Layout
 
 ![tia_core layout](doc/tia_core_layout.png)
 
-`layout/tia_core.py` draws `tia_core` (about 103 by 43 um, 4,484 um2 as `tia_core.area_um2` of `signoff run signoff/tia_core.toml`). The input pair is the row in the middle of the NMOS stack, 26 fingers of 4 by 0.5 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in four rows of sixteen 2 by 1 um fingers, as the nbias diode's, and M7, M8 and M11 to its right. The power-down clamps on `x2` and `nload` and their inverter of `en` sit between M7 and M6. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
+`layout/tia_core.py` draws `tia_core` (about 103 by 46 um, 4,720 um2 as `tia_core.area_um2` of `signoff run signoff/tia_core.toml`). The input pair is the row in the middle of the NMOS stack, 26 fingers of 4 by 0.5 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in four rows of sixteen 2 by 1 um fingers, as the nbias diode's, and M7, M8 and M11 to its right. The power-down clamps on `x2` and `nload` and their inverter of `en` sit between M7 and M6. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
 
-The extracted wiring is 22.7 fF on `in` and 48.8 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
+The extracted wiring is 22.9 fF on `in` and 49.0 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
 
 ## Ports
 
@@ -177,4 +183,4 @@ The tests (the layout and the co-simulation library from source, the unit tests,
 
 The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 10 minutes 2 seconds of wall time on 2026-12-22, of which the specification check of `signoff/anstil.toml` took 562 s and its three faults 11 s; the checks of `signoff/tia_core.toml` (DRC, LVS, extraction, the core bench and its two faults) took about 17 s. In that run one `cal` run took 71 s of analysis time in one ngspice thread (tt, 0 uA dark, from ngspice's own total), and the OpenROAD flow routed `cal_sar` in 54 s on two threads. The bench `model` takes about 11 s of CPU a corner and the logic bench about 6 s (both timed by hand at tt). Drawing the layout takes about 1 s of Magic.
 
-The records outside CI took, with two ngspice runs at a time (four in `make views`): `make dynamic_range` 6 min 53 s, `make calibration` 3 min 37 s, `make curves` 44 s, `make views` 1 min 35 s, `make noise_split` 29 s and `make crossings` 11 min 20 s.
+The records outside CI took, with two ngspice runs at a time (four in `make views`), each target alone: `make dynamic_range` 6 min 53 s, `make calibration` 3 min 37 s, `make curves` 44 s, `make views` 1 min 35 s, `make noise_split` 29 s and `make crossings` 11 min 20 s (timed before the power-down bench and its crossing were added). The records of the current figures came from `make records` and `make crossings` run side by side on 8 cores, which took about 22 and 28 minutes.
