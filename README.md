@@ -165,7 +165,7 @@ The routed block has 100 cells without fill (21 flip-flops) on a die of 99.84 by
 
 ## Commands
 
-The whole front end at typical (calibration, then the 10 MHz tone, on transistors with the logic):
+The whole front end at typical (calibration, then the 10 MHz tone, on transistors with the logic; it builds the co-simulation library and the layout first):
 
     make typical
 
