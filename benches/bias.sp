@@ -1,6 +1,5 @@
 settling of the bias mirror from enable
 * bias_mirror alone, with the gates that it drives in the front end as its loads.
-.param tail_scale=1
 xdut ibias en nbias pbias dbias vdd vss bias_mirror
 
 * SUPPLY, BIAS CURRENT AND ENABLE
@@ -27,8 +26,8 @@ xload_degeneration vdd source_tail vss rppd w=0.5u l=50u
 vsource source vss 0.6
 
 * NBIAS LOAD
-* The op-amp's tail M5 and load bias M8, drains at their tt levels. tail_scale widens M5 for a repair.
-xload_tail tail nbias vss vss sg13_lv_nmos w={tail_scale * 100u} l=1u ng={tail_scale * 50}
+* The op-amp's tail M5 and load bias M8, drains at their tt levels.
+xload_tail tail nbias vss vss sg13_lv_nmos w=128u l=1u ng=64
 vtail tail vss 0.23
 xload_pload pload nbias vss vss sg13_lv_nmos w=20u l=1u ng=10
 vpload pload vss 0.65

@@ -179,9 +179,9 @@ Extracted core
      - check
    * - bias_mirror alone, nbias, pbias and the dbias current settled to 1% after en (ns)
      - own row 225
-     - 61.2 fast
-     - 74.4
-     - 89.4 slow
+     - 62.0 fast
+     - 75.1
+     - 91.1 slow
      - check
 
 The offset rows run the whole circuit with ``cal_sar`` in ``d_cosim``; the mismatch rows take 20 samples at tt with the sign-off's fixed seeds.

@@ -159,6 +159,11 @@ Cascode feed of 142 kohm
 
 The feed of the cascode level was labelled 290 kohm and 2 uA. rppd's ``l`` is the length of one of its ``b + 1`` segments, so the strip is 142 kohm and carried 3.1 uA at tt, with ``en`` low as well, where 1.5 uA had been inferred from the label. The comments now give the simulated values. With the feed opened, the supply current of ``make trim_dac`` with ``en`` low is that of the bench's bias source alone (``idd_off_ua`` 21.06 to 21.31 uA at the four corners), where it was 1.6 to 4.5 uA more.
 
+The bias bench loaded nbias with the old tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``bias`` was written while the tail was 100 um in 50 fingers, and a parameter widened it for the repair. Once the tail became 128 um in 64 fingers, the bench still loaded ``nbias`` with the old tail. It now carries M5 as drawn, and settles in 62.0 to 91.1 ns against 61.2 to 89.4 ns before (``signoff sim signoff/anstil.toml bias`` at the four corners).
+
 Dummy units on dbias would miss the settling budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -37,7 +37,7 @@ The figures below come from `signoff run signoff/anstil.toml` and `signoff run s
 | supply current with `en` low, 2 us after it falls (uA) | own row, 2 or less | 0.021 | 0.086 | 0.214 | slow | core extracted, with the logic | |
 | DAC's cascode level at the untrimmed reading against its final value (%) | own row, -1 to 1 | -0.004 | 0.000 | 0.000 | slow | core extracted, with the logic | |
 | DAC alone at full scale, settled to half an LSB after `en` (ns) | own row, 225 or less | 123.4 | 138.0 | 158.2 | slow | schematic, `trim_dac` alone | |
-| `bias_mirror` alone, settled to 1% after `en` (ns) | own row, 225 or less | 61.2 | 74.4 | 89.4 | slow | schematic, `bias_mirror` alone | |
+| `bias_mirror` alone, settled to 1% after `en` (ns) | own row, 225 or less | 62.0 | 75.1 | 91.1 | slow | schematic, `bias_mirror` alone | |
 | failed checks of the logic bench | 0 | | 0 | | | RTL, Verilator, 400 cases | |
 | unknown output bits after reset | 0 | | 0 | | | RTL, Icarus | |
 | routing violations of the logic | 0 | | 0 | | | OpenROAD flow, routed | |
