@@ -181,6 +181,6 @@ The tests (the layout and the co-simulation library from source, the unit tests,
 
 ## Run times
 
-The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 13 minutes 20 seconds of wall time on 2026-12-22, of which the specification check of `signoff/anstil.toml` took 758 s and its three faults 11 s; the checks of `signoff/tia_core.toml` (DRC, LVS, extraction, the core bench and its two faults) took about 13 s. In that run one `cal` run took 102 s of analysis time in one ngspice thread (tt, 0 uA dark, from ngspice's own total; 71 s in the CI run of the stage before), and one `powerdown` run 68 s. The figures in that run's `spec/values.csv` equal those of the `make check` that the tables quote, the row `vcas_recharge` aside, which the CI run read at both dark currents (-0.004 to 0.000 %). The bench `model` takes about 11 s of CPU a corner and the logic bench about 6 s (both timed by hand at tt). Drawing the layout takes about 1 s of Magic.
+The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 13 minutes 14 seconds of wall time on 2026-12-22, of which the specification check of `signoff/anstil.toml` took 751 s and its three faults 11 s; the checks of `signoff/tia_core.toml` (DRC, LVS, extraction, the core bench and its two faults) took about 13 s. In that run one `cal` run took 102 s of analysis time in one ngspice thread (tt, 0 uA dark, from ngspice's own total; 71 s in the CI run of the stage before), and one `powerdown` run 68 s. The figures in that run's `spec/values.csv` equal those of the `make check` that the tables quote, but for the row `vcas_recharge`, which the CI run read at both dark currents (-0.004 to 0.000 %), and the row `bias_settle_budget`, whose figures in the tables come from the CI run, after its bench took the tail as drawn. The bench `model` takes about 11 s of CPU a corner and the logic bench about 6 s (both timed by hand at tt). Drawing the layout takes about 1 s of Magic.
 
 The records outside CI took, with two ngspice runs at a time (four in `make views`), each target alone: `make dynamic_range` 6 min 53 s, `make calibration` 3 min 37 s, `make curves` 44 s, `make views` 1 min 35 s, `make noise_split` 29 s and `make crossings` 11 min 20 s (timed before the power-down bench and its crossing were added). The records of the current figures came from `make records` and `make crossings` run side by side on 8 cores, which took about 22 and 28 minutes.
