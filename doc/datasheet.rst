@@ -64,7 +64,7 @@ hold           \-      ``done`` high 13 rising edges after ``en``, comparator of
 Results
 -------
 
-Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``make check`` (``signoff run`` on ``signoff/anstil.toml`` and ``signoff/tia_core.toml``) of 2026-12-22 03:46 UTC; *views* is ``make views`` of 2026-12-22 04:06 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
+Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``make check`` (``signoff run`` on ``signoff/anstil.toml`` and ``signoff/tia_core.toml``) of 2026-12-22 03:46 UTC; *CI* is the ``make check`` of the last ``.ci/run`` in a fresh clone, of 2026-12-22, whose figures equal *check*'s but for the rows it marks; *views* is ``make views`` of 2026-12-22 04:06 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
 
 Extracted core
 ~~~~~~~~~~~~~~
@@ -182,7 +182,7 @@ Extracted core
      - 62.0 fast
      - 75.1
      - 91.1 slow
-     - check
+     - CI
 
 The offset rows run the whole circuit with ``cal_sar`` in ``d_cosim``; the mismatch rows take 20 samples at tt with the sign-off's fixed seeds.
 
