@@ -1,10 +1,6 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
 from typing import NamedTuple
 
-import klayout.db as kdb
+from draw import ROOT, Mos, Tcl, necks, riser, ring_stub, snap, strip_vias, write_gds
 
 # DEVICE SIZES (one finger's width, length, fingers; from cells/tia_opamp.spice)
 PAIR_W, PAIR_L, PAIR_FINGERS = 4.0, 0.5, 12  # M1 and M2, fingers a side, even
@@ -36,7 +32,6 @@ STACK_GAP = 0.6  # between the other tail rows
 PAIR_GAP = 1.0  # between the tail row and the pair
 CHANNEL = 3.0  # between the pair and the n-well, for x1, x2, pload and nload
 TRACK = 0.7  # tail and x2 tracks from x1 over the pair, 0.4 um apart to keep the mirror node light
-GRID = 0.005
 
 # FEEDBACK GENERATOR GEOMETRY
 # The rppd generator's Magic box is its poly, body plus a 0.43 um head at each end.
@@ -59,124 +54,6 @@ PLATE_INSET = 1.0  # in's via stack inside the Metal5 plate
 VIA = 0.2  # one cut of Via1 to Via4
 TOP_VIA = 0.62  # one TopVia1 cut with its Metal5 surround
 TOP_PAD = 1.64  # least TopMetal1 width
-
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "layout"
-GDS = BUILD / "tia_core.gds"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-class Tcl:
-    """Magic commands that draw one cell. Vias are painted last, so that no metal paint covers them."""
-
-    def __init__(self, cell, children=()):
-        self.cell, self.children = cell, list(children)
-        self.lines = [f"load {cell}"]
-        self.vias = []
-
-    def box(self, x1, y1, x2, y2):
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        return f"box {x1}um {y1}um {x2}um {y2}um"
-
-    def paint(self, layer, x1, y1, x2, y2):
-        self.lines += [self.box(x1, y1, x2, y2), f"paint {layer}"]
-
-    def square(self, layer, x, y, half):
-        self.paint(layer, x - half, y - half, x + half, y + half)
-
-    def via(self, layer, x, y, width=0.2, height=0.2):
-        self.vias += [self.box(x - width / 2, y - height / 2, x + width / 2, y + height / 2), f"paint {layer}"]
-
-    def gencell(self, device, name, x, y, parameters):
-        """A generated device whose boundary box has its lower-left corner at x, y."""
-        self.lines += [self.box(x, y, x, y), f"magic::gencell sg13g2::{device} {name} {parameters}"]
-
-    def move(self, name, x, y):
-        """Move a placed cell's lower-left corner to x, y."""
-        self.lines += [f"select cell {name}", f"move to {snap(x)}um {snap(y)}um", "select clear"]
-
-    def port(self, name, layer, x, y):
-        self.lines += [self.box(x, y, x, y), f"label {name} c {layer}", "port make"]
-
-    def commands(self):
-        return [line for child in self.children for line in child.commands()] + self.lines + self.vias
-
-    def text(self, gds):
-        write = ["select top cell", f"gds write {gds}", "quit -noprompt"]
-        return "\n".join(["drc off", "snap internal"] + self.commands() + write) + "\n"
-
-
-class Mos:
-    """A generated MOS row with a guard ring: its centre and the places of its strips and gates."""
-
-    def __init__(self, tcl, name, device, w, l, fingers, options=""):
-        self.tcl, self.name, self.device = tcl, name, device
-        self.w, self.l, self.fingers, self.options = w, l, fingers, options
-        # Offsets from the generator's rules: 0.19 um gate to contact centre, 0.16 um contacts, 0.28 um to the ring.
-        self.pitch = l + 0.38
-        core = (fingers - 1) * self.pitch + l + 0.68
-        self.hx = core / 2 + 0.36  # to the centre line of the guard ring
-        self.hy = w / 2 + 0.59
-        self.outer = 0.46 if "pmos" in device else 0.18  # n-well or pSD beyond that line
-        self.pad = w / 2 + 0.22  # gate contacts, above and below
-        self.x = self.y = 0.0
-
-    def place(self, x, y):
-        self.x, self.y = snap(x), snap(y)
-        parameters = f"w {self.w} l {self.l} nf {self.fingers} guard 1 doports 0 {self.options}"
-        self.tcl.gencell(self.device, self.name, self.x - self.hx, self.y - self.hy, parameters)
-        return self
-
-    def strip(self, j):
-        return self.x + (j - self.fingers / 2) * self.pitch
-
-    def gate(self, i):
-        return self.x + (i - (self.fingers - 1) / 2) * self.pitch
-
-    @property
-    def left(self):
-        return self.x - self.hx - self.outer
-
-    @property
-    def right(self):
-        return self.x + self.hx + self.outer
-
-    @property
-    def top(self):
-        return self.y + self.hy + self.outer
-
-
-def strip_vias(tcl, mos, strips, offsets):
-    for j in strips:
-        for dy in offsets:
-            tcl.via("via2", mos.strip(j), mos.y + dy)
-
-
-def riser(tcl, mos, strips, offsets, y_end, width=0.2):
-    """Metal3 from strip vias to y_end, one line a strip."""
-    for j in strips:
-        x = mos.strip(j)
-        inner = mos.y + (min(offsets) - 0.15 if y_end > mos.y else max(offsets) + 0.15)
-        tcl.paint("m3", x - width / 2, inner, x + width / 2, y_end)
-    strip_vias(tcl, mos, strips, offsets)
-
-
-def ring_stub(tcl, mos, x_spine):
-    """Metal1 from a guard ring's side to a spine."""
-    side = mos.x - mos.hx if x_spine < mos.x else mos.x + mos.hx
-    tcl.paint("m1", x_spine, mos.y - 0.3, side, mos.y + 0.3)
-
-
-def necks(tcl, x1, x2, y1, y2, width=0.26, pitch=3.0):
-    count = max(2, int((x2 - x1) / pitch) + 1)
-    for k in range(count):
-        x = x1 + 0.3 + k * (x2 - x1 - 0.6) / (count - 1)
-        tcl.paint("m1", x - width / 2, y1, x + width / 2, y2)
 
 
 def build():
@@ -598,50 +475,9 @@ def via_stack(tcl, x, y, top_via):
         tcl.via("via5", x, y, TOP_VIA, TOP_VIA)
 
 
-# EXTBLOCK
-# Magic writes poly resistors without EXTBlock (111/0). The kit's rule is the
-# resistor's whole poly, heads included, grown by 0.18 um.
-POLY_RESISTOR = (128, 0)
-GAT_POLY = (5, 0)
-EXTBLOCK = (111, 0)
-EXTBLOCK_GROW = 0.18
-
-
-def add_extblock(gds_path):
-    """Add EXTBlock over every poly resistor cell of a GDS that lacks it, in place; return their count."""
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    resistor = layout.layer(*POLY_RESISTOR)
-    gat_poly = layout.layer(*GAT_POLY)
-    extblock = layout.layer(*EXTBLOCK)
-    grow = round(EXTBLOCK_GROW / layout.dbu)
-    count = 0
-    for cell in layout.each_cell():
-        if cell.shapes(resistor).is_empty() or not cell.shapes(extblock).is_empty():
-            continue
-        body = kdb.Region(cell.shapes(resistor))
-        poly = (body + kdb.Region(cell.shapes(gat_poly))).merged()
-        # A resistor's poly is its body and the heads that touch it.
-        poly = poly.interacting(body)
-        cell.shapes(extblock).insert(poly.sized(grow))
-        count += 1
-    layout.write(str(gds_path))
-    return count
-
-
 def main():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    script = BUILD / "tia_core.tcl"
-    script.write_text(build().text(GDS))
-    GDS.unlink(missing_ok=True)
-    magic = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)]
-    run = subprocess.run(magic, cwd=BUILD, capture_output=True, text=True)
-    (BUILD / "magic.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not GDS.is_file():
-        sys.exit(f"magic failed, see {BUILD / 'magic.log'}")
-    if add_extblock(GDS) == 0:
-        sys.exit(f"no rppd in {GDS} took EXTBlock")
-    print(f"{GDS.relative_to(ROOT)}")
+    gds = write_gds(build())
+    print(gds.relative_to(ROOT))
 
 
 if __name__ == "__main__":
