@@ -17,9 +17,11 @@ VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 LABEL_DATATYPES = (0, 2, 25)
 
 # NAMES AND TOLERANCES
-A_NET = "in"  # M1, the pair's inverting side
-B_NET = "ref"  # M2
 GROUND = "vss"
+CORE_PAIR = ("in", "ref")  # M1, the op-amp's inverting side, then M2
+COMPARATOR_PAIR = ("inp", "inn")  # the preamplifier's pair
+UNIT_GATE = "dbias"  # the DAC's units and its reference diode
+BITS = 6
 RF_ENDS = ("in", "fb")
 RF_STRIPS = 6
 TOLERANCE = 0.01  # um, for strip lengths, widths and pitches
@@ -93,6 +95,7 @@ class Connectivity:
         self.poly = gat_poly - self.resistor
         self.gates = gat_poly & activ
         diffusion = activ - gat_poly
+        self.diffusion = diffusion
         self.l2n = kdb.LayoutToNetlist(top.name, layout.dbu)
         cont = _region(layout, top, CONT)
         self.l2n.register(diffusion, "diffusion")
@@ -121,6 +124,14 @@ class Connectivity:
         net = self.l2n.probe_net(self.poly, _inside(polygon))
         if net is None:
             return "?"
+        return net.name or f"?{net.cluster_id}"
+
+    def net_on_diffusion(self, x, y):
+        """The name of the diffusion net at a point in um, '?N' where unlabelled, or None off diffusion."""
+        point = kdb.Point(round(x / self.dbu), round(y / self.dbu))
+        net = self.l2n.probe_net(self.diffusion, point)
+        if net is None:
+            return None
         return net.name or f"?{net.cluster_id}"
 
     def box(self, polygon):
@@ -184,21 +195,22 @@ def row_around(shapes, matched):
 
 
 # CHECKS
-def check_pair_row(fingers):
+def check_pair_row(fingers, nets=CORE_PAIR):
     """Dummy, then A B B A repeated ending on A, then dummy, with equal A and B centroids."""
-    matched = [f for f in fingers if f.nets[0] in (A_NET, B_NET)]
+    a_net, b_net = nets
+    matched = [f for f in fingers if f.nets[0] in (a_net, b_net)]
     if not matched:
-        raise MatchingError(f"no pair row: no gate finger on {A_NET} or {B_NET}")
+        raise MatchingError(f"no pair row: no gate finger on {a_net} or {b_net}")
     row = row_around(fingers, matched)
-    letters = {A_NET: "A", B_NET: "B", GROUND: "d"}
+    letters = {a_net: "A", b_net: "B", GROUND: "d"}
     order = "".join(letters.get(f.nets[0], "x") for f in row)
     spelled = " ".join(f"{f.nets[0]}@{f.centre:.3f}" for f in row)
     inner = row[1:-1]
     expected = "d" + "ABBA" * (len(inner) // 4) + "d"
     if order != expected or len(inner) % 4 != 0 or len(inner) == 0:
         raise MatchingError(f"pair row reads {order}, expected d ABBA ... ABBA d: {spelled}")
-    a = [f.centre for f in inner if f.nets[0] == A_NET]
-    b = [f.centre for f in inner if f.nets[0] == B_NET]
+    a = [f.centre for f in inner if f.nets[0] == a_net]
+    b = [f.centre for f in inner if f.nets[0] == b_net]
     pitch = (inner[-1].centre - inner[0].centre) / (len(inner) - 1)
     centroid_a, centroid_b = sum(a) / len(a), sum(b) / len(b)
     if abs(centroid_a - centroid_b) > CENTROID_SHARE * pitch:
@@ -225,37 +237,163 @@ def check_strips(strips):
     return {"strips": len(row), "length": lengths[0], "width": widths[0], "pitch": pitches[0]}
 
 
+def unit_fingers(connectivity, gate_nets):
+    """Gate fingers on the given gate nets, each with its gate net and the nets of the diffusion on both sides."""
+    step = 0.005  # um beyond the gate's edge
+    fingers = []
+    for polygon in (connectivity.gates - connectivity.resistor).each():
+        gate = connectivity.net_on_poly(polygon)
+        if gate not in gate_nets:
+            continue
+        x1, y1, x2, y2 = connectivity.box(polygon)
+        xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
+        sides = []
+        for x, y in ((x1 - step, yc), (x2 + step, yc), (xc, y1 - step), (xc, y2 + step)):
+            net = connectivity.net_on_diffusion(x, y)
+            if net is not None:
+                sides.append(net)
+        if len(sides) != 2:
+            raise MatchingError(f"gate finger on {gate} at ({xc:.3f}, {yc:.3f}) um has {len(sides)} diffusion sides, not 2")
+        fingers.append(Shape(x1, y1, x2, y2, (gate, *sides)))
+    return fingers
+
+
+def _pitch(values):
+    """The least spacing between distinct places, or None where all are one place."""
+    places = sorted(set(round(v, 3) for v in values))
+    steps = [b - a for a, b in zip(places, places[1:]) if b - a > TOLERANCE]
+    return min(steps) if steps else None
+
+
+def check_unit_array(fingers):
+    """Each bit's units and the reference diode about the array's centre, within one unit pitch in x and in y.
+
+    A unit is a gate finger on the units' gate with one side on vss; its other side names its group. The group
+    whose drain is the gate is the diode, and bit k is the group of 2^k units. A ring of dummy fingers, gates on
+    vss, lies beyond each side of the array.
+    """
+    units = [f for f in fingers if f.nets[0] == UNIT_GATE]
+    if not units:
+        raise MatchingError(f"no unit array: no gate finger on {UNIT_GATE}")
+    groups = {}
+    for unit in units:
+        drains = [net for net in unit.nets[1:] if net != GROUND]
+        if len(drains) != 1:
+            place = f"({unit.centre:.3f}, {(unit.y1 + unit.y2) / 2:.3f}) um"
+            raise MatchingError(f"unit at {place} has sides on {', '.join(unit.nets[1:])}: one on {GROUND} expected")
+        groups.setdefault(drains[0], []).append(unit)
+    diode = groups.pop(UNIT_GATE, [])
+    if not diode:
+        raise MatchingError(f"no reference diode: no unit with its drain on {UNIT_GATE}")
+    sizes = sorted(len(group) for group in groups.values())
+    if sizes != [2**k for k in range(BITS)]:
+        raise MatchingError(f"unit groups of {sizes} fingers, expected {[2**k for k in range(BITS)]}")
+    sizes_um = {(round(u.x2 - u.x1, 3), round(u.y2 - u.y1, 3)) for u in units}
+    if len(sizes_um) != 1:
+        raise MatchingError(f"units differ in size: {sorted(sizes_um)} um")
+
+    def centre(group):
+        xs = [u.centre for u in group]
+        ys = [(u.y1 + u.y2) / 2 for u in group]
+        return sum(xs) / len(xs), sum(ys) / len(ys)
+
+    array_x, array_y = centre(units)
+    pitch_x = _pitch(u.centre for u in units)
+    pitch_y = _pitch((u.y1 + u.y2) / 2 for u in units)
+    named = {f"bit {len(group).bit_length() - 1}": group for group in groups.values()}
+    named["diode"] = diode
+    offsets, misplaced = {}, []
+    for name, group in sorted(named.items()):
+        x, y = centre(group)
+        dx, dy = x - array_x, y - array_y
+        offsets[name] = (dx, dy)
+        for offset, pitch, axis in ((dx, pitch_x, "x"), (dy, pitch_y, "y")):
+            if pitch is not None and abs(offset) > pitch + TOLERANCE:
+                misplaced.append(f"{name} centroid lies {offset:+.3f} um in {axis} from the array's centre, beyond the pitch of {pitch:.3f} um")
+    if misplaced:
+        raise MatchingError("; ".join(misplaced))
+    dummies = [f for f in fingers if f.nets[0] == GROUND]
+    left = min(u.x1 for u in units)
+    right = max(u.x2 for u in units)
+    bottom = min(u.y1 for u in units)
+    top = max(u.y2 for u in units)
+    beyond = {
+        "left of": any(d.x2 <= left for d in dummies),
+        "right of": any(d.x1 >= right for d in dummies),
+        "below": any(d.y2 <= bottom for d in dummies),
+        "above": any(d.y1 >= top for d in dummies),
+    }
+    missing = [side for side, found in beyond.items() if not found]
+    if missing:
+        raise MatchingError(f"no dummy unit {' or '.join(missing)} the array")
+    return {"units": len(units), "diode": len(diode), "dummies": len(dummies), "pitch": (pitch_x, pitch_y),
+            "centre": (array_x, array_y), "offsets": offsets}
+
+
+# CELLS
+def _pair_row(nets):
+    return lambda connectivity: check_pair_row(gate_fingers(connectivity), nets)
+
+
+CHECKS = {
+    "tia_core": {
+        "pair row": _pair_row(CORE_PAIR),
+        "Rf strips": lambda connectivity: check_strips(resistor_strips(connectivity)),
+    },
+    "comparator": {"pair row": _pair_row(COMPARATOR_PAIR)},
+    "trim_dac": {"unit array": lambda connectivity: check_unit_array(unit_fingers(connectivity, (UNIT_GATE, GROUND)))},
+}
+
+
+def checks_of(top):
+    if top.name not in CHECKS:
+        raise MatchingError(f"no matching checks for a top cell named {top.name}; known: {', '.join(CHECKS)}")
+    return CHECKS[top.name]
+
+
 def check(path):
-    """Both checks on a GDS; a fault in either raises MatchingError."""
+    """Every check of the GDS's top cell, by its name; a fault raises MatchingError."""
     layout, top = read_layout(path)
+    checks = checks_of(top)
     connectivity = Connectivity(layout, top)
-    return check_pair_row(gate_fingers(connectivity)), check_strips(resistor_strips(connectivity))
+    return {name: run(connectivity) for name, run in checks.items()}
+
+
+def describe(name, result):
+    if name == "pair row":
+        return [
+            f"pair row: {' '.join(result['order'])}, {result['a']} A and {result['b']} B at {result['pitch']:.3f} um",
+            f"pair centroids: A {result['centroid_a']:.4f} um, B {result['centroid_b']:.4f} um",
+        ]
+    if name == "Rf strips":
+        return [
+            f"Rf strips: {result['strips']} of {result['width']:.3f} x {result['length']:.3f} um "
+            f"at {result['pitch']:.3f} um, a grounded dummy at each end"
+        ]
+    pitch_x, pitch_y = result["pitch"]
+    pitches = f"{pitch_x:.3f} x {pitch_y:.3f} um" if pitch_y is not None else f"{pitch_x:.3f} um in one row"
+    lines = [f"unit array: {result['units']} units ({result['diode']} in the diode), {result['dummies']} dummies, pitch {pitches}"]
+    for group, (dx, dy) in result["offsets"].items():
+        lines.append(f"{group} centroid: {dx:+.3f} um in x, {dy:+.3f} um in y from the centre")
+    return lines
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="matched construction of the drawn core: pair row and Rf strips")
+    parser = argparse.ArgumentParser(description="matched construction of a drawn cell, chosen by its top cell's name")
     parser.add_argument("gds")
     args = parser.parse_args(argv)
     try:
         layout, top = read_layout(args.gds)
+        checks = checks_of(top)
         connectivity = Connectivity(layout, top)
     except MatchingError as error:
         sys.exit(f"matching: {error}")
     faults = []
-    try:
-        pair = check_pair_row(gate_fingers(connectivity))
-        print(f"pair row: {' '.join(pair['order'])}, {pair['a']} A and {pair['b']} B at {pair['pitch']:.3f} um")
-        print(f"pair centroids: A {pair['centroid_a']:.4f} um, B {pair['centroid_b']:.4f} um")
-    except MatchingError as error:
-        faults.append(str(error))
-    try:
-        strips = check_strips(resistor_strips(connectivity))
-        print(
-            f"Rf strips: {strips['strips']} of {strips['width']:.3f} x {strips['length']:.3f} um "
-            f"at {strips['pitch']:.3f} um, a grounded dummy at each end"
-        )
-    except MatchingError as error:
-        faults.append(str(error))
+    for name, run in checks.items():
+        try:
+            print("\n".join(describe(name, run(connectivity))))
+        except MatchingError as error:
+            faults.append(str(error))
     if faults:
         sys.exit("\n".join(f"matching: {fault}" for fault in faults))
 

@@ -5,7 +5,8 @@ import pytest
 
 from anstil.matching import MatchingError, check, main
 
-CORE = Path(__file__).parents[1] / "build/layout/tia_core.gds"
+LAYOUT = Path(__file__).parents[1] / "build/layout"
+CORE = LAYOUT / "tia_core.gds"
 
 # KIT LAYERS
 ACTIV = (1, 0)
@@ -31,10 +32,10 @@ NETS = {"A": "in", "B": "ref", "d": "vss"}
 class Drawing:
     """A small layout in um: a device cell holding the shapes, labels in the top cell."""
 
-    def __init__(self):
+    def __init__(self, top="tia_core"):
         self.layout = kdb.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("tia_core")
+        self.top = self.layout.create_cell(top)
         self.devices = self.layout.create_cell("devices")
         self.top.insert(kdb.CellInstArray(self.devices.cell_index(), kdb.Trans()))
 
@@ -53,7 +54,7 @@ class Drawing:
         return path
 
 
-def draw_pair_row(drawing, order=GOOD_ROW, pitch=FINGER_PITCH):
+def draw_pair_row(drawing, order=GOOD_ROW, pitch=FINGER_PITCH, nets=("in", "ref")):
     """A fingers tie to a Metal1 bus above the row, B fingers to one below; dummies to vss islands."""
     count = len(order)
     drawing.box(ACTIV, -1.0, 0.0, (count - 1) * pitch + 1.0, 2.0)
@@ -76,10 +77,10 @@ def draw_pair_row(drawing, order=GOOD_ROW, pitch=FINGER_PITCH):
     # The in bus reaches its label through Via1 and Metal2, as a routed port.
     drawing.contact(VIA1, -0.3, 2.8, size=0.19)
     drawing.box(METAL2, -0.5, 2.6, -0.1, 4.0)
-    drawing.label(METAL2_TEXT, "in", -0.3, 3.8)
-    drawing.label(METAL1_TEXT, "ref", 0.0, -0.8)
+    drawing.label(METAL2_TEXT, nets[0], -0.3, 3.8)
+    drawing.label(METAL1_TEXT, nets[1], 0.0, -0.8)
     # A generator's own label inside the device cell names no net.
-    drawing.devices.shapes(drawing.layout.layer(*METAL1_TEXT)).insert(kdb.DText("ref", 0.0, 2.8))
+    drawing.devices.shapes(drawing.layout.layer(*METAL1_TEXT)).insert(kdb.DText(nets[1], 0.0, 2.8))
 
 
 def draw_strips(drawing, lengths=None, offsets=None, y0=10.0):
@@ -117,7 +118,8 @@ def core(tmp_path, order=GOOD_ROW, lengths=None, offsets=None, name="core.gds"):
 
 # GOOD LAYOUT
 def test_good_layout_passes(tmp_path):
-    pair, strips = check(core(tmp_path))
+    result = check(core(tmp_path))
+    pair, strips = result["pair row"], result["Rf strips"]
     assert pair["order"] == GOOD_ROW
     assert (pair["a"], pair["b"]) == (12, 12)
     assert pair["pitch"] == pytest.approx(FINGER_PITCH, abs=1e-6)
@@ -189,6 +191,145 @@ def test_no_pair_row_fails(tmp_path):
         check(drawing.write(tmp_path / "strips.gds"))
 
 
+# COMPARATOR PAIR ROW
+COMPARATOR_ROW = "dABBAABBAd"
+
+
+def comparator(tmp_path, order=COMPARATOR_ROW):
+    drawing = Drawing("comparator")
+    draw_pair_row(drawing, order, nets=("inp", "inn"))
+    return drawing.write(tmp_path / "comparator.gds")
+
+
+def test_comparator_row_passes(tmp_path):
+    pair = check(comparator(tmp_path))["pair row"]
+    assert pair["order"] == COMPARATOR_ROW
+    assert (pair["a"], pair["b"]) == (4, 4)
+    assert pair["centroid_a"] == pytest.approx(4.5 * FINGER_PITCH, abs=1e-6)
+
+
+def test_comparator_split_row_fails(tmp_path):
+    with pytest.raises(MatchingError, match="pair row reads dAAAABBBBd"):
+        check(comparator(tmp_path, order="dAAAABBBBd"))
+
+
+def test_comparator_nets_are_its_own(tmp_path):
+    # A row on the core's nets is no comparator's pair.
+    drawing = Drawing("comparator")
+    draw_pair_row(drawing, COMPARATOR_ROW)
+    with pytest.raises(MatchingError, match="no gate finger on inp or inn"):
+        check(drawing.write(tmp_path / "comparator.gds"))
+
+
+# DAC UNIT ARRAY
+# An 8 by 8 array of 3 by 1.5 um places in a ring of dummies: each bit takes pairs of places mirrored through the
+# centre, bit 0 and the diode's one unit the pair nearest it.
+UNIT_PITCH = (3.0, 1.5)
+
+
+def good_array():
+    places = [(row, column) for row in range(8) for column in range(8)]
+    pairs = sorted({tuple(sorted((p, (7 - p[0], 7 - p[1])))) for p in places},
+                   key=lambda pair: (abs(pair[0][0] - 3.5) + abs(pair[0][1] - 3.5), pair))
+    bits = {}
+    (bit0, diode), rest = pairs[0], pairs[1:]
+    bits[bit0], bits[diode] = "0", "D"
+    index = 0
+    for bit in (5, 4, 3, 2, 1):
+        for pair in rest[index:index + 2 ** (bit - 1)]:
+            for place in pair:
+                bits[place] = str(bit)
+        index += 2 ** (bit - 1)
+    return [["d"] * 10] + [["d"] + [bits[row, column] for column in range(8)] + ["d"] for row in range(8)] + [["d"] * 10]
+
+
+def draw_unit(drawing, x, y, gate, drain):
+    """A 0.8 x 0.3 um gate finger with its source on vss to the left and its drain to the right."""
+    drawing.box(ACTIV, x, y, x + 2.0, y + 0.3)
+    drawing.box(GAT_POLY, x + 0.6, y - 0.4, x + 1.4, y + 0.8)
+    for cx, cy, net in ((x + 0.3, y + 0.15, "vss"), (x + 1.7, y + 0.15, drain), (x + 1.0, y + 0.6, gate)):
+        drawing.contact(CONT, cx, cy)
+        drawing.box(METAL1, cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)
+        drawing.label(METAL1_TEXT, net, cx, cy)
+
+
+def trim_dac(tmp_path, array):
+    drawing = Drawing("trim_dac")
+    for row, letters in enumerate(array):
+        for column, letter in enumerate(letters):
+            x, y = column * UNIT_PITCH[0], row * UNIT_PITCH[1]
+            if letter == "d":
+                draw_unit(drawing, x, y, "vss", "vss")
+            elif letter == "D":
+                draw_unit(drawing, x, y, "dbias", "dbias")
+            else:
+                draw_unit(drawing, x, y, "dbias", f"tail{letter}")
+    return drawing.write(tmp_path / "trim_dac.gds")
+
+
+def test_good_array_passes(tmp_path):
+    array = check(trim_dac(tmp_path, good_array()))["unit array"]
+    assert (array["units"], array["diode"], array["dummies"]) == (64, 1, 36)
+    assert array["pitch"] == pytest.approx(UNIT_PITCH, abs=1e-6)
+    assert array["centre"] == pytest.approx((4.5 * UNIT_PITCH[0] + 1.0, 4.5 * UNIT_PITCH[1] + 0.15), abs=1e-6)
+    assert array["offsets"]["bit 5"] == pytest.approx((0.0, 0.0), abs=1e-6)
+    # bit 0's one unit sits half a pitch from the centre in x and in y
+    assert [abs(v) for v in array["offsets"]["bit 0"]] == pytest.approx([1.5, 0.75], abs=1e-6)
+
+
+def test_main_prints_array(tmp_path, capsys):
+    main([str(trim_dac(tmp_path, good_array()))])
+    out = capsys.readouterr().out
+    assert "unit array: 64 units (1 in the diode), 36 dummies, pitch 3.000 x 1.500 um" in out
+    assert "bit 5 centroid: +0.000 um in x, +0.000 um in y from the centre" in out
+
+
+def bit5_in_half(left):
+    """Bit 5 fills one half of the array; the other groups keep their order in the other half."""
+    array = good_array()
+    others = [array[r][c] for r in range(1, 9) for c in range(1, 9) if array[r][c] != "5"]
+    for r in range(1, 9):
+        for c in range(1, 9):
+            array[r][c] = "5" if (c <= 4) == left else others.pop(0)
+    return array
+
+
+def test_bit5_in_one_half_fails_on_either_side(tmp_path):
+    with pytest.raises(MatchingError, match=r"bit 5 centroid lies -6\.000 um in x"):
+        check(trim_dac(tmp_path, bit5_in_half(left=True)))
+    with pytest.raises(MatchingError, match=r"bit 5 centroid lies \+6\.000 um in x"):
+        check(trim_dac(tmp_path, bit5_in_half(left=False)))
+
+
+def test_wrong_group_fails(tmp_path):
+    array = good_array()
+    r, c = next((r, c) for r in range(1, 9) for c in range(1, 9) if array[r][c] == "1")
+    array[r][c] = "2"
+    with pytest.raises(MatchingError, match=r"unit groups of \[1, 1, 5, 8, 16, 32\] fingers"):
+        check(trim_dac(tmp_path, array))
+
+
+def test_missing_dummy_side_fails(tmp_path):
+    array = [row[:-1] for row in good_array()]
+    with pytest.raises(MatchingError, match="no dummy unit right of the array"):
+        check(trim_dac(tmp_path, array))
+
+
+def test_missing_diode_fails(tmp_path):
+    array = good_array()
+    array = [["d" if letter == "D" else letter for letter in row] for row in array]
+    with pytest.raises(MatchingError, match="no reference diode"):
+        check(trim_dac(tmp_path, array))
+
+
+def test_unknown_cell_fails(tmp_path):
+    drawing = Drawing("nokit_cell")
+    draw_pair_row(drawing)
+    with pytest.raises(SystemExit) as stop:
+        main([str(drawing.write(tmp_path / "other.gds"))])
+    assert "no matching checks for a top cell named nokit_cell" in str(stop.value)
+
+
 # UNREADABLE FILES
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
@@ -231,6 +372,20 @@ def test_fault_exits_non_zero(tmp_path):
 def test_built_core():
     # make test draws the layout first, so a missing file is a failure.
     assert CORE.is_file(), f"{CORE} is not built: run make layout"
-    pair, strips = check(CORE)
-    assert pair["a"] == pair["b"] == 12
-    assert strips["strips"] == 8
+    result = check(CORE)
+    assert result["pair row"]["a"] == result["pair row"]["b"] == 12
+    assert result["Rf strips"]["strips"] == 8
+
+
+def test_built_comparator():
+    gds = LAYOUT / "comparator.gds"
+    assert gds.is_file(), f"{gds} is not built: run make layout"
+    pair = check(gds)["pair row"]
+    assert pair["order"] == "dABBAABBAd"
+
+
+def test_built_trim_dac():
+    gds = LAYOUT / "trim_dac.gds"
+    assert gds.is_file(), f"{gds} is not built: run make layout"
+    array = check(gds)["unit array"]
+    assert (array["units"], array["diode"]) == (126, 63)
