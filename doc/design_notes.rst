@@ -123,8 +123,7 @@ DAC reference, enable and noise
 
 These were met while moving the ``dbias`` diode into ``trim_dac``, adding its enable and lowering its noise. DAC figures come from ``make trim_dac`` and ``make trim_dac-CORNER`` on the schematic, the settling from the benches ``dac`` and ``bias`` (``signoff sim``) and from a hand-run copy of the DAC bench that also reads the fixed source's current, and the front end's noise from ``signoff sim signoff/anstil.toml noise`` on the extracted core. The DAC's share of the front end's noise is taken on each noise run's own deck, with the DAC and its source replaced by a noiseless current of the same value.
 
-==========================  ========================  =================
-
+==========================  ========================  ========================
 at slow                     before                    after
 ==========================  ========================  ========================
 front end ``in_rms_na``     54.56 nA                  53.60 nA
@@ -168,7 +167,7 @@ Dummy units on dbias would miss the settling budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``dac`` bench with 50 more unit gates on ``dbias``, as a ring of dummy units with their gates on the diode would add, settles in 261 ns at slow against the 225 ns budget (158 ns without). We plan the dummy units of the drawn array with their gates on vss.
-=======
+
 Noise margin
 ------------
 
