@@ -26,4 +26,11 @@ xrdiode vdd diode_tail vss rppd w=0.5u l=24.86u  ; half the fixed source's
 * the DAC's full scale.
 xmp_dbias dbias pbias dbias_tail vdd sg13_lv_pmos w=6u l=0.5u ng=12  ; 12 uA, 190.5 nA a DAC unit
 xrdbias vdd dbias_tail vss rppd w=0.5u l=29.05u  ; 7/12 of the fixed source's
+
+* ROW DUMMIES
+* Off fingers that share a diffusion with the mirrors' fingers, so they are devices of their own.
+xmn_dummy pbias vss vss vss sg13_lv_nmos w=2u l=1u  ; NMOS row's left end, beside xmn_pbias's odd finger
+xmp_dummy dbias_tail vdd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2  ; PMOS row's ends
+* The two PMOS mirrors have separate sources, so an off finger parts each run of one from the other.
+xmp_isolation diode_tail vdd dbias_tail vdd sg13_lv_pmos w=3u l=0.5u ng=6  ; six meetings of the runs
 .ends
