@@ -3,7 +3,11 @@
 * The drop on the rppd degeneration carries the source's noise. A plain PMOS with the same 0.43 V of headroom at
 * out = 0.65 V and 1.08 V makes about twice the noise power. The filter takes out the noise of pbias above about
 * 12 MHz, and the source settles within half an LSB 110 ns after en.
-xrfilter pbias source_gate vss rppd w=0.5u l=39u b=2  ; 60 kohm
+* The filter resistor is three equal strips, so that no strip is bent; each is 0.305 um longer than a third of
+* the bent one, for its bends, less its heads.
+xrfilter1 pbias filter1 vss rppd w=0.5u l=39.305u  ; 60 kohm in all
+xrfilter2 filter1 filter2 vss rppd w=0.5u l=39.305u
+xrfilter3 filter2 source_gate vss rppd w=0.5u l=39.305u
 xcfilter source_gate vdd cap_cmim w=11.5u l=11.5u  ; 200 fF
 xmp_source out source_gate source_tail vdd sg13_lv_pmos w=3.5u l=0.5u ng=7  ; 7 uA, 7 fingers of the pbias diode
 xrsource vdd source_tail vss rppd w=0.5u l=50u  ; 25.5 kohm, 0.2 V at 7 uA
@@ -17,7 +21,13 @@ xsw_feed feed en_b vdd vdd sg13_lv_pmos w=2u l=0.13u  ; 3 mV at 2 to 3 uA
 * CASCODE LEVEL
 * The resistor feeds the stack because a PMOS mirror from pbias would leave triode at 1.08 V with vcas near 0.78 V.
 * The replica runs near the density of the on switches, so every tail sits near the bottom diode voltage at every code.
-xrcascode feed vcas vss rppd w=0.5u l=46u b=5  ; 142 kohm, 3.1 uA at 1.2 V
+* Six equal strips, as the filter's.
+xrcascode1 feed cascode1 vss rppd w=0.5u l=46.38u  ; 142 kohm in all, 3.1 uA at 1.2 V
+xrcascode2 cascode1 cascode2 vss rppd w=0.5u l=46.38u
+xrcascode3 cascode2 cascode3 vss rppd w=0.5u l=46.38u
+xrcascode4 cascode3 cascode4 vss rppd w=0.5u l=46.38u
+xrcascode5 cascode4 cascode5 vss rppd w=0.5u l=46.38u
+xrcascode6 cascode5 vcas vss rppd w=0.5u l=46.38u
 xmn_replica vcas vcas replica vss sg13_lv_nmos w=0.8u l=0.5u  ; 3.9 uA/um, the on switches about 3
 xmn_level replica replica vss vss sg13_lv_nmos w=8.4u l=10u ng=21  ; about half the unit density at 3.1 uA
 xccascode vcas vss cap_cmim w=15u l=15u  ; holds vcas while the drivers switch
@@ -69,6 +79,8 @@ xsw_vdd5 vdd code5_b tail5 vss sg13_lv_nmos w=2.4u l=0.5u
 
 * REFERENCE DIODE
 * The units copy this diode of 63 units; it lies inside their array.
+* An odd group shares its drain strip with a dummy finger, its gate on vss: one for the diode, one for bit 0.
+xpartner_diode dbias vss vss trim_unit
 xdiode0 dbias dbias vss trim_unit
 xdiode1 dbias dbias vss trim_unit
 xdiode2 dbias dbias vss trim_unit
@@ -135,6 +147,7 @@ xdiode62 dbias dbias vss trim_unit
 
 * BIT 0
 xunit0_0 tail0 dbias vss trim_unit
+xpartner0 tail0 vss vss trim_unit
 
 * BIT 1
 xunit1_0 tail1 dbias vss trim_unit
