@@ -48,26 +48,20 @@ logic:
 flow:
 	flow/run.sh
 
-# COMPARATOR BENCH
-# Each corner runs in its own folder, which holds the kit's .spiceinit and
-# the corner's models, temperature and supply for the deck to include.
-COMPARATOR_CORNERS := tt cold fast
+# BLOCK BENCHES
+# The trim DAC's transfer bench runs on the schematics of trim_dac and bias_mirror, because it reads the saturation of
+# named devices. Each corner runs in its own folder, which holds the kit's .spiceinit and the corner's models,
+# temperature and supply for the deck to include.
 corner_tt := mos_tt res_typ cap_typ 27 1.2
 corner_slow := mos_ss res_wcs cap_wcs 85 1.08
 corner_cold := mos_ss res_wcs cap_wcs -20 1.08
 corner_fast := mos_ff res_bcs cap_bcs -20 1.32
 CORNER_FORMAT := '.lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n.param vdd=%s\n.options method=gear reltol=1e-4\n'
 
-comparator: $(addprefix comparator-,$(COMPARATOR_CORNERS))
+# The comparator alone on its extraction at the four corners, through its own configuration.
+comparator: layout
+	$(SIGNOFF) sim signoff/comparator.toml comparator --corner tt,slow,cold,fast --samples 0 -j 2
 
-comparator-%: benches/comparator.sp cells/comparator.spice
-	mkdir -p build/comparator/$*
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/comparator/$*/
-	printf $(CORNER_FORMAT) $(corner_$*) > build/comparator/$*/corner.spice
-	cd build/comparator/$* && PDK=ihp-sg13g2 $(NGSPICE) -b $(CURDIR)/benches/comparator.sp > run.log 2>&1
-	grep -E '^[a-z_]+ = ' build/comparator/$*/run.log | sed 's/^/$* /'
-
-# TRIM DAC BENCH
 TRIM_DAC_CORNERS := tt slow cold fast
 
 trim_dac: $(addprefix trim_dac-,$(TRIM_DAC_CORNERS))
@@ -80,8 +74,8 @@ trim_dac-%: benches/trim_dac.sp cells/bias_mirror.spice cells/trim_dac.spice
 	grep -E '^[a-z_0-9]+ += ' build/trim_dac/$*/run.log | sed 's/^/$* /'
 
 # CORNER CROSSINGS
-# Outside CI. Each block's shortest bench runs once at each crossing of the ranges: the front end's
-# through crossings/anstil.toml, the block benches here at the same corners (hbt follows res).
+# Outside CI. Each block's shortest bench runs once at each crossing of the ranges through crossings/anstil.toml,
+# on the extracted leaves, and the DAC's transfer bench here on the schematic at the same corners (hbt follows res).
 # A failed run is reported as failed, so every step goes on past it.
 CROSSINGS := ss_low_hot_bcs ff_high_cold_wcs ff_low_hot_bcs ff_high_hot_bcs ss_high_cold_typ sf_low_hot_typ fs_low_cold_typ
 corner_ss_low_hot_bcs := mos_ss res_bcs cap_bcs 85 1.08
@@ -94,11 +88,11 @@ corner_fs_low_cold_typ := mos_fs res_typ cap_typ -20 1.08
 
 .PHONY: crossings
 crossings: cosim layout
-	rm -rf build/crossings $(addprefix build/trim_dac/,$(CROSSINGS)) $(addprefix build/comparator/,$(CROSSINGS))
+	rm -rf build/crossings $(addprefix build/trim_dac/,$(CROSSINGS))
 	mkdir -p build/crossings runs
-	-$(SIGNOFF) sim crossings/anstil.toml ac loop noise sat thd powerdown -j 2 --out build/crossings/front_end > build/crossings/front_end.log 2>&1
+	-$(SIGNOFF) sim crossings/anstil.toml ac loop noise sat thd powerdown dac comparator -j 2 --out build/crossings/front_end > build/crossings/front_end.log 2>&1
 	-$(SIGNOFF) sim crossings/anstil.toml cal --at idark=0,2e-6 -j 2 --out build/crossings/cal > build/crossings/cal.log 2>&1
-	-$(MAKE) -k -j 2 $(addprefix trim_dac-,$(CROSSINGS)) $(addprefix comparator-,$(CROSSINGS)) > build/crossings/blocks.log 2>&1
+	-$(MAKE) -k -j 2 $(addprefix trim_dac-,$(CROSSINGS)) > build/crossings/blocks.log 2>&1
 	$(PYTHON) crossings/report.py > runs/crossings.md
 
 # RECORDS
@@ -154,7 +148,7 @@ curves: layout record_models
 	$(RECORD_WRITE) curves $(RECORDS) --out runs/zt_curves.csv runs/noise_density.csv \
 	  --ran "$(RECORD_MODEL)" --ran "$(RECORD_NOISE)"
 
-# The short benches at every corner on each view, for the datasheet's tables: the drawn core's extraction, then its
+# The short benches at every corner on each view, for the datasheet's tables: every leaf's extraction, then the
 # schematic. The model bench runs on each, so its figures come too. Each view's printed figures go to runs/views.txt.
 VIEW_BENCHES := ac loop noise thd sat model
 VIEW_EXTRACTED = $(SIGNOFF) sim $(CONFIG) $(VIEW_BENCHES) -j 4 --out $(RECORDS)/extracted
@@ -168,7 +162,7 @@ views: layout
 	$(VIEW_EXTRACTED) > $(RECORDS)/extracted.log 2>&1 || status=1; \
 	$(VIEW_SCHEMATIC) > $(RECORDS)/schematic.log 2>&1 || status=1; \
 	{ echo "# made by: make views"; echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  echo "# view extracted: extracted tia_core, schematic bias_mirror, trim_dac and comparator"; \
+	  echo "# view extracted: every leaf (tia_core, bias_mirror, trim_dac, comparator) from its extracted layout"; \
 	  echo "# view schematic: every block a schematic"; \
 	  echo "# ran: $(VIEW_EXTRACTED)"; echo "# ran: $(VIEW_SCHEMATIC)"; \
 	  echo "[extracted]"; cat $(RECORDS)/extracted.log; echo "[schematic]"; cat $(RECORDS)/schematic.log; } > runs/views.txt; \
@@ -189,7 +183,7 @@ fault_model:
 	# status and the target fails only when a corner printed no model figures.
 	status=0; (cd $(FAULT_COPY) && $(FAULT_MODEL) > model.log 2>&1) || status=$$?; \
 	{ echo "# made by: make fault_model"; echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  echo "# view: model and transistors on the extracted core of a copy with tests/faults/cf_half_value.patch applied"; \
+	  echo "# view: model and transistors on the extracted leaves of a copy with tests/faults/cf_half_value.patch applied"; \
 	  echo "# ran: patch -p1 < tests/faults/cf_half_value.patch; make layout; $(FAULT_MODEL)"; \
 	  echo "# exit status of signoff sim: $$status"; \
 	  cat $(FAULT_COPY)/model.log; } > runs/fault_model.txt; \
@@ -214,7 +208,7 @@ noise_split: layout
 	$(SPLIT_CORNERS) > $(RECORDS)/noise_split.log 2>&1 || status=1; \
 	$(SPLIT_CROSSINGS) > $(RECORDS)/noise_split_crossings.log 2>&1 || status=1; \
 	{ echo "# made by: make noise_split"; echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  echo "# view: extracted tia_core, schematic bias_mirror, trim_dac and comparator"; \
+	  echo "# view: every leaf (tia_core, bias_mirror, trim_dac, comparator) from its extracted layout"; \
 	  echo "# band: the noise bench's own, 1 to 120.2 MHz (benches/noise.sp)"; \
 	  echo "# rf_na: Rf's strips with the kit's noise switch off (sw_noise=0), same resistance and capacitance"; \
 	  echo "# dac_na: the DAC, its fixed source and bias as a noiseless dac_ua into in with dac_ff on in (at 100 MHz)"; \
@@ -232,13 +226,19 @@ signoff_record:
 plots:
 	$(PYTHON) doc/plots.py
 
-# LAYOUT OF THE CORE
-# Magic and the kit's generators draw the core, and KLayout adds EXTBlock over the rppd bodies.
-.PHONY: layout
-layout: build/layout/tia_core.gds
+# LAYOUT
+# Magic and the kit's generators draw each leaf, and KLayout adds EXTBlock over the rppd bodies.
+LEAVES := tia_core trim_dac comparator bias_mirror
 
-build/layout/tia_core.gds: layout/tia_core.py
-	$(PYTHON) layout/tia_core.py
+.PHONY: layout pictures
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
+
+build/layout/%.gds: layout/%.py layout/draw.py
+	$(PYTHON) layout/$*.py
+
+# A picture of each leaf for the README and the datasheet, drawn from its GDS.
+pictures: layout
+	for leaf in $(LEAVES); do $(PYTHON) layout/picture.py build/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done
 
 clean:
 	rm -rf build

@@ -41,7 +41,7 @@ DAC_CAPACITANCE_AT = 100e6  # Hz, where the op-amp's noise across the input capa
 VIEW_MODEL = "model"
 VIEW_CORE = "extracted"
 VIEW_LOGIC = "extracted with the logic"
-CORE = "extracted tia_core, schematic bias_mirror, trim_dac and comparator"
+CORE = "extracted tia_core, bias_mirror, trim_dac and comparator"
 LOGIC = CORE + ", cal_sar in d_cosim"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

@@ -1,21 +1,21 @@
 Comparator bench
-* Run from a folder that holds .spiceinit and corner.spice (make comparator).
-.include corner.spice
-.include ../cells/comparator.spice
 
 * SUPPLY, CLOCK AND ENABLE
+* The clock falls at 24.75 ns and every 50 ns after: the comparator evaluates
+* while it is low, and its decision is read at the next rising edge.
+.param en_fall=650n
 vdd vdd 0 {vdd}
 vclocksource clocksource 0 pulse({vdd} 0 24.75n 0.5n 0.5n 24.5n 50n)
 rclock clocksource clk 50
-venablesource enablesource 0 pwl(0 {vdd} 4700n {vdd} 4700.5n 0)
+venablesource enablesource 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall+0.5n} 0)
 renable enablesource en 50
 
 * INPUT SOURCES
 * inp: op-amp output, about 1 kohm closed loop, with 300 fF on the net
 * inn: 0.6 V reference through 200 ohm with 115 fF
-* Difference: +1 mV to 300 ns, -1 mV to 600 ns, then ramps of
-* 0.1 mV a cycle from -2 to +2 mV and back to read the trip points.
-vdifference difference 0 pwl(0 1m 300n 1m 300.5n -1m 600n -1m 600.5n -2m 2600n 2m 4600n -2m) ac 1
+* The difference is first_mv until step, then second_mv.
+.param first_mv=1 second_mv=-1 step=300n
+vdifference difference 0 pwl(0 {first_mv*1m} {step} {first_mv*1m} {step+0.5n} {second_mv*1m}) ac 1
 vcommon opamp difference 0.6
 ropamp opamp inp 1k
 copamp inp 0 300f
@@ -28,7 +28,6 @@ xdut inp inn clk en decision vdd 0 comparator
 cdecision decision 0 5f
 
 .control
-set num_threads=1
 * INPUT CAPACITANCE WITH EN HIGH, CLOCK HIGH
 op
 ac lin 1 10meg 10meg
@@ -38,20 +37,22 @@ let pin_current = (v(opamp) - v(inp))/1e3 - v(inp)*j(omega)*300e-15
 let cin_ff = imag(pin_current/v(inp))/omega*1e15
 print cin_ff
 
-* DECISIONS, KICK, TRIP POINTS AND CURRENT
+* DECISIONS, KICK, RESOLUTION AND CURRENT
+* +1 mV to 300 ns, -1 mV after; en falls at 650 ns.
 save v(inp) v(inn) v(decision) v(vdd) i(vdd) i(venablesource)
-tran 0.05n 4900n
+tran 0.05n 800n
+let half = v(vdd)[0]/2
 meas tran decision_high find v(decision) at=300n
 meas tran decision_low find v(decision) at=600n
-meas tran resolve_time when v(decision)=0.6 fall=1 from=325n
+meas tran resolve_time when v(decision)=$&half fall=1 from=325n
 meas tran inp_max max v(inp) from=200n to=250n
 meas tran inp_min min v(inp) from=200n to=250n
 meas tran inn_max max v(inn) from=200n to=250n
 meas tran inn_min min v(inn) from=200n to=250n
 meas tran supply_high avg i(vdd) from=200n to=300n
 meas tran enable_high avg i(venablesource) from=200n to=300n
-meas tran supply_low avg i(vdd) from=4750n to=4900n
-meas tran enable_low avg i(venablesource) from=4750n to=4900n
+meas tran supply_low avg i(vdd) from=700n to=800n
+meas tran enable_low avg i(venablesource) from=700n to=800n
 
 let decision_pos = floor(decision_high/v(vdd)[0] + 0.5)
 let decision_neg = floor(decision_low/v(vdd)[0] + 0.5)
@@ -66,33 +67,74 @@ print kick_inp_mv kick_inn_mv
 print idd_en_high_ua idd_en_low_ua
 
 * TRIP POINTS
-* Decisions are read at each rising clock edge, as the logic reads them, and
-* belong to the evaluation 25 ns before. The ramps move 0.1 mV a cycle, so a
-* trip point lies within 0.05 mV of the midpoint taken here.
-linearize v(decision) v(vdd)
-let vdd_level = v(vdd)[0]
-let trip_rising_mv = 99
-let trip_falling_mv = 99
-let edge = 650e-9
-while edge < 4600e-9
-  let sample = v(decision)[floor(edge/0.05e-9 + 0.5)]
-  let evaluation = edge - 25e-9
-  if evaluation < 2600e-9
-    let ramp_mv = -2 + 4*(evaluation - 600e-9)/2000e-9
-    if sample > 0.5*vdd_level & trip_rising_mv > 98
-      let trip_rising_mv = ramp_mv - 0.05
-    end
-  else
-    let ramp_mv = 2 - 4*(evaluation - 2600e-9)/2000e-9
-    if sample < 0.5*vdd_level & trip_falling_mv > 98
-      let trip_falling_mv = ramp_mv + 0.05
+* Each trial holds the difference 5 mV beyond the range for one evaluation, so
+* that the decision starts from 0 (rising) or from 1 (falling), steps to the
+* trial difference in the reset phase at 50 ns, and reads the decision of the
+* second evaluation at the rising edge at 100 ns. Both ends of the range are
+* tried first, then nine halvings leave the trip point within 0.03 mV of the
+* midpoint. A trip point outside the range prints no value but an error.
+set range = 15
+alterparam en_fall=1u
+alterparam step=50n
+save v(decision) v(vdd)
+set found = 0
+* direction 1 is the rising trip point, -1 the falling one
+foreach direction 1 -1
+  let start = -$direction*($range + 5)
+  alterparam first_mv=$&start
+  set below = -$range
+  set above = $range
+  set inside = 1
+  foreach bound $below $above
+    alterparam second_mv=$bound
+    reset
+    tran 0.05n 100n
+    meas tran final find v(decision) at=99.5n
+    let wrong = (final gt v(vdd)[0]/2) ne ($bound gt 0)
+    if wrong
+      set inside = 0
     end
   end
-  let edge = edge + 50e-9
+  if $inside
+    set halving = 0
+    while $halving lt 9
+      * A vector lives in its plot, which the next run replaces; variables stay.
+      let middle = ($below + $above)/2
+      set middle = "$&middle"
+      alterparam second_mv=$middle
+      reset
+      tran 0.05n 100n
+      meas tran final find v(decision) at=99.5n
+      if final gt v(vdd)[0]/2
+        set above = $middle
+      else
+        set below = $middle
+      end
+      let next = $halving + 1
+      set halving = "$&next"
+    end
+    let trip = ($below + $above)/2
+    if $direction gt 0
+      set rising = "$&trip"
+    else
+      set falling = "$&trip"
+    end
+    let count = $found + 1
+    set found = "$&count"
+  else
+    if $direction gt 0
+      echo "error: the rising trip point lies outside -$range to $range mV"
+    else
+      echo "error: the falling trip point lies outside -$range to $range mV"
+    end
+  end
 end
-let offset_mv = (trip_rising_mv + trip_falling_mv)/2
-let hysteresis_mv = trip_rising_mv - trip_falling_mv
-
-print trip_rising_mv trip_falling_mv offset_mv hysteresis_mv
+if $found = 2
+  let trip_rising_mv = $rising
+  let trip_falling_mv = $falling
+  let offset_mv = (trip_rising_mv + trip_falling_mv)/2
+  let hysteresis_mv = trip_rising_mv - trip_falling_mv
+  print trip_rising_mv trip_falling_mv offset_mv hysteresis_mv
+end
 .endc
 .end

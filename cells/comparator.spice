@@ -3,7 +3,28 @@
 * The cell has no bias port, so en itself feeds a 5 uA branch through rppd
 * and the tail mirrors it ten times. The load drop then tracks the ratio of
 * two rppd resistors, and the preamplifier draws nothing while en is low.
-xrbias en bias vss rppd w=0.5u l=280u b=0 $ about 145 kohm, 5.7 uA at tt
+* about 145 kohm, 5.7 uA at tt: 280 um as twenty strips in series, each short of
+* its 14 um share by its own pair of contacts (140 ohm at 0.5 um)
+xrbias1 en bias1 vss rppd w=0.5u l=13.74u b=0
+xrbias2 bias1 bias2 vss rppd w=0.5u l=13.74u b=0
+xrbias3 bias2 bias3 vss rppd w=0.5u l=13.74u b=0
+xrbias4 bias3 bias4 vss rppd w=0.5u l=13.74u b=0
+xrbias5 bias4 bias5 vss rppd w=0.5u l=13.74u b=0
+xrbias6 bias5 bias6 vss rppd w=0.5u l=13.74u b=0
+xrbias7 bias6 bias7 vss rppd w=0.5u l=13.74u b=0
+xrbias8 bias7 bias8 vss rppd w=0.5u l=13.74u b=0
+xrbias9 bias8 bias9 vss rppd w=0.5u l=13.74u b=0
+xrbias10 bias9 bias10 vss rppd w=0.5u l=13.74u b=0
+xrbias11 bias10 bias11 vss rppd w=0.5u l=13.74u b=0
+xrbias12 bias11 bias12 vss rppd w=0.5u l=13.74u b=0
+xrbias13 bias12 bias13 vss rppd w=0.5u l=13.74u b=0
+xrbias14 bias13 bias14 vss rppd w=0.5u l=13.74u b=0
+xrbias15 bias14 bias15 vss rppd w=0.5u l=13.74u b=0
+xrbias16 bias15 bias16 vss rppd w=0.5u l=13.74u b=0
+xrbias17 bias16 bias17 vss rppd w=0.5u l=13.74u b=0
+xrbias18 bias17 bias18 vss rppd w=0.5u l=13.74u b=0
+xrbias19 bias18 bias19 vss rppd w=0.5u l=13.74u b=0
+xrbias20 bias19 bias vss rppd w=0.5u l=13.74u b=0
 xmbias bias bias vss vss sg13_lv_nmos w=2u l=1u ng=1 $ one 2 um finger
 xmtail tail bias vss vss sg13_lv_nmos w=20u l=1u ng=10 $ ten fingers, 53 uA at tt
 
@@ -11,8 +32,17 @@ xmtail tail bias vss vss sg13_lv_nmos w=20u l=1u ng=10 $ ten fingers, 53 uA at t
 * 8 um2 a device for 1.95 mV sigma of pair offset
 xminp minus inp tail vss sg13_lv_nmos w=8u l=1u ng=4
 xminn plus inn tail vss sg13_lv_nmos w=8u l=1u ng=4
-xrloadm vdd minus vss rppd w=1u l=56u b=0 $ about 14 kohm, gain 4
-xrloadp vdd plus vss rppd w=1u l=56u b=0 $ latch inputs near 0.82 V
+* The end dummies share the outer minus diffusions of the A B B A row.
+xmdummy1 minus vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmdummy2 minus vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+* about 14 kohm each for a gain of 4, latch inputs near 0.82 V: 56 um as two strips,
+* each short of its 28 um share by its own pair of contacts (70 ohm at 1 um)
+xrloadm1 vdd loadm vss rppd w=1u l=27.865u b=0
+xrloadm2 loadm minus vss rppd w=1u l=27.865u b=0
+xrloadp1 vdd loadp vss rppd w=1u l=27.865u b=0
+xrloadp2 loadp plus vss rppd w=1u l=27.865u b=0
+xrdummy1 vss vss vss rppd w=1u l=27.865u b=0 $ grounded strips at both ends
+xrdummy2 vss vss vss rppd w=1u l=27.865u b=0
 * The latch's strobe edge kicks plus and minus by hundreds of mV, which
 * reaches inp and inn through the pair's overlap capacitance. These
 * capacitors hold that kick down at a cost of 1 ns of preamplifier settling.

@@ -25,6 +25,15 @@ CALIBRATION = [
     ("trim_code", "code"),
     ("done_ns", "done (ns)"),
 ]
+BLOCKS = [
+    ("dac", "settle_ns", "DAC settling (ns)"),
+    ("comparator", "decision_pos", "+1 mV"),
+    ("comparator", "decision_neg", "-1 mV"),
+    ("comparator", "offset_mv", "comparator offset (mV)"),
+    ("comparator", "hysteresis_mv", "hysteresis (mV)"),
+    ("comparator", "resolve_ns", "resolve (ns)"),
+    ("comparator", "kick_inp_mv", "kick on inp (mV)"),
+]
 TRIM_DAC = [
     ("settle_from_enable_ns", "settling (ns)"),
     ("source_ua", "source (uA)"),
@@ -34,15 +43,6 @@ TRIM_DAC = [
     ("switch_margin_mv", "switch margin (mV)"),
     ("noise_rms_code63_na", "noise at 63 (nA)"),
 ]
-COMPARATOR = [
-    ("decision_pos", "+1 mV"),
-    ("decision_neg", "-1 mV"),
-    ("offset_mv", "offset (mV)"),
-    ("hysteresis_mv", "hysteresis (mV)"),
-    ("resolve_ns", "resolve (ns)"),
-    ("kick_inp_mv", "kick on inp (mV)"),
-]
-
 # LIMITS OUTSIDE THE SPECIFICATION
 # The first evaluation that the search uses starts 325 ns after enable at the earliest, and the bias
 # must have settled 100 ns before it.
@@ -50,6 +50,7 @@ OWN_LIMITS = {
     "loop.pm_deg": (48, None, "48 degrees at every crossing"),
     "noise.in_rms_na": (None, 50, "the design's noise margin, as the row noise_margin"),
     "cal.done_ns": (None, 800, "done within 800 ns of enable"),
+    "dac.settle_ns": (None, 225, "the DAC settled 100 ns before the first evaluation, as dac_settle_budget"),
     "trim_dac.settle_from_enable_ns": (None, 225, "bias settled 100 ns before the first evaluation"),
     "trim_dac.margin_mv": (0, None, "every biased DAC device saturated"),
     "comparator.decision_pos": (1, 1, "decision 1 for +1 mV"),
@@ -171,17 +172,25 @@ def main():
             rows.append([c["name"], f"{dark * 1e6:g}"] + [cell(figures, name, f"cal.{name}", limits) for name, _ in CALIBRATION])
     out += [table(["corner", "dark (uA)"] + [heading for _, heading in CALIBRATION], rows), ""]
 
-    for bench, figures_list, title in (("trim_dac", TRIM_DAC, "Trim DAC"), ("comparator", COMPARATOR, "Comparator")):
-        out += [f"## {title}", "", f"`make {bench}-CORNER`, the block bench alone.", ""]
-        rows = []
-        for c in corners:
-            figures = block_results(Path(f"build/{bench}/{c['name']}/run.log"))
-            rows.append([c["name"]] + [cell(figures, name, f"{bench}.{name}", limits) for name, _ in figures_list])
-        out += [table(["corner"] + [heading for _, heading in figures_list], rows), ""]
+    out += ["## Blocks", "", "dac (the DAC alone from enable) and comparator (its trip points without mismatch), each on its "
+            "extracted layout once at the corner's own supply and temperature.", ""]
+    rows = []
+    for c in corners:
+        rows.append([c["name"]] + [cell(front_end.get((bench, c["name"], ())), name, f"{bench}.{name}", limits)
+                                   for bench, name, _ in BLOCKS])
+    out += [table(["corner"] + [heading for _, _, heading in BLOCKS], rows), ""]
+
+    out += ["## Trim DAC", "", "`make trim_dac-CORNER`, the DAC's transfer bench with bias_mirror, on their schematics: it "
+            "reads the saturation of named devices, which the extraction renumbers.", ""]
+    rows = []
+    for c in corners:
+        figures = block_results(Path(f"build/trim_dac/{c['name']}/run.log"))
+        rows.append([c["name"]] + [cell(figures, name, f"trim_dac.{name}", limits) for name, _ in TRIM_DAC])
+    out += [table(["corner"] + [heading for _, heading in TRIM_DAC], rows), ""]
 
     out += ["## Limits", ""]
     shown = [f"{bench}.{name}" for bench, name, _ in FRONT_END] + [f"cal.{name}" for name, _ in CALIBRATION]
-    shown += [f"trim_dac.{name}" for name, _ in TRIM_DAC] + [f"comparator.{name}" for name, _ in COMPARATOR]
+    shown += [f"{bench}.{name}" for bench, name, _ in BLOCKS] + [f"trim_dac.{name}" for name, _ in TRIM_DAC]
     rows = []
     for key in shown:
         for low, high, kind, source in limits.get(key, []):
