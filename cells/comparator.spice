@@ -29,12 +29,13 @@ xmbias bias bias vss vss sg13_lv_nmos w=2u l=1u ng=1 $ one 2 um finger
 xmtail tail bias vss vss sg13_lv_nmos w=20u l=1u ng=10 $ ten fingers, 53 uA at tt
 
 * PREAMPLIFIER
-* 8 um2 a device for 1.95 mV sigma of pair offset
-xminp minus inp tail vss sg13_lv_nmos w=8u l=1u ng=4
-xminn plus inn tail vss sg13_lv_nmos w=8u l=1u ng=4
+* 16 um2 a device for 1.4 mV sigma of pair offset: at 8 um2 the
+* comparator's offset came to 8.8 mV at 3 sigma against its 7 mV budget
+xminp minus inp tail vss sg13_lv_nmos w=16u l=1u ng=4
+xminn plus inn tail vss sg13_lv_nmos w=16u l=1u ng=4
 * The end dummies share the outer minus diffusions of the A B B A row.
-xmdummy1 minus vss vss vss sg13_lv_nmos w=2u l=1u ng=1
-xmdummy2 minus vss vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmdummy1 minus vss vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmdummy2 minus vss vss vss sg13_lv_nmos w=4u l=1u ng=1
 * about 14 kohm each for a gain of 4, latch inputs near 0.82 V: 56 um as two strips,
 * each short of its 28 um share by its own pair of contacts (70 ohm at 1 um)
 xrloadm1 vdd loadm vss rppd w=1u l=27.865u b=0
@@ -59,12 +60,13 @@ xmnorp1 norp clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ series pair drives the
 xmnorp2 strobe enb norp vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * STRONGARM LATCH
-* 2 um2 a device in the pair and both cross-coupled pairs
+* 4 um2 a device in the pair and the cross-coupled NMOS, which set the
+* latch's share of the offset; 2 um2 in the cross-coupled PMOS, whose share is small
 xmswitch common strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ short channel for speed
-xmlatchinp drainm plus common vss sg13_lv_nmos w=4u l=0.5u ng=2
-xmlatchinn drainp minus common vss sg13_lv_nmos w=4u l=0.5u ng=2
-xmcrossnm outm outp drainm vss sg13_lv_nmos w=4u l=0.5u ng=2
-xmcrossnp outp outm drainp vss sg13_lv_nmos w=4u l=0.5u ng=2
+xmlatchinp drainm plus common vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmlatchinn drainp minus common vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmcrossnm outm outp drainm vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmcrossnp outp outm drainp vss sg13_lv_nmos w=8u l=0.5u ng=2
 xmcrosspm outm outp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xmcrosspp outp outm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xmresetom outm strobe vdd vdd sg13_lv_pmos w=1u l=0.13u $ reset within 2 ns

@@ -3,10 +3,11 @@ from draw import ROOT, Mos, Tcl, necks, snap, write_gds
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 # DEVICE SIZES (one finger's width and length; from cells/comparator.spice)
-PAIR_W, PAIR_L, PAIR_FINGERS = 2.0, 1.0, 4  # xminp and xminn, fingers a side
+PAIR_W, PAIR_L, PAIR_FINGERS = 4.0, 1.0, 4  # xminp and xminn, fingers a side
 TAIL_W, TAIL_L, TAIL_FINGERS = 2.0, 1.0, 10  # xmtail
 BIAS_W, BIAS_L = 2.0, 1.0  # xmbias
-LATCH_W, LATCH_L = 2.0, 0.5  # latch pair and both cross-coupled pairs, two fingers each
+LATCH_W, LATCH_L = 4.0, 0.5  # latch pair and cross-coupled NMOS, two fingers each
+CROSS_P_W = 2.0  # cross-coupled PMOS, two fingers each
 SWITCH_W = 2.0  # xmswitch, xmnorp1 and xmnorp2, two fingers each
 SHORT = 0.13
 
@@ -268,8 +269,8 @@ def build():
     latch = Device(tcl, "latch_pair", NMOS, LATCH_W, LATCH_L, 4, reduced)
     cross_nm = Device(tcl, "cross_nm", NMOS, LATCH_W, LATCH_L, 2, f"conn_gates 1 {reduced}")
     cross_np = Device(tcl, "cross_np", NMOS, LATCH_W, LATCH_L, 2, f"conn_gates 1 {reduced}")
-    cross_pm = Device(tcl, "cross_pm", PMOS, LATCH_W, LATCH_L, 2, f"conn_gates 1 {reduced}")
-    cross_pp = Device(tcl, "cross_pp", PMOS, LATCH_W, LATCH_L, 2, f"conn_gates 1 {reduced}")
+    cross_pm = Device(tcl, "cross_pm", PMOS, CROSS_P_W, LATCH_L, 2, f"conn_gates 1 {reduced}")
+    cross_pp = Device(tcl, "cross_pp", PMOS, CROSS_P_W, LATCH_L, 2, f"conn_gates 1 {reduced}")
     reset_om = Device(tcl, "reset_om", PMOS, 1.0, SHORT)
     reset_op = Device(tcl, "reset_op", PMOS, 1.0, SHORT)
     reset_dm = Device(tcl, "reset_dm", PMOS, 1.0, SHORT)
@@ -424,9 +425,8 @@ def logic(tcl, nets, cross_nm, cross_pm):
     # OUTPUT BUFFERS: two inverters a side, mirrored
     lines = {}
     for side, label in ((-1, "m"), (1, "p")):
-        d_line = cx + side * (cross_pm.hx + 2 * LATCH_L + 0.38 + 0.88 * 0 + 1.76 - 0.37 + 0.37)
         first = inverter(tcl, f"buffer1{label}", cx + side * BUFFER_X[0], 1.0, 0.3, n_floor, p_ceiling, side,
-                         vdd_x=cx + side * (2 * LATCH_W * 0 + 1.76 + cross_pm.hx))
+                         vdd_x=cx + side * (1.76 + cross_pm.hx))
         second = inverter(tcl, f"buffer2{label}", cx + side * BUFFER_X[1], 0.5, 1.0, n_floor, p_ceiling, side)
         devices["n"] += [first[0], second[0]]
         devices["p"] += [second[1]]
