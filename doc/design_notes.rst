@@ -453,6 +453,66 @@ A measure read in another measure's value
 
 The cal bench first found the time at which ``vcas`` reached 99% of its final value, with ``.meas ... when v(...)='0.99 * vcas_final'``. ngspice reads a quoted value when it parses the deck, before any measure runs, and stopped with ``Undefined parameter [vcas_final]``. The bench now reads ``vcas`` at the untrimmed reading and 1 us after ``en`` and prints the error between them.
 
+Drawn blocks notes
+------------------
+
+These were met while drawing ``bias_mirror``, ``trim_dac`` and ``comparator`` with their scripts in ``layout/``, found by the kit's KLayout deck and the LVS match of ``signoff run --only drc,lvs`` on each block's own configuration, by the matching test, and by each block's sign-off.
+
+Bent rppd extracted at the wrong length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematics held long rppd resistors as single bent devices (``b`` above 0), whose ``l`` the kit reads per segment. Drawn as bent strips, Magic extracted them with a length that LVS could not match to the schematic's. Every long resistor of the three blocks is now a string of straight strips in series, each shorter than its share of the length by its own pair of contacts (70 ohm at 1 um, 140 ohm at 0.5 um), and the schematics list the same strips.
+
+Narrow fingers under the generator's vias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The enable inverter of ``bias_mirror`` has a 0.15 um finger, which the generator draws as a dog-bone wider than the drawing class assumed, and whose generated vias broke M1.b and V1.b. It now takes Metal1 only, and its gate leaves through a side of its ring left without metal.
+
+Metal areas of single fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Unused gate pads and the generator's head Metal1 of the smallest devices were under the least areas of M1.d and M2.d in the PMOS row of ``bias_mirror`` and beside the DAC's switches. Each such pad now grows away from its strips, and the pads of the DAC's smallest devices widen along the gap between strips and ring.
+
+Buses shorted by a riser and a tail bus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of ``bias_mirror`` ran a riser across another net's track and joined the ``diode_tail`` bus to its neighbour, and two Via1 cuts stood closer than the rule allows. LVS found the shorts. The riser now steps beside the row, the bus ends short of the other, and the vias stand at the rule's pitch.
+
+Dummies not in the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row-end dummies of every drawn block are devices that LVS must find in the schematic. ``bias_mirror`` now lists ``xmn_dummy``, ``xmp_dummy`` and ``xmp_isolation``, ``comparator`` the pair's end dummies on ``minus`` and the grounded load strips, and ``trim_dac`` each odd group's partner finger.
+
+The DAC's bias net too slow with its wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn array gave ``dbias`` 694 fF of wiring, and the DAC settled in 212 ns at slow against 158 ns on the schematic, too near the 225 ns budget. Gate contacts on one side of each row only, with the gates of a group joined in poly, brought it to 410 fF and 188 ns, and shorter contacts with the ring clear of them to 288 fF and 178 ns (``signoff run signoff/trim_dac.toml``). Contacts on one side broke pSD.j beside the ring, which now stands further from the gates on that side.
+
+Shorts to vss in the DAC
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS found ``dbias`` and then ``vcas`` joined to vss in the first drawings of ``trim_dac``, through tracks that crossed the array's ring and the level rows' ring, found the level rows' gate lines floating, and the cascode level's filter capacitor with its bottom plate open. Each was drawn again, and the cross-checks of LVS and the matching test passed.
+
+A misplaced unit in the array table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first array table of ``trim_dac`` held one place with a wrong bit. LVS could not see it, because the parallel units of a bit merge, but the matching test read that bit's centroid off the array's centre, and the table was mended.
+
+The comparator's bench lost its mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first signoff deck of the comparator read its decisions and resolution time at plus and minus 1 mV before it looked for the trip points. With mismatch, 17 of the 20 samples had an offset beyond 1 mV, the decision never fell, the measure ``resolve_time`` found nothing, and the sign-off took each such run as giving no value. The deck now finds both trip points first and then reads the decisions and the resolution 1 mV beyond each, which every sample gives. The trials of the bisection run at a 0.5 ns step, which moves the trip points by under 0.03 mV against 0.05 ns, and the deck takes 22 s of CPU at tt where it took 55 s.
+
+The comparator's offset over its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pair at 8 um2 and the latch at 2 um2 a device, the drawn comparator's offset came to -8.81 to 7.45 mV as mean and 3 sigma of 20 samples against the 7 mV budget (sigma 2.71 mV). Runs of the same 20 samples with the mismatch of one group of devices at a time gave a sigma of 2.05 mV from the preamplifier's pair, 1.42 mV from the latch's devices and 0.25 mV from the resistors. The pair is now 16 um2 and the latch's input pair and cross-coupled NMOS 4 um2 a device, which gives -5.72 to 6.73 mV (sigma 2.08 mV, ``signoff run signoff/comparator.toml``). The input capacitance of the comparator on ``out`` rises with the pair, within the 57 to 86 fF that the plan allowed for.
+
+CI over its time with every leaf extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every leaf extracted one ``cal`` run took 127 s of analysis at tt where it had taken 102 s with the core alone, and the specification check of ``signoff/anstil.toml`` took 981 s of its 8 cores, which left CI no room within its 20 minutes. The whole-circuit decks had run at a 0.1 ns step. At 0.5 ns, runs of the same folders at tt, at tt with a mismatch sample and at slow with 2 uA of dark current gave the same trim codes, ``offset_mv`` and ``untrimmed_mv`` to six digits and ``vcas_error_pct`` within 0.0001 %, in 57 s against 122 s at tt; ``function`` gave ``zt_db`` 73.9300 against 73.9302 dBohm in 75 s against 173 s. Both decks now run at 0.5 ns.
+
 Open against the budgets
 ------------------------
 
