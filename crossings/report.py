@@ -27,8 +27,8 @@ CALIBRATION = [
 ]
 BLOCKS = [
     ("dac", "settle_ns", "DAC settling (ns)"),
-    ("comparator", "decision_pos", "+1 mV"),
-    ("comparator", "decision_neg", "-1 mV"),
+    ("comparator", "decision_pos", "decision 1 mV above"),
+    ("comparator", "decision_neg", "decision 1 mV below"),
     ("comparator", "offset_mv", "comparator offset (mV)"),
     ("comparator", "hysteresis_mv", "hysteresis (mV)"),
     ("comparator", "resolve_ns", "resolve (ns)"),
@@ -53,8 +53,8 @@ OWN_LIMITS = {
     "dac.settle_ns": (None, 225, "the DAC settled 100 ns before the first evaluation, as dac_settle_budget"),
     "trim_dac.settle_from_enable_ns": (None, 225, "bias settled 100 ns before the first evaluation"),
     "trim_dac.margin_mv": (0, None, "every biased DAC device saturated"),
-    "comparator.decision_pos": (1, 1, "decision 1 for +1 mV"),
-    "comparator.decision_neg": (0, 0, "decision 0 for -1 mV"),
+    "comparator.decision_pos": (1, 1, "decision 1 at 1 mV above the rising trip point"),
+    "comparator.decision_neg": (0, 0, "decision 0 at 1 mV below the falling trip point"),
 }
 
 

@@ -6,11 +6,11 @@ Anstil is a linear shunt-feedback transimpedance front end for the photodiode of
 Design
 ------
 
-A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V reference. Its input pair is one row of 4 by 0.5 um fingers interleaved A B B A with a dummy at each end, and its second stage is a PMOS common source at 1.2 mA. A 5 kohm rppd resistor of six equal strips, shunted by 200 fF of cap_cmim, closes the loop from ``out`` to ``in``. The pair's tail runs at 128 uA, and an 85 fF Miller capacitor with a 3.2 kohm nulling resistor sets the crossover. The op-amp and its feedback network are drawn as one cell, ``tia_core``, and every figure of the front end below is simulated on its extraction unless the table says otherwise.
+A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V reference. Its input pair is one row of 4 by 0.5 um fingers interleaved A B B A with a dummy at each end, and its second stage is a PMOS common source at 1.2 mA. A 5 kohm rppd resistor of six equal strips, shunted by 200 fF of cap_cmim, closes the loop from ``out`` to ``in``. The pair's tail runs at 128 uA, and an 85 fF Miller capacitor with a 3.2 kohm nulling resistor sets the crossover. The op-amp and its feedback network are drawn as one cell, ``tia_core``, and the bias mirror, the trim DAC and the comparator as one cell each. Every figure of the front end below is simulated on the extraction of all four unless the table says otherwise.
 
 At enable a 6-bit successive-approximation search, ``cal_sar``, sets a current DAC at ``in`` (63 units of about 190 nA, copied from a 63-unit diode inside the DAC, against a fixed 7 uA source) so that ``out`` sits on the reference while the laser is dark. A gated preamplifier and a StrongARM latch make one decision per 50 ns clock cycle. After six decisions the comparator stops and the code is held. The logic is SystemVerilog, run in ngspice through ``d_cosim`` with Verilator in the whole-circuit benches, and taken through the OpenROAD flow on the kit's standard cells.
 
-While ``en`` is low the bias is off, clamps hold the op-amp's second-stage gates off, and the DAC's cascode feed is open. The front end then draws 0.021 to 0.214 uA over the four corners (*check*) and 2.70 uA at ff, 1.32 V, 85 C with best-case passives (``make crossings``, ``runs/crossings.md``), the bench's bias current aside.
+While ``en`` is low the bias is off, clamps hold the op-amp's second-stage gates off, and the DAC's cascode feed is open. The front end then draws 0.021 to 0.226 uA over the four corners (*check*) and 2.70 uA at ff, 1.32 V, 85 C with best-case passives (``make crossings``, ``runs/crossings.md``), the bench's bias current aside.
 
 A Python model (``anstil/model.py``) computes the closed-loop transimpedance, the noise spectrum, the second- and third-order distortion and the calibration residue from parameters that the bench ``model`` fits at each corner to block simulations of the extracted core.
 
@@ -59,17 +59,17 @@ search         6       one decision a cycle, MSB first; a decision of 1 (out abo
 hold           \-      ``done`` high 13 rising edges after ``en``, comparator off, code held
 =============  ======  =====================================================================
 
-``done`` rose 640 ns after ``en`` in the cal bench (tt, 0 uA dark, extracted core with the logic, in *check*). The residual offset is read exactly 1 us after ``en``.
+``done`` rose 640 ns after ``en`` in the cal bench (tt, 0 uA dark, extracted leaves with the logic, in *check*). The residual offset is read exactly 1 us after ``en``.
 
 Results
 -------
 
-Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``make check`` (``signoff run`` on ``signoff/anstil.toml`` and ``signoff/tia_core.toml``) of 2026-12-22 03:46 UTC; *CI* is the ``make check`` of the last ``.ci/run`` in a fresh clone, of 2026-12-22, whose figures equal *check*'s but for the rows it marks; *views* is ``make views`` of 2026-12-22 04:06 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
+Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``signoff run signoff/anstil.toml`` of 2026-12-22, finished 16:46 UTC, as ``make check`` runs it; *blocks* are ``signoff run`` of ``signoff/tia_core.toml``, ``signoff/bias_mirror.toml`` and ``signoff/trim_dac.toml`` of 16:49 UTC and of ``signoff/comparator.toml`` of 16:05 UTC the same day; *comparator* is ``make comparator`` of 16:47 UTC; *views* is ``make views`` of VIEWS_TIME (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
 
-Extracted core
-~~~~~~~~~~~~~~
+Extracted leaves
+~~~~~~~~~~~~~~~~
 
-``tia_core`` is the extraction of its drawn layout (Magic, wiring capacitance, ``pre_layout=0`` devices); ``bias_mirror``, ``trim_dac`` and ``comparator`` are schematics until they are drawn. The DAC and bias settling rows run those blocks alone, on their schematics. A limit marked "own row" is the project's design budget, tighter than the specification's or beyond it.
+``tia_core``, ``bias_mirror``, ``trim_dac`` and ``comparator`` are each the extraction of its drawn layout (Magic, wiring capacitance, ``pre_layout=0`` devices). The benches with the logic drive the analog blocks through the kit's ``sg13g2_buf_1``, simulated from its SPICE netlist. The block rows run each block alone on its own extraction. A limit marked "own row" is the project's design budget, tighter than the specification's or beyond it.
 
 .. list-table::
    :header-rows: 1
@@ -89,26 +89,26 @@ Extracted core
      - check
    * - -3 dB bandwidth (MHz)
      - 120 (stretch 160)
-     - 167.1 slow
-     - 209.7
-     - 269.2 fast
+     - 167.7 slow
+     - 210.6
+     - 270.6 fast
      - check
    * - -3 dB bandwidth of the drawn core alone (MHz)
      - 120
      - 165.5 cold
      - 207.5
      - 266.4 fast
-     - check
+     - blocks
    * - loop phase margin (deg)
      - 45 (own row 50)
-     - 58.8 fast
-     - 62.1
-     - 66.4 cold
+     - 58.2 fast
+     - 61.6
+     - 65.9 cold
      - check
    * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
      - -40 (stretch -50)
      - -70.6 fast
-     - -67.9
+     - -67.8
      - -65.4 cold
      - check
    * - least Vds - Vdsat, 1.08 V, -20 C (mV)
@@ -119,27 +119,27 @@ Extracted core
      - check
    * - input noise, 1 to 120 MHz (nA rms)
      - 60 (own row 50)
-     - 31.8 cold
-     - 35.8
-     - 40.2 slow
+     - 32.2 cold
+     - 36.2
+     - 40.7 slow
      - check
    * - offset after trim, 0 and 2 uA dark (mV)
      - -12 to 12
-     - -0.87 slow, 2 uA
-     - -0.87 at 0 uA, -0.70 at 2 uA
-     - -0.15 slow, 0 uA
+     - -0.26 cold, 0 uA
+     - 1.30 at 0 uA, 0.39 at 2 uA
+     - 1.30 tt, 0 uA
      - check
    * - offset after trim under mismatch, mean and 3 sigma (mV)
      - -12 to 12
-     - -9.20 at 2 uA
+     - -5.79 at 0 uA
      -
-     - 7.24 at 2 uA
+     - 6.13 at 0 uA
      - check
    * - offset before trim under mismatch (mV)
      - reported
-     - -4.45
+     - -4.42
      -
-     - 11.60
+     - 10.79
      - check
    * - supply current after calibration (mA)
      - 4
@@ -155,34 +155,40 @@ Extracted core
      - check
    * - model bandwidth against the transistors (%)
      - 10
-     - 0.04 cold
-     - 0.30
-     - 0.43 fast
+     - 0.11 slow
+     - 0.22
+     - 0.42 fast
      - check
    * - supply current with en low, 2 us after it falls (uA)
      - own row 2
      - 0.021 cold
-     - 0.086
-     - 0.214 slow
+     - 0.088
+     - 0.226 slow
      - check
    * - DAC's cascode level at the untrimmed reading against its final value (%)
      - own row -1 to 1
-     - -0.004 slow
+     - -0.016 slow
      - 0.000
      - 0.000 fast
      - check
+   * - comparator alone, input offset, mean and 3 sigma of 20 samples (mV)
+     - 12 (own row 7)
+     - -5.72
+     -
+     - 6.73
+     - blocks
    * - DAC alone at full scale, settled to half an LSB after en (ns)
-     - own row 225
-     - 123.4 fast
-     - 138.0
-     - 158.2 slow
-     - check
+     - 1000 (own row 225)
+     - 138.4 cold
+     - 155.3
+     - 178.0 slow
+     - blocks
    * - bias_mirror alone, nbias, pbias and the dbias current settled to 1% after en (ns)
-     - own row 225
-     - 62.0 fast
-     - 75.1
-     - 91.1 slow
-     - CI
+     - 1000 (own row 225)
+     - 66.7 fast
+     - 80.4
+     - 95.8 slow
+     - blocks
 
 The offset rows run the whole circuit with ``cal_sar`` in ``d_cosim``; the mismatch rows take 20 samples at tt with the sign-off's fixed seeds.
 
@@ -347,6 +353,60 @@ The model's THD is 0.6 to 0.7 dB above the transistors' at the row's tone, from 
 Comparator
 ~~~~~~~~~~
 
+The comparator alone on its extraction, from its bench (``benches/comparator.sp``) at the four corners without mismatch (*comparator*). The bench finds both trip points by bisection over -15 to 15 mV, then reads the decisions and the resolution 1 mV beyond them; ``inp`` comes through 1 kohm with 300 fF, as from the op-amp, and ``inn`` through 200 ohm with 115 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - input offset, no mismatch (mV)
+     - 0.67
+     - 0.62
+     - 0.50
+     - 0.73
+   * - hysteresis (mV)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - input capacitance, en and clock high, 10 MHz (fF)
+     - 93.7
+     - 85.1
+     - 88.4
+     - 103.8
+   * - decision after the clock's falling edge, 1 mV beyond the trip point (ns)
+     - 1.05
+     - 1.82
+     - 1.74
+     - 0.65
+   * - kick on inp, peak to peak (mV)
+     - 7.9
+     - 5.3
+     - 5.5
+     - 11.0
+   * - kick on inn, peak to peak (mV)
+     - 5.4
+     - 3.2
+     - 3.3
+     - 8.3
+   * - supply current with en high (uA)
+     - 66.1
+     - 51.2
+     - 46.2
+     - 85.4
+   * - supply current with en low (uA)
+     - 0.015
+     - 0.032
+     - 0.002
+     - 0.011
+
+Under mismatch its offset is -5.72 to 6.73 mV as mean and 3 sigma of 20 samples at tt (*blocks*). The offset after trim of the whole circuit (*check*) is simulated with this kick on ``out`` and ``ref``.
+
 The comparator's input noise is an estimate: ngspice has no periodic noise analysis, so the bench ``model`` runs ``.noise`` on the preamplifier with the latch held in reset and refers its output noise over 1 kHz to 10 GHz to the input by the low-frequency gain. The latch's own noise is not in it. The estimate is 147 uV rms at fast, 175 at tt, 156 at cold and 214 at slow (views), against an LSB of about 1 mV at ``out``, so it moves a decision only within a fraction of an LSB of the reference.
 
 Logic
@@ -383,6 +443,22 @@ Logic
 
 All from *check*. The kit's slow and fast Liberty views lie beyond the specification's temperature range, on the safe side.
 
+Layout
+------
+
+Each leaf is drawn by its script in ``layout/``, clean in the kit's KLayout DRC deck and matched in netgen's LVS in its own configuration (*blocks*). The areas are each block's bounding box as ``NAME.area_um2`` of that run.
+
+===============  =============  ==========  =======================================================================================
+block            size (um)      area (um2)  matching
+===============  =============  ==========  =======================================================================================
+``tia_core``     103.5 by 45.6  4,720       input pair A B B A six times with end dummies; Rf six strips between grounded dummies
+``trim_dac``     89.4 by 99.3   8,873       63 units and the dbias diode in one array, each bit about its centre, a ring of dummies
+``comparator``   54.8 by 43.2   2,369       pair A B B A A B B A with end dummies; load strips side by side; the latch mirrored
+``bias_mirror``  43.2 by 18.3   791         NMOS and PMOS rows interdigitated, dummies at the row ends
+===============  =============  ==========  =======================================================================================
+
+The matching test (``python3 -m anstil.matching``) reads the core's and the comparator's pair rows and the DAC's array from the GDS, since LVS merges the parallel fingers and cannot see their order.
+
 Curves
 ------
 
@@ -409,3 +485,15 @@ Curves
 .. figure:: tia_core_layout.png
 
    The drawn core, ``tia_core``, about 103 by 46 um (``layout/picture.py`` from the built GDS).
+
+.. figure:: trim_dac_layout.png
+
+   ``trim_dac``, 89.4 by 99.3 um: the unit array at the top, the switch columns and the cascode level below it, and the fixed source's row at the bottom.
+
+.. figure:: comparator_layout.png
+
+   ``comparator``, 54.8 by 43.2 um: the load strips under the kick capacitors at the left above the pair, tail and bias diode; the 20 bias strips at the top; the latch, its buffers and the SR latch at the right.
+
+.. figure:: bias_mirror_layout.png
+
+   ``bias_mirror``, 43.2 by 18.3 um.

@@ -506,7 +506,7 @@ The first signoff deck of the comparator read its decisions and resolution time 
 The comparator's offset over its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the pair at 8 um2 and the latch at 2 um2 a device, the drawn comparator's offset came to -8.81 to 7.45 mV as mean and 3 sigma of 20 samples against the 7 mV budget (sigma 2.71 mV). Runs of the same 20 samples with the mismatch of one group of devices at a time gave a sigma of 2.05 mV from the preamplifier's pair, 1.42 mV from the latch's devices and 0.25 mV from the resistors. The pair is now 16 um2 and the latch's input pair and cross-coupled NMOS 4 um2 a device, which gives -5.72 to 6.73 mV (sigma 2.08 mV, ``signoff run signoff/comparator.toml``). The input capacitance of the comparator on ``out`` rises with the pair, within the 57 to 86 fF that the plan allowed for.
+With the pair at 8 um2 and the latch at 2 um2 a device, the drawn comparator's offset came to -8.81 to 7.45 mV as mean and 3 sigma of 20 samples against the 7 mV budget (sigma 2.71 mV). Runs of the same 20 samples with the mismatch of one group of devices at a time gave a sigma of 2.05 mV from the preamplifier's pair, 1.42 mV from the latch's devices and 0.25 mV from the resistors. The pair is now 16 um2 and the latch's input pair and cross-coupled NMOS 4 um2 a device, which gives -5.72 to 6.73 mV (sigma 2.08 mV, ``signoff run signoff/comparator.toml``). The comparator's input capacitance with ``en`` and the clock high rose from 55.0 to 93.7 fF at tt on the extraction (``signoff sim signoff/comparator.toml comparator --corner tt``), above the 57 to 86 fF that the plan allowed for. The least phase margin of ``signoff run signoff/anstil.toml`` is 58.2 degrees at fast, against 58.8 with the smaller comparator as a schematic.
 
 CI over its time with every leaf extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -523,3 +523,4 @@ These figures miss a budget of the architecture but no row of the specification.
 - The input pair runs at about 63 uA a side (gm1 1.05 mS at slow) instead of 35 uA, to bring the op-amp's noise down, at a cost of about 55 uA of supply. The front end's noise is above the 35 nA budget at tt, slow and the hot crossings, and under the 60 nA limit (see "Noise margin" above).
 - The extracted wiring is 22.7 fF on ``in`` and 48.8 fF on ``out``, against 10 to 20 fF and 20 to 30 fF. On ``out`` most of it (29.7 fF) is Metal1 between the interleaved drain and source strips of M6's 45 fingers. On ``in`` it is the gate pads of the 24 pair fingers and the route to the strips (13.3 fF to vss, 2.1 fF to the tail track, which follows ``in``). The mirror node ``x1`` carries 26.2 fF and ``x2`` 50.9 fF. The phase margin was taken back on the schematic (see above).
 - Cf is 200 fF, at the top of its range.
+- The comparator loads ``out`` with 93.7 fF at tt on its extraction, against the 40 fF of the output load's budget and the 57 to 86 fF that the plan's review foresaw, because its pair grew to 16 um2 a device for its offset budget (see "The comparator's offset over its budget").

@@ -33,8 +33,8 @@ First review
    * - DR4
      - The comparator pair needed for its offset loads ``out`` with 57 to 86 fF, and kickback into ``out`` and ``ref`` adds 4 to 13 mV of systematic offset.
      - high
-     - A preamplifier with an 8 um2 pair, on only while ``en_cmp`` is high, isolates both inputs from the StrongARM latch. Its input capacitance is 41 to 48 fF and the kick on ``inp`` 1.8 to 3.5 mV peak to peak (``make comparator`` at tt, cold and fast, schematic).
-     - Nominal ``offset`` row at tt (no mismatch) in ``signoff run``, which holds the systematic part; ``make comparator`` at tt, cold and fast.
+     - A preamplifier, on only while ``en_cmp`` is high, isolates both inputs from the StrongARM latch. Its pair was first 8 um2 a device. Once drawn, the comparator's offset was 8.8 mV at 3 sigma against its 7 mV budget, and the pair is now 16 um2 and the latch's pair and cross-coupled NMOS 4 um2 a device. On the extraction its input capacitance is 85 to 104 fF and the kick on ``inp`` 5.3 to 11.0 mV peak to peak over the four corners (``make comparator``), above the range foreseen here (see the design notes, "Open against the budgets").
+     - Nominal ``offset`` row at tt (no mismatch) and ``offset_mismatch`` in ``signoff run``, with the comparator extracted; rows ``comparator_offset`` and ``comparator_offset_budget`` in ``signoff run signoff/comparator.toml``; ``make comparator`` at the four corners.
    * - DR5
      - An input pair of 0.39 um puts the tail in triode at cold, and a pair of 2 um loses the bandwidth at slow.
      - medium
@@ -96,8 +96,8 @@ A third review took the specification, the plan, the locked limits and the first
    * - LR4
      - LVS merges parallel fingers and series strips, so a split pair row or unequal strips pass DRC, LVS and every row.
      - medium
-     - ``anstil/matching.py`` traces the built GDS with KLayout and checks the pair row (dummy, A B B A ... A, dummy, equal centroids) and the strips (six of equal length at one pitch, a grounded dummy at each end).
-     - ``tests/test_matching.py`` (good layout, split row, unequal strips, missing and garbled files, the built core); fault ``split_pair_row`` of ``signoff/tia_core.toml``.
+     - ``anstil/matching.py`` traces the built GDS with KLayout and checks the core's pair row (dummy, A B B A ... A, dummy, equal centroids) and strips (six of equal length at one pitch, a grounded dummy at each end), the comparator's pair row, and the DAC's unit array (each bit's and the diode's centroid within one pitch of the array's centre, bits by their count of units, a dummy on every side), chosen by the top cell's name.
+     - ``tests/test_matching.py`` (good layouts, split rows, unequal strips, bit 5 in either half, a missing dummy side, missing and garbled files, an unknown cell, the built core, comparator and DAC); faults ``split_pair_row`` of ``signoff/tia_core.toml`` and ``bit5_in_one_half`` of ``signoff/trim_dac.toml``.
 
 Repairs of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -155,6 +155,6 @@ A fourth review took the specification, the plan's sections on noise margin, dra
      - Once the ``dbias`` diode moves into ``trim_dac``, ``bias_mirror`` holds neither the diode nor the unit gates, and ``bias_settle`` at 1% by 1 us would pass a DAC that settles too late for the first evaluation at about 325 ns.
      - medium
      - The diode is 63 unit instances inside ``trim_dac``; ``bias_mirror`` drives 12 uA into ``dbias``. The bench ``dac`` holds the DAC alone, fed as ``bias_mirror`` feeds it, to half an LSB at full scale, and the bench ``bias`` holds ``nbias``, ``pbias`` and the ``dbias`` current to 1%. A ring of dummy units with their gates on ``dbias`` would take the DAC to 261 ns at slow, so the drawn array's dummies are planned with their gates on vss.
-     - Rows ``dac_settle_budget`` and ``bias_settle_budget`` (225 ns or less) at every corner in ``signoff run``. The locked rows ``dac_settle`` and ``bias_settle`` (1 us) come with the blocks' own configurations when they are drawn.
+     - Rows ``dac_settle_budget`` and ``bias_settle_budget`` (225 ns or less) beside the locked rows ``dac_settle`` and ``bias_settle`` (1 us), at every corner on the drawn blocks' extractions, in ``signoff run`` of ``signoff/trim_dac.toml`` and ``signoff/bias_mirror.toml``.
 
-Of the lesser points, the comparator's project row at 7 mV and the DAC's settling as its locked row come with the drawn blocks; the fast corner of the three new limits files carries its cap and hbt; the CPU budget is counted in the README's run times; and the planted-fault patches were written again against the changed ``tia_opamp``, ``tia_core`` and ``layout/tia_core.py``, each still caught in ``signoff run``.
+Of the lesser points, the comparator's project row at 7 mV and the DAC's settling as its locked row stand in the drawn blocks' configurations; the fast corner of the three new limits files carries its cap and hbt; the CPU budget is counted in the README's run times; and the planted-fault patches were written again against the changed ``tia_opamp``, ``tia_core`` and ``layout/tia_core.py``, each still caught in ``signoff run``.

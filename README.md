@@ -2,7 +2,7 @@
 
 Anstil is a linear shunt-feedback transimpedance front end for the photodiode of a short-reach multimode VCSEL link. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A two-stage Miller op-amp holds the photodiode cathode at a 0.6 V reference, and a 5 kohm rppd resistor shunted by 200 fF of cap_cmim closes the loop, which gives 74 dBohm over more than 120 MHz. At enable, a successive-approximation search sets a 6-bit current DAC at the input so that the output sits on the reference while the laser is dark. After the search the comparator stops and the code is held.
 
-The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both ends and a dummy finger beyond each end, and Rf is six equal rppd strips in series with a grounded dummy strip at each end. The op-amp and its feedback network are drawn as one cell, `tia_core`, by `layout/tia_core.py`, which drives Magic and the kit's device generators. Every bench of the front end simulates its extraction.
+The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both ends and a dummy finger beyond each end, and Rf is six equal rppd strips in series with a grounded dummy strip at each end. The op-amp and its feedback network are drawn as one cell, `tia_core`, and the bias mirror, the trim DAC and the comparator as one cell each, by short scripts in `layout/` that drive Magic and the kit's device generators through one shared drawing module. Every bench of the front end simulates the extraction of all four.
 
 ```
                 ref ────────────────┬──────────────────────────┐
@@ -17,36 +17,37 @@ The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both e
 
 ## Results
 
-The figures below come from `signoff run signoff/anstil.toml` and `signoff run signoff/tia_core.toml` as `make check` runs them, on 2026-12-22 (finished 03:46 UTC). In every bench `tia_core` is the extraction of its drawn layout (Magic, wiring capacitance, `pre_layout=0` devices), and `bias_mirror`, `trim_dac` and `comparator` are schematics, which are drawn in the next stage. The sign-off's own table marks the rows of `signoff/anstil.toml` as met on the schematic because those three blocks are schematics in every bench. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). The model column gives the least and greatest figure of the Python model over the same corners, fitted by the bench `model` to block runs on the extracted core (`runs/views.txt` from `make views`, and `runs/dynamic_range.csv` and `runs/calibration.csv` for THD at 1.08 V and -20 C and the residue). `doc/datasheet.rst` has the schematic's figures beside these.
+The figures below come from `signoff run signoff/anstil.toml` of 2026-12-22 (finished 16:46 UTC) and from `signoff run` of each block's own configuration on the same day (`tia_core`, `bias_mirror` and `trim_dac` at 16:49 UTC, `comparator` at 16:05 UTC). In every bench each analog leaf, `tia_core`, `bias_mirror`, `trim_dac` and `comparator`, is the extraction of its drawn layout (Magic, wiring capacitance, `pre_layout=0` devices). The only cell simulated from SPICE is the kit's `sg13g2_buf_1`, which drives the logic's outputs into the analog blocks, and the sign-off's run note names it alone. For that cell the sign-off marks the rows of the benches with the logic as met "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). The model column gives the least and greatest figure of the Python model over the same corners, fitted by the bench `model` to block runs on the extracted leaves (`runs/views.txt` from `make views`, and `runs/dynamic_range.csv` and `runs/calibration.csv` for THD at 1.08 V and -20 C and the residue). `doc/datasheet.rst` has the schematic's figures beside these.
 
 | row | limit | min | tt | max | worst at | view | model |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.78 | fast | core extracted | 73.03 to 74.78 |
-| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 167.1 | 209.7 | 269.2 | slow | core extracted | 166.7 to 268.0 |
-| loop phase margin (deg) | 45 or more (own row 50) | 58.8 | 62.1 | 66.4 | fast | core extracted | |
-| THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -70.6 | -67.9 | -65.4 | cold | core extracted | -67.1 at tt, -64.8 at cold |
-| least Vds - Vdsat at 1.08 V, -20 C (mV) | 0 or more | 43.8 | 61.0 | 79.7 | cold | core extracted | |
-| input noise current, 1 to 120 MHz (nA rms) | 60 or less (own row 50) | 31.8 | 35.8 | 40.2 | slow | core extracted | 31.7 to 39.9 |
-| offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.87 | -0.87, -0.70 | -0.15 | slow, 2 uA | core extracted, with the logic | -1.10 to 0 over 0 to 2 uA |
-| offset after trim under mismatch, mean and 3 sigma (mV) | -12 to 12 | -9.20 | | 7.24 | tt, 2 uA | core extracted, with the logic, 20 samples | |
-| offset before trim under mismatch (mV) | reported | -4.45 | | 11.60 | | core extracted, with the logic, 20 samples | |
-| supply current after calibration (mA) | 4 or less | | 1.50 | | tt | core extracted, with the logic | |
-| transimpedance of the whole circuit after its own trim (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.77 | fast | core extracted, with the logic | |
-| bandwidth of the drawn core alone (MHz) | 120 or more | 165.5 | 207.5 | 266.4 | cold | extracted (`signoff/tia_core.toml`) | |
-| model bandwidth against the transistors (%) | 10 or less | 0.04 | 0.30 | 0.43 | fast | model against core extracted | |
-| supply current with `en` low, 2 us after it falls (uA) | own row, 2 or less | 0.021 | 0.086 | 0.214 | slow | core extracted, with the logic | |
-| DAC's cascode level at the untrimmed reading against its final value (%) | own row, -1 to 1 | -0.004 | 0.000 | 0.000 | slow | core extracted, with the logic | |
-| DAC alone at full scale, settled to half an LSB after `en` (ns) | own row, 225 or less | 123.4 | 138.0 | 158.2 | slow | schematic, `trim_dac` alone | |
-| `bias_mirror` alone, settled to 1% after `en` (ns) | own row, 225 or less | 62.0 | 75.1 | 91.1 | slow | schematic, `bias_mirror` alone | |
+| transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.78 | fast | extracted | MODEL_ZT |
+| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 167.7 | 210.6 | 270.6 | slow | extracted | MODEL_BW |
+| loop phase margin (deg) | 45 or more (own row 50) | 58.2 | 61.6 | 65.9 | fast | extracted | |
+| THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -70.6 | -67.8 | -65.4 | cold | extracted | MODEL_THD |
+| least Vds - Vdsat at 1.08 V, -20 C (mV) | 0 or more | 43.8 | 61.0 | 79.7 | cold | extracted | |
+| input noise current, 1 to 120 MHz (nA rms) | 60 or less (own row 50) | 32.2 | 36.2 | 40.7 | slow | extracted | MODEL_NOISE |
+| offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.26 | 1.30, 0.39 | 1.30 | tt, 0 uA | extracted, with the logic | MODEL_RESIDUE |
+| offset after trim under mismatch, mean and 3 sigma (mV) | -12 to 12 | -5.79 | | 6.13 | tt, 0 uA | extracted, with the logic, 20 samples | |
+| offset before trim under mismatch (mV) | reported | -4.42 | | 10.79 | | extracted, with the logic, 20 samples | |
+| supply current after calibration (mA) | 4 or less | | 1.50 | | tt | extracted, with the logic | |
+| transimpedance of the whole circuit after its own trim (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.77 | fast | extracted, with the logic | |
+| bandwidth of the drawn core alone (MHz) | 120 or more | 165.5 | 207.5 | 266.4 | cold | `tia_core` extracted alone | |
+| model bandwidth against the transistors (%) | 10 or less | 0.11 | 0.22 | 0.42 | fast | model against extracted | |
+| supply current with `en` low, 2 us after it falls (uA) | own row, 2 or less | 0.021 | 0.088 | 0.226 | slow | extracted, with the logic | |
+| DAC's cascode level at the untrimmed reading against its final value (%) | own row, -1 to 1 | -0.016 | 0.000 | 0.000 | slow | extracted, with the logic | |
+| comparator's input offset, mean and 3 sigma (mV) | 12 or less (own row 7) | -5.72 | | 6.73 | tt | `comparator` extracted alone, 20 samples | |
+| DAC alone at full scale, settled to half an LSB after `en` (ns) | 1000 or less (own row 225) | 138.4 | 155.3 | 178.0 | slow | `trim_dac` extracted alone | |
+| `bias_mirror` alone, settled to 1% after `en` (ns) | 1000 or less (own row 225) | 66.7 | 80.4 | 95.8 | slow | `bias_mirror` extracted alone | |
 | failed checks of the logic bench | 0 | | 0 | | | RTL, Verilator, 400 cases | |
 | unknown output bits after reset | 0 | | 0 | | | RTL, Icarus | |
 | routing violations of the logic | 0 | | 0 | | | OpenROAD flow, routed | |
 | worst setup slack, slow and fast, 5% derate (ns) | 0 or more | | 3.853 | | slow | OpenROAD flow, routed | |
 | worst hold slack, slow and fast, 5% derate (ns) | 0 or more | | 0.127 | | fast | OpenROAD flow, routed | |
 
-The rows marked "own row" are the project's, in `signoff/anstil.toml` beside the locked ones: `noise_margin` and `pm_margin` hold the design's margins, `powerdown` the current with `en` low, `vcas_recharge` the DAC's cascode level before the untrimmed reading, and `dac_settle_budget` and `bias_settle_budget` the settling that the first evaluation needs, 100 ns before it.
+The rows marked "own row" are the project's, beside the locked ones: in `signoff/anstil.toml`, `noise_margin` and `pm_margin` hold the design's margins, `powerdown` the current with `en` low and `vcas_recharge` the DAC's cascode level before the untrimmed reading; in the blocks' own configurations, `comparator_offset_budget` holds the comparator's 7 mV share of the offset budget, and `dac_settle_budget` and `bias_settle_budget` the settling that the first evaluation needs, 100 ns before it. The locked rows of the blocks, `comparator_offset`, `dac_settle` and `bias_settle`, take the specification's 12 mV and 1 us.
 
-Both configurations end SIGNOFF PASS. `signoff run signoff/tia_core.toml` finds zero errors in the kit's KLayout DRC deck, an LVS match in netgen, and the row `bw` met on the extraction at every corner. Five planted faults are caught:
+All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.toml`, `signoff/bias_mirror.toml`, `signoff/trim_dac.toml` and `signoff/comparator.toml` finds zero errors in the kit's KLayout DRC deck and an LVS match in netgen on each drawn block, and its rows met on its extraction at every corner. Six planted faults are caught:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -54,6 +55,7 @@ Both configurations end SIGNOFF PASS. `signoff run signoff/tia_core.toml` finds 
 | `cf_half_value` | Cf sized at 100 fF, in the schematic and the drawing | `pm`, 41.0 deg at fast; the model's bandwidth moves with it, from 209.0 to 328.7 MHz at tt, against 337.2 MHz on the transistors (`make fault_model`, `runs/fault_model.txt`) |
 | `pair_drain_on_x2` | the drains of M1 wired to `x2` in the drawing | LVS of `signoff/tia_core.toml` |
 | `split_pair_row` | the pair row drawn A A A A B B B B | the matching test |
+| `bit5_in_one_half` | the DAC's bit 5 gathered in the array's top half, in the drawing | the matching test, through `signoff/trim_dac.toml` |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
 
 The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted core gives -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
@@ -67,6 +69,29 @@ The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-cas
 `layout/tia_core.py` draws `tia_core` (about 103 by 46 um, 4,720 um2 as `tia_core.area_um2` of `signoff run signoff/tia_core.toml`). The input pair is the row in the middle of the NMOS stack, 26 fingers of 4 by 0.5 um in the order dummy, A B B A six times, dummy (A is M1, on `in`). The tail M5 lies below it in four rows of sixteen 2 by 1 um fingers, as the nbias diode's, and M7, M8 and M11 to its right. The power-down clamps on `x2` and `nload` and their inverter of `en` sit between M7 and M6. The PMOS row above holds the mirror (A B B A A B B A), M9 and M10, and M6 nearest `out`, with Rz and Cc at the right. The feedback network is the cell at the left: eight rppd strips of 2 by 6.18 um at a 3 um pitch (a grounded dummy, the six Rf strips, a grounded dummy) under Cf. `in` leaves the strips under the cell and runs to the pair's gates on its own track. The matching test (`python3 -m anstil.matching build/layout/tia_core.gds`) reads back the pair row and the strips from the GDS. The picture is drawn from the GDS by `layout/picture.py`.
 
 The extracted wiring is 22.9 fF on `in` and 49.0 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
+
+`layout/draw.py` holds what the four scripts share: the Magic batch call, boxes, vias, labels, the kit's generators and the EXTBlock that Magic leaves out over rppd. Each block below is clean in the kit's DRC deck and matches its schematic in LVS in its own configuration, and the areas are `NAME.area_um2` of its `signoff run`.
+
+| block | size (um) | area (um2) | drawing |
+|---|---|---|---|
+| `tia_core` | 103.5 by 45.6 | 4,720 | as above |
+| `trim_dac` | 89.4 by 99.3 | 8,873 | one array of 24 rows of 8 fingers of 0.3 by 10 um: the 63 units and the 63-unit `dbias` diode in pairs of fingers about a shared drain, each bit spread about the array's centre (bit 5 in both halves, bit 4 in every quadrant, bits 0 and 1 at the centre), and a ring of dummy fingers, one at each row's end and a row above and below, with their gates on vss; the switch pairs, drivers and enable in columns beside it; the cascode level with its feed strips and hold capacitor; the fixed 7 uA source with its degeneration and gate filter in its own row |
+| `comparator` | 54.8 by 43.2 | 2,369 | the preamplifier pair in one row, dummy, A B B A A B B A, dummy, above its tail and bias diode; the load strips side by side between grounded dummies under the two kick capacitors; the StrongARM mirrored about its centre line (clock switch, pair, cross-coupled NMOS and PMOS, reset switches), the output inverters and the SR latch to its right; the bias resistor as 20 strips |
+| `bias_mirror` | 43.2 by 18.3 | 791 | one NMOS row (the 20 uA diode and its 14 uA mirror interdigitated) and one PMOS row (the degenerated diode and the 12 uA `dbias` branch, symmetric about the centre), dummies at each row's ends, the enable switches below and beside, the degeneration strips above |
+
+| block | wiring on its matched nets, extracted (fF) |
+|---|---|
+| `trim_dac` | `dbias` 288, `out` 9.1 |
+| `comparator` | `inp` 7.6, `inn` 7.2, `minus` 11.7, `plus` 11.4, `outm` 10.9, `outp` 10.9 |
+| `bias_mirror` | `nbias` 31.0, `pbias` 26.4, `dbias` 17.2 |
+
+The matching test reads the DAC's array and the comparator's pair row from the GDS as it reads the core's: in the DAC the centroids of bits 2 to 5 lie 0.17 um right of the array's centre, bit 1's 0.17 um right and 0.80 um down, bit 0's 5.36 um right and 0.80 um up, and the diode's 0.25 um left, all within one pitch of the pairs of fingers, 10.38 by 1.59 um (`python3 -m anstil.matching build/layout/trim_dac.gds`); in the comparator A and B have the same centroid. `make pictures` draws each block's picture from its GDS with `layout/picture.py`.
+
+![trim_dac layout](doc/trim_dac_layout.png)
+
+![comparator layout](doc/comparator_layout.png)
+
+![bias_mirror layout](doc/bias_mirror_layout.png)
 
 ## Ports
 
@@ -89,13 +114,13 @@ The extracted wiring is 22.9 fF on `in` and 49.0 fF on `out` (`signoff extract s
 | tia_opamp | cells/tia_opamp.spice | NMOS pair 48u/0.5u a side with two end dummies on `x1`, PMOS mirror 8u/0.2u, 128 uA tail, PMOS second stage at 1.2 mA, Miller Cc of 85 fF with a 3.2 kohm nulling rppd, and clamps that hold `x2` at vdd and `nload` at vss while `en` is low |
 | tia_feedback | cells/tia_feedback.spice | Rf of six 833 ohm rppd strips with two grounded dummies, Cf of 200 fF |
 | tia_core | cells/tia_core.spice, layout/tia_core.py | the op-amp and its feedback network, drawn as one cell |
-| bias_mirror | cells/bias_mirror.spice | 20 uA input diode on nbias, a degenerated PMOS diode on pbias (14 uA), 12 uA into the DAC's diode on dbias, enable switches |
-| trim_dac | cells/trim_dac.spice | 63 units of 190.5 nA (2^k a bit) steered through a cascode level whose feed opens while `en` is low, the 63-unit reference diode on `dbias`, and a fixed 7 uA PMOS source degenerated by rppd with a filtered gate |
-| comparator | cells/comparator.spice | gated preamplifier (8 um2 pair), StrongARM latch, NAND SR latch |
+| bias_mirror | cells/bias_mirror.spice, layout/bias_mirror.py | 20 uA input diode on nbias, a degenerated PMOS diode on pbias (14 uA), 12 uA into the DAC's diode on dbias, enable switches |
+| trim_dac | cells/trim_dac.spice, layout/trim_dac.py | 63 units of 190.5 nA (2^k a bit) steered through a cascode level whose feed opens while `en` is low, the 63-unit reference diode on `dbias`, and a fixed 7 uA PMOS source degenerated by rppd with a filtered gate |
+| comparator | cells/comparator.spice, layout/comparator.py | gated preamplifier (16 um2 pair, 53 uA tail), StrongARM latch (4 um2 pair and cross-coupled NMOS), NAND SR latch |
 | cal_sar | rtl/cal_sar.sv | enable synchroniser, four settling cycles, six bit cycles, then done |
 | anstil_analog, anstil | cells/anstil_analog.spice, cells/anstil.spice | the analog blocks; the blocks with the logic in ngspice's d_cosim, driven through the kit's sg13g2_buf_1 |
 
-Every MOS device is given with as=0, so the kit computes its junction areas from w and ng. One operating point at tt of the first cut's pair (24u/1u in 12 fingers) showed M1 with as = 5.16 pm2, ad = 4.56 pm2 and 4.4 fF of drain junction, as the kit's formula gives for 12 fingers. The schematics of the blocks that are not drawn yet carry estimated wire loads as labelled capacitors on their own nets, and `anstil_analog` carries those between the blocks. `tia_core` and `tia_opamp` carry none, because the extraction of the drawn core brings its own.
+Every MOS device is given with as=0, so the kit computes its junction areas from w and ng. One operating point at tt of the first cut's pair (24u/1u in 12 fingers) showed M1 with as = 5.16 pm2, ad = 4.56 pm2 and 4.4 fF of drain junction, as the kit's formula gives for 12 fingers. No block's schematic carries an estimated wire load, because the extraction of each drawn leaf brings its own. `anstil_analog` carries estimated loads on the nets between the blocks, until the blocks are placed together.
 
 The calibration takes 13 clock cycles from the first edge after `en`: two synchroniser cycles, one start cycle, four settling cycles and six bit cycles. `done` rises 640 ns after `en` in the cal bench. The residual offset is read exactly 1 us after `en`, and the untrimmed offset in the last settling cycle.
 
@@ -155,9 +180,9 @@ The routed block has 100 cells without fill (21 flip-flops) on a die of 99.84 by
 | Icarus Verilog | the logic's reset test |
 | Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts (ihp-sg13g2 platform) | synthesis, placement and routing of cal_sar |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models, rppd, cap_cmim, sg13g2_buf_1 |
-| Magic with the kit's device generators | draws `tia_core` from `layout/tia_core.py`, and extracts it for LVS |
-| netgen | LVS of the drawn core |
-| KLayout, and its Python module | the kit's DRC deck; EXTBlock over the rppd bodies, the matching test and the layout picture |
+| Magic with the kit's device generators | draws each leaf from its script in `layout/`, and extracts it for LVS |
+| netgen | LVS of each drawn leaf |
+| KLayout, and its Python module | the kit's DRC deck; EXTBlock over the rppd bodies, the matching test and the layout pictures |
 | Python 3 with NumPy, SciPy, pytest, klayout and matplotlib | the model, the THD, saturation and matching measurements, the flow's report reader, the records and the plots, and their tests |
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to the specification |
 
@@ -169,15 +194,16 @@ The whole front end at typical (calibration, then the 10 MHz tone, on transistor
 
     make typical
 
-The layout of the core (writes `build/layout/tia_core.gds`):
+The layout of the four leaves (writes `build/layout/tia_core.gds`, `trim_dac.gds`, `comparator.gds` and `bias_mirror.gds`), and their pictures in `doc/`:
 
     make layout
+    make pictures
 
 The tests (the layout and the co-simulation library from source, the unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
 
     make check
 
-`.ci/run` installs what the tests need and then calls `make check`. The block benches outside the sign-off are `make comparator` and `make trim_dac`; `make logic` runs the logic's bench and reset test, and `make flow` the OpenROAD flow. `make crossings` runs each block's shortest bench once at the crossings of the ranges and writes `runs/crossings.md`, and `make records` writes the records of the model and the datasheet's curves. Both run outside CI.
+`.ci/run` installs what the tests need and then calls `make check`. The block benches outside the sign-off are `make comparator` (the comparator's signoff deck at the four corners without mismatch, on its extraction) and `make trim_dac` (the DAC's transfer on the schematic, since it reads named devices); `make logic` runs the logic's bench and reset test, and `make flow` the OpenROAD flow. `make crossings` runs each block's shortest bench once at the crossings of the ranges and writes `runs/crossings.md`, and `make records` writes the records of the model and the datasheet's curves. Both run outside CI.
 
 ## Run times
 
