@@ -71,6 +71,14 @@ def specification_limits():
     return limits
 
 
+def number(text):
+    """A printed figure as a float; a vector, which signoff sim prints as its range, stays text."""
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
 def signoff_results(log):
     """{(bench, corner, point): figures or an error text} from the lines that signoff sim prints."""
     results = {}
@@ -83,7 +91,7 @@ def signoff_results(log):
         bench, corner, body = match[1], match[2], match[4]
         point = tuple(sorted((name, float(value)) for name, value in re.findall(r"(\w+)=([-+\w.]+)", match[3])))
         if re.fullmatch(r"\w+=[-+\w.]+(, \w+=[-+\w.]+)*", body):
-            results[bench, corner, point] = {name: float(value) for name, value in re.findall(r"(\w+)=([-+\w.]+)", body)}
+            results[bench, corner, point] = {name: number(value) for name, value in re.findall(r"(\w+)=([-+\w.]+)", body)}
         else:
             results[bench, corner, point] = body
     return results
@@ -113,6 +121,8 @@ def cell(figures, name, key, limits):
     if name not in figures:
         return "failed (not printed)"
     value = figures[name]
+    if isinstance(value, str):
+        return f"failed (not a number: {value})"
     text = f"{value:.4g}" if abs(value) > 1e-9 else "0"
     for low, high, kind, _ in limits.get(key, []):
         if (low is not None and value < low) or (high is not None and value > high):
