@@ -10,9 +10,9 @@ A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V refer
 
 At enable a 6-bit successive-approximation search, ``cal_sar``, sets a current DAC at ``in`` (63 units of about 190 nA, copied from a 63-unit diode inside the DAC, against a fixed 7 uA source) so that ``out`` sits on the reference while the laser is dark. A gated preamplifier and a StrongARM latch make one decision per 50 ns clock cycle. After six decisions the comparator stops and the code is held. The logic is SystemVerilog, run in ngspice through ``d_cosim`` with Verilator in the whole-circuit benches, and taken through the OpenROAD flow on the kit's standard cells.
 
-While ``en`` is low the bias is off, clamps hold the op-amp's second-stage gates off, and the DAC's cascode feed is open. The front end then draws 0.021 to 0.226 uA over the four corners (*check*) and 2.70 uA at ff, 1.32 V, 85 C with best-case passives (``make crossings``, ``runs/crossings.md``), the bench's bias current aside.
+While ``en`` is low the bias is off, clamps hold the op-amp's second-stage gates off, and the DAC's cascode feed is open. The front end then draws 0.021 to 0.226 uA over the four corners (*check*) and 2.85 uA at ff, 1.32 V, 85 C with best-case passives (``make crossings``, ``runs/crossings.md``), the bench's bias current aside.
 
-A Python model (``anstil/model.py``) computes the closed-loop transimpedance, the noise spectrum, the second- and third-order distortion and the calibration residue from parameters that the bench ``model`` fits at each corner to block simulations of the extracted core.
+A Python model (``anstil/model.py``) computes the closed-loop transimpedance, the noise spectrum, the second- and third-order distortion and the calibration residue from parameters that the bench ``model`` fits at each corner to block simulations of the extracted leaves.
 
 Ports
 -----
@@ -64,7 +64,7 @@ hold           \-      ``done`` high 13 rising edges after ``en``, comparator of
 Results
 -------
 
-Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``signoff run signoff/anstil.toml`` of 2026-12-22, finished 16:46 UTC, as ``make check`` runs it; *blocks* are ``signoff run`` of ``signoff/tia_core.toml``, ``signoff/bias_mirror.toml`` and ``signoff/trim_dac.toml`` of 16:49 UTC and of ``signoff/comparator.toml`` of 16:05 UTC the same day; *comparator* is ``make comparator`` of 16:47 UTC; *views* is ``make views`` of VIEWS_TIME (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
+Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``signoff run signoff/anstil.toml`` of 2026-12-22, finished 16:46 UTC, as ``make check`` runs it; *blocks* are ``signoff run`` of ``signoff/tia_core.toml``, ``signoff/bias_mirror.toml`` and ``signoff/trim_dac.toml`` of 16:49 UTC and of ``signoff/comparator.toml`` of 16:05 UTC the same day; *comparator* is ``make comparator`` of 16:47 UTC; *views* is ``make views`` of 17:09 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
 
 Extracted leaves
 ~~~~~~~~~~~~~~~~
@@ -215,15 +215,15 @@ Every block is its schematic; ``tia_core`` carries no estimated wire load, since
      - views
    * - -3 dB bandwidth (MHz)
      - 120 (stretch 160)
-     - 161.5 slow
-     - 202.1
-     - 258.7 fast
+     - 161.9 slow
+     - 202.6
+     - 259.4 fast
      - views
    * - loop phase margin (deg)
      - 45
-     - 63.0 fast
-     - 66.4
-     - 70.6 cold
+     - 62.7 fast
+     - 66.1
+     - 70.3 cold
      - views
    * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
      - -40 (stretch -50)
@@ -245,17 +245,17 @@ Every block is its schematic; ``tia_core`` carries no estimated wire load, since
      - views
    * - model bandwidth against the transistors (%)
      - 10
-     - 0.06 slow
+     - 0.05 slow
      - 0.14
-     - 0.34 fast
+     - 0.36 fast
      - views
 
-On the schematic the bandwidth at slow is 161.5 MHz, against 167.1 MHz on the extraction. The schematic's devices carry the kit's layout estimates (``pre_layout=1``), which the extraction replaces with drawn junctions.
+On the schematic the bandwidth at slow is 161.9 MHz, against 167.7 MHz on the extraction. The schematic's devices carry the kit's layout estimates (``pre_layout=1``), which the extraction replaces with drawn junctions.
 
 Model
 ~~~~~
 
-Parameters fitted at each corner by the bench ``model`` to block simulations of the extracted core and the schematic blocks. On the schematic the model's bandwidth lies within 0.06 to 0.34 % of the transistors' (views).
+Parameters fitted at each corner by the bench ``model`` to block simulations of the extracted leaves. The model's bandwidth lies within 0.11 to 0.42 % of the extracted transistors' and within 0.05 to 0.36 % of the schematic's (views).
 
 .. list-table::
    :header-rows: 1
@@ -275,15 +275,15 @@ Parameters fitted at each corner by the bench ``model`` to block simulations of 
      - views
    * - -3 dB bandwidth (MHz)
      - 120
-     - 166.7 slow
-     - 209.0
-     - 268.0 fast
+     - 167.6 slow
+     - 210.2
+     - 269.5 fast
      - views
    * - input noise, 1 to 120 MHz (nA rms)
      - 60
-     - 31.7 cold
-     - 35.8
-     - 39.9 slow
+     - 31.9 cold
+     - 36.0
+     - 40.2 slow
      - views
    * - THD, 40 uA p-p at 10 MHz, each corner's own supply and temperature (dBc)
      -
@@ -323,18 +323,18 @@ Model against transistors
      - difference
      - run
    * - bandwidth at tt (MHz)
-     - 209.0
-     - 209.7
-     - -0.3 %
+     - 210.2
+     - 210.6
+     - -0.2 %
      - views
    * - noise at tt, 1 to 120 MHz (nA rms)
-     - 35.8
-     - 35.8
-     - -0.2 %
+     - 36.0
+     - 36.2
+     - -0.5 %
      - views
    * - THD at tt, 40 uA p-p, 1.08 V, -20 C (dBc)
      - -67.1
-     - -67.9
+     - -67.8
      - +0.7 dB
      - records
    * - THD at cold, 40 uA p-p (dBc)
@@ -344,11 +344,11 @@ Model against transistors
      - records
    * - residue after trim at tt, 0, 1 and 2 uA dark (mV)
      - -0.11, -0.55, -0.99
-     - -0.87, -0.26, -0.70
-     - +0.76, -0.29, -0.29
+     - 1.30, -0.26, 0.39
+     - -1.41, -0.29, -1.38
      - records
 
-The model's THD is 0.6 to 0.7 dB above the transistors' at the row's tone, from the second harmonic: the static transfer about the tone's mean does not hold the distortion as the loop sees it at 10 MHz. The search ends on the largest code whose output lies at or below the reference, so the residue lies between one LSB below the reference and the reference itself, about -0.5 mV on average. The model's residue uses an ideal binary DAC with the measured mean LSB, so it may differ from the transistors by up to about one LSB at the output (1 mV); at 0 and 1.5 uA the two searches end one code apart.
+The model's THD is 0.6 to 0.7 dB above the transistors' at the row's tone, from the second harmonic: the static transfer about the tone's mean does not hold the distortion as the loop sees it at 10 MHz. The search ends on the largest code whose output lies at or below the reference, so the residue lies between one LSB below the reference and the reference itself, about -0.5 mV on average. The model's residue uses an ideal binary DAC with the measured mean LSB, and its comparator is the preamplifier's DC balance alone, about zero. The drawn comparator trips 0.5 to 0.7 mV above the reference without mismatch (*comparator*), and its kick is in the transistors' search too, so their residue lies higher: at tt the two searches end one code apart at 0 and 2 uA and two codes apart at 0.5 uA, where the residues differ by 2.49 mV (``runs/calibration.csv``).
 
 Comparator
 ~~~~~~~~~~
@@ -407,7 +407,7 @@ The comparator alone on its extraction, from its bench (``benches/comparator.sp`
 
 Under mismatch its offset is -5.72 to 6.73 mV as mean and 3 sigma of 20 samples at tt (*blocks*). The offset after trim of the whole circuit (*check*) is simulated with this kick on ``out`` and ``ref``.
 
-The comparator's input noise is an estimate: ngspice has no periodic noise analysis, so the bench ``model`` runs ``.noise`` on the preamplifier with the latch held in reset and refers its output noise over 1 kHz to 10 GHz to the input by the low-frequency gain. The latch's own noise is not in it. The estimate is 147 uV rms at fast, 175 at tt, 156 at cold and 214 at slow (views), against an LSB of about 1 mV at ``out``, so it moves a decision only within a fraction of an LSB of the reference.
+The comparator's input noise is an estimate: ngspice has no periodic noise analysis, so the bench ``model`` runs ``.noise`` on the preamplifier with the latch held in reset and refers its output noise over 1 kHz to 10 GHz to the input by the low-frequency gain. The latch's own noise is not in it. The estimate is 107 uV rms at fast, 129 at tt, 115 at cold and 159 at slow (views), against an LSB of about 1 mV at ``out``, so it moves a decision only within a fraction of an LSB of the reference.
 
 Logic
 ~~~~~
@@ -464,23 +464,23 @@ Curves
 
 .. figure:: zt_corners.png
 
-   Transimpedance against frequency at the four corners: the model (lines) and the extracted core with the schematic blocks (points), from ``make curves``.
+   Transimpedance against frequency at the four corners: the model (lines) and the extracted leaves (points), from ``make curves``.
 
 .. figure:: thd_amplitude.png
 
-   THD against the swing of the 10 MHz photocurrent: the model at every corner (lines, each ending where the output's gain halves) and transistor points on the extracted core at tt and cold (1.08 V, -20 C) and at slow (1.08 V, 85 C), from ``make dynamic_range``. For swings above 60 uA p-p the mean follows the swing, so that the photocurrent never goes below zero.
+   THD against the swing of the 10 MHz photocurrent: the model at every corner (lines, each ending where the output's gain halves) and transistor points on the extracted leaves at tt and cold (1.08 V, -20 C) and at slow (1.08 V, 85 C), from ``make dynamic_range``. For swings above 60 uA p-p the mean follows the swing, so that the photocurrent never goes below zero.
 
 .. figure:: noise_density.png
 
-   Input-referred noise current density at the four corners: the model (lines) and ``.noise`` on the extracted core (points), from ``make curves``.
+   Input-referred noise current density at the four corners: the model (lines) and ``.noise`` on the extracted leaves (points), from ``make curves``.
 
 .. figure:: offset_trim.png
 
-   Output offset before and after trim over the 20 mismatch samples at tt, 0 and 2 uA dark, on the extracted core with the logic, from the sign-off run of *check* (copied by ``make signoff_record``).
+   Output offset before and after trim over the 20 mismatch samples at tt, 0 and 2 uA dark, on the extracted leaves with the logic, from the sign-off run of *check* (copied by ``make signoff_record``).
 
 .. figure:: calibration_residue.png
 
-   Residue after trim against dark current: the model at every corner (lines) and the extracted core with the logic at tt (points), from ``make calibration``.
+   Residue after trim against dark current: the model at every corner (lines) and the extracted leaves with the logic at tt (points), from ``make calibration``.
 
 .. figure:: tia_core_layout.png
 

@@ -513,6 +513,11 @@ CI over its time with every leaf extracted
 
 With every leaf extracted one ``cal`` run took 127 s of analysis at tt where it had taken 102 s with the core alone, and the specification check of ``signoff/anstil.toml`` took 981 s of its 8 cores, which left CI no room within its 20 minutes. The whole-circuit decks had run at a 0.1 ns step. At 0.5 ns, runs of the same folders at tt, at tt with a mismatch sample and at slow with 2 uA of dark current gave the same trim codes, ``offset_mv`` and ``untrimmed_mv`` to six digits and ``vcas_error_pct`` within 0.0001 %, in 57 s against 122 s at tt; ``function`` gave ``zt_db`` 73.9300 against 73.9302 dBohm in 75 s against 173 s. Both decks now run at 0.5 ns.
 
+Crossings report stopped on a vector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``make crossings`` on every leaf extracted ran all its benches, but its report stopped with ``could not convert string to float: '5.0111e-07..1.08'``: the comparator's deck measures ``final`` once a trial, and ``signoff sim`` prints such a vector as its range. The report now keeps a figure that is no number as text and marks its cell as failed where a table uses it, and ``tests/test_crossings_report.py`` holds that case. It was then run alone over the same logs to write ``runs/crossings.md``.
+
 Open against the budgets
 ------------------------
 

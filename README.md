@@ -21,13 +21,13 @@ The figures below come from `signoff run signoff/anstil.toml` of 2026-12-22 (fin
 
 | row | limit | min | tt | max | worst at | view | model |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.78 | fast | extracted | MODEL_ZT |
-| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 167.7 | 210.6 | 270.6 | slow | extracted | MODEL_BW |
+| transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.78 | fast | extracted | 73.03 to 74.78 |
+| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 167.7 | 210.6 | 270.6 | slow | extracted | 167.6 to 269.5 |
 | loop phase margin (deg) | 45 or more (own row 50) | 58.2 | 61.6 | 65.9 | fast | extracted | |
-| THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -70.6 | -67.8 | -65.4 | cold | extracted | MODEL_THD |
+| THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -70.6 | -67.8 | -65.4 | cold | extracted | -67.1 at tt, -64.8 at cold |
 | least Vds - Vdsat at 1.08 V, -20 C (mV) | 0 or more | 43.8 | 61.0 | 79.7 | cold | extracted | |
-| input noise current, 1 to 120 MHz (nA rms) | 60 or less (own row 50) | 32.2 | 36.2 | 40.7 | slow | extracted | MODEL_NOISE |
-| offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.26 | 1.30, 0.39 | 1.30 | tt, 0 uA | extracted, with the logic | MODEL_RESIDUE |
+| input noise current, 1 to 120 MHz (nA rms) | 60 or less (own row 50) | 32.2 | 36.2 | 40.7 | slow | extracted | 31.9 to 40.2 |
+| offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.26 | 1.30, 0.39 | 1.30 | tt, 0 uA | extracted, with the logic | -1.10 to 0 over 0 to 2 uA |
 | offset after trim under mismatch, mean and 3 sigma (mV) | -12 to 12 | -5.79 | | 6.13 | tt, 0 uA | extracted, with the logic, 20 samples | |
 | offset before trim under mismatch (mV) | reported | -4.42 | | 10.79 | | extracted, with the logic, 20 samples | |
 | supply current after calibration (mA) | 4 or less | | 1.50 | | tt | extracted, with the logic | |
@@ -51,16 +51,16 @@ All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.tom
 
 | fault | slip | caught by |
 |---|---|---|
-| `miller_to_ground` | the Miller capacitor returned to vss, in the schematic and the drawing | `pm`, 38.7 deg at fast |
-| `cf_half_value` | Cf sized at 100 fF, in the schematic and the drawing | `pm`, 41.0 deg at fast; the model's bandwidth moves with it, from 209.0 to 328.7 MHz at tt, against 337.2 MHz on the transistors (`make fault_model`, `runs/fault_model.txt`) |
+| `miller_to_ground` | the Miller capacitor returned to vss, in the schematic and the drawing | `pm`, 38.0 deg at fast |
+| `cf_half_value` | Cf sized at 100 fF, in the schematic and the drawing | `pm`, 40.5 deg at fast; the model's bandwidth moves with it, from 210.2 to 327.8 MHz at tt, against 336.5 MHz on the transistors (`make fault_model`, `runs/fault_model.txt`) |
 | `pair_drain_on_x2` | the drains of M1 wired to `x2` in the drawing | LVS of `signoff/tia_core.toml` |
 | `split_pair_row` | the pair row drawn A A A A B B B B | the matching test |
 | `bit5_in_one_half` | the DAC's bit 5 gathered in the array's top half, in the drawing | the matching test, through `signoff/trim_dac.toml` |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
 
-The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted core gives -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
+The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted leaves give -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
 
-The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ff, 1.32 V, 85 C with best-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` with the core extracted. Every row is met there. The least phase margin is 52.9 degrees and the most noise 42.1 nA, both at ss, 1.08 V, 85 C with best-case passives, and the least saturation margin 16.2 mV at sf, 1.08 V, 85 C. With `en` low the front end draws 2.70 uA at ff, 1.32 V, 85 C and 2.55 uA at ff, 1.08 V, 85 C, both with best-case passives, where the 2 uA row does not bind; `doc/design_notes.rst` says where it flows. `make noise_split` (`runs/noise_split.txt`) splits the noise by contributor at every corner and crossing.
+The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ff, 1.32 V, 85 C with best-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` on every leaf extracted (16:48 to 17:08 UTC; its report step was run again alone over the same logs after a repair to its parser, see the design notes). Every row is met there. The least phase margin is 52.4 degrees and the most noise 42.5 nA, both at ss, 1.08 V, 85 C with best-case passives, and the least saturation margin 16.2 mV at sf, 1.08 V, 85 C. The drawn DAC settles within 179.9 ns and the drawn comparator's offset lies between 0.56 and 0.85 mV without mismatch at every crossing. With `en` low the front end draws 2.85 uA at ff, 1.32 V, 85 C and 2.69 uA at ff, 1.08 V, 85 C, both with best-case passives, where the 2 uA row does not bind; `doc/design_notes.rst` says where it flows. `make noise_split` (`runs/noise_split.txt`) splits the noise by contributor at every corner and crossing.
 
 ## Layout
 
@@ -126,7 +126,7 @@ The calibration takes 13 clock cycles from the first edge after `en`: two synchr
 
 ## Model
 
-`anstil/model.py` is the front end in equations: the closed loop from a two-pole op-amp with its zero and output impedance, Rf, Cf and Cin; the input noise from Rf, the op-amp's input voltage noise across Cin and Cf, and the DAC and its source; HD2 and HD3 from the coefficients of the op-amp's static transfer divided by the loop gain at the tone; and the residue of the 6-bit search against dark current. The bench `model` (`anstil/model_bench.py`, decks in `benches/model/`) runs at each corner on the same netlists as the other benches: the op-amp's open loop, its noise and a DC sweep of its transfer, the DAC's steps and the comparator's balance point. It fits the model's parameters to them (the op-amp's gain and output impedance by SciPy's bounded least squares), runs the model, runs the transistor .ac of the whole front end, and prints `bw_error_pct` with the model's own figures. It also prints an estimate of the comparator's input noise from `.noise` on its preamplifier with the latch in reset, since ngspice has no periodic noise analysis (147 to 214 uV rms over the corners on the extracted core, `make views` in `runs/views.txt`; the latch's own noise is not in it). The model's equations and fit are in `doc/design_notes.rst`.
+`anstil/model.py` is the front end in equations: the closed loop from a two-pole op-amp with its zero and output impedance, Rf, Cf and Cin; the input noise from Rf, the op-amp's input voltage noise across Cin and Cf, and the DAC and its source; HD2 and HD3 from the coefficients of the op-amp's static transfer divided by the loop gain at the tone; and the residue of the 6-bit search against dark current. The bench `model` (`anstil/model_bench.py`, decks in `benches/model/`) runs at each corner on the same netlists as the other benches: the op-amp's open loop, its noise and a DC sweep of its transfer, the DAC's steps and the comparator's balance point. It fits the model's parameters to them (the op-amp's gain and output impedance by SciPy's bounded least squares), runs the model, runs the transistor .ac of the whole front end, and prints `bw_error_pct` with the model's own figures. It also prints an estimate of the comparator's input noise from `.noise` on its preamplifier with the latch in reset, since ngspice has no periodic noise analysis (107 to 159 uV rms over the corners on the extracted leaves, `make views` in `runs/views.txt`; the latch's own noise is not in it). The model's equations and fit are in `doc/design_notes.rst`.
 
 The records of the dynamic range and the calibration are make targets outside CI, and their CSVs under `runs/` say which commands made them, failed runs included:
 
@@ -136,7 +136,7 @@ The records of the dynamic range and the calibration are make targets outside CI
 | `make calibration` | `runs/calibration.csv` | the model's residue at 201 dark currents from 0 to 2 uA at every corner, and the whole circuit with the logic at 0, 0.5, 1, 1.5 and 2 uA at tt |
 | `make curves` | `runs/zt_curves.csv`, `runs/noise_density.csv` | Zt and the input noise density against frequency at every corner, model and transistors |
 | `make noise_split` | `runs/noise_split.txt` | the input noise at every corner and crossing split into Rf, the DAC with its fixed source and bias, and the op-amp and the rest, by swapping each for a noiseless equivalent |
-| `make views` | `runs/views.txt` | the short benches and the model at every corner on the extracted core and on the schematic |
+| `make views` | `runs/views.txt` | the short benches and the model at every corner on the extracted leaves and on the schematic |
 | `make fault_model` | `runs/fault_model.txt` | the bench `model` at every corner on a copy with the planted Cf fault, whose figures the fault moves |
 | `make signoff_record` | `runs/signoff_values.csv` | the offset before and after trim of every mismatch sample of the last `make check` |
 
