@@ -476,7 +476,7 @@ Unused gate pads and the generator's head Metal1 of the smallest devices were un
 Buses shorted by a riser and a tail bus
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first drawing of ``bias_mirror`` ran a riser across another net's track and joined the ``diode_tail`` bus to its neighbour, and two Via1 cuts stood closer than the rule allows. LVS found the shorts. The riser now steps beside the row, the bus ends short of the other, and the vias stand at the rule's pitch.
+The first drawing of ``bias_mirror`` ran a riser across another net's track and joined the ``diode_tail`` bus to its neighbour, which LVS found, and two Via1 cuts stood closer than the kit's deck allows. Each was redrawn until the block was clean in DRC and matched in LVS.
 
 Dummies not in the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -486,12 +486,12 @@ The row-end dummies of every drawn block are devices that LVS must find in the s
 The DAC's bias net too slow with its wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first drawn array gave ``dbias`` 694 fF of wiring, and the DAC settled in 212 ns at slow against 158 ns on the schematic, too near the 225 ns budget. Gate contacts on one side of each row only, with the gates of a group joined in poly, brought it to 410 fF and 188 ns, and shorter contacts with the ring clear of them to 288 fF and 178 ns (``signoff run signoff/trim_dac.toml``). Contacts on one side broke pSD.j beside the ring, which now stands further from the gates on that side.
+The first drawn array gave ``dbias`` 694 fF of wiring, and the DAC settled in 212 ns at slow against 158 ns on the schematic, too near the 225 ns budget. Gate contacts on one side of each row only, short and with the ring clear of them, and the gates of a group joined in poly, brought it in two steps to 410 fF and 188 ns and then to 288 fF and 178 ns (``signoff run signoff/trim_dac.toml``). Contacts on one side broke pSD.j beside the ring, which now stands further from the gates on that side.
 
 Shorts to vss in the DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-LVS found ``dbias`` and then ``vcas`` joined to vss in the first drawings of ``trim_dac``, through tracks that crossed the array's ring and the level rows' ring, found the level rows' gate lines floating, and the cascode level's filter capacitor with its bottom plate open. Each was drawn again, and the cross-checks of LVS and the matching test passed.
+LVS found ``dbias`` and then ``vcas`` joined to vss in the first drawings of ``trim_dac``, through tracks that crossed the array's ring and the level rows' ring, found the level rows' gate lines floating, and the cascode level's filter capacitor with its bottom plate open. Each was redrawn until LVS matched.
 
 A misplaced unit in the array table
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -207,6 +207,6 @@ The tests (the layout and the co-simulation library from source, the unit tests,
 
 ## Run times
 
-The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 13 minutes 14 seconds of wall time on 2026-12-22, of which the specification check of `signoff/anstil.toml` took 751 s and its three faults 11 s; the checks of `signoff/tia_core.toml` (DRC, LVS, extraction, the core bench and its two faults) took about 13 s. In that run one `cal` run took 102 s of analysis time in one ngspice thread (tt, 0 uA dark, from ngspice's own total; 71 s in the CI run of the stage before), and one `powerdown` run 68 s. The figures in that run's `spec/values.csv` equal those of the `make check` that the tables quote, but for the row `vcas_recharge`, which the CI run read at both dark currents (-0.004 to 0.000 %), and the row `bias_settle_budget`, whose figures in the tables come from the CI run, after its bench took the tail as drawn. The bench `model` takes about 11 s of CPU a corner and the logic bench about 6 s (both timed by hand at tt). Drawing the layout takes about 1 s of Magic.
+The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 11 minutes 16 seconds of wall time on 2026-12-22 (17:16 to 17:27 UTC), of which the specification check of `signoff/anstil.toml` took 526 s and its three faults 18 s, the comparator's 20 mismatch samples 80 s, and the other checks of the four block configurations about 50 s in all. In that run one `cal` run took 54 s of analysis time in one ngspice thread (tt, 0 uA dark, from ngspice's own total), one `function` run 73 s and one `powerdown` run 56 s; with every leaf extracted and the 0.1 ns step of before, a `cal` run took 127 s. One run of the comparator's deck takes about 22 s of CPU at tt, one of `dac` about 5 s and one of `bias` about 1 s. The figures in that run's `spec/values.csv` of every configuration equal those that the tables quote. The bench `model` takes about 11 s of CPU a corner and the logic bench about 6 s (both timed at tt before this stage). Drawing the four layouts takes about 7 s of Magic and KLayout (0.9 to 2.2 s a block).
 
-The records outside CI took, with two ngspice runs at a time (four in `make views`), each target alone: `make dynamic_range` 6 min 53 s, `make calibration` 3 min 37 s, `make curves` 44 s, `make views` 1 min 35 s, `make noise_split` 29 s and `make crossings` 11 min 20 s (timed before the power-down bench and its crossing were added). The records of the current figures came from `make records` and `make crossings` run side by side on 8 cores, which took about 22 and 28 minutes.
+The records outside CI took, with two ngspice runs at a time (four in `make views`), each target alone: `make dynamic_range` 6 min 53 s, `make calibration` 3 min 37 s, `make curves` 44 s, `make views` 1 min 35 s, `make noise_split` 29 s and `make crossings` 11 min 20 s (timed before the power-down bench and its crossing were added). The records of the current figures came from `make records` and `make crossings` run side by side on 8 cores, on every leaf extracted, which took 23 min 36 s and 19 min 39 s.
