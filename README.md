@@ -79,7 +79,7 @@ The extracted wiring is 22.9 fF on `in` and 49.0 fF on `out` (`signoff extract s
 | `comparator` | 54.8 by 43.2 | 2,369 | the preamplifier pair in one row, dummy, A B B A A B B A, dummy, above its tail and bias diode; the load strips side by side between grounded dummies under the two kick capacitors; the StrongARM mirrored about its centre line (clock switch, pair, cross-coupled NMOS and PMOS, reset switches), the output inverters and the SR latch to its right; the bias resistor as 20 strips |
 | `bias_mirror` | 43.2 by 18.3 | 791 | one NMOS row (the 20 uA diode and its 14 uA mirror interdigitated) and one PMOS row (the degenerated diode and the 12 uA `dbias` branch, symmetric about the centre), dummies at each row's ends, the enable switches below and beside, the degeneration strips above |
 
-| block | wiring on its matched nets, extracted (fF) |
+| block | wiring on its matched nets (fF), from `signoff extract signoff/NAME.toml NAME` (the comparator's from its sign-off's extraction) |
 |---|---|
 | `trim_dac` | `dbias` 288, `out` 9.1 |
 | `comparator` | `inp` 7.6, `inn` 7.2, `minus` 11.7, `plus` 11.4, `outm` 10.9, `outp` 10.9 |
