@@ -41,9 +41,9 @@ print cin_ff
 * Each trial holds the difference 5 mV beyond the range for one evaluation, so
 * that the decision starts from 0 (rising) or from 1 (falling), steps to the
 * trial difference in the reset phase at 50 ns, and reads the decision of the
-* second evaluation at the rising edge at 100 ns. Both ends of the range are
-* tried first, then nine halvings leave the trip point within 0.03 mV of the
-* midpoint. A trip point outside the range prints no value but an error.
+* second evaluation at 100 ns, the run's last point, as the clock rises and the
+* SR latch holds it. Both ends of the range are tried first, then nine halvings
+* leave the trip point within 0.03 mV of the midpoint. A trip point outside the range prints no value but an error.
 set range = 15
 alterparam en_fall=1u
 alterparam step=50n
@@ -61,7 +61,7 @@ foreach direction 1 -1
     alterparam second_mv=$bound
     reset
     tran 0.5n 100n
-    meas tran final find v(decision) at=99.5n
+    let final = v(decision)[length(v(decision)) - 1]
     let wrong = (final gt v(vdd)[0]/2) ne ($bound gt 0)
     if wrong
       set inside = 0
@@ -76,7 +76,7 @@ foreach direction 1 -1
       alterparam second_mv=$middle
       reset
       tran 0.5n 100n
-      meas tran final find v(decision) at=99.5n
+      let final = v(decision)[length(v(decision)) - 1]
       if final gt v(vdd)[0]/2
         set above = $middle
       else
