@@ -516,7 +516,7 @@ With every leaf extracted one ``cal`` run took 127 s of analysis at tt where it 
 Crossings report stopped on a vector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first ``make crossings`` on every leaf extracted ran all its benches, but its report stopped with ``could not convert string to float: '5.0111e-07..1.08'``: the comparator's deck measures ``final`` once a trial, and ``signoff sim`` prints such a vector as its range. The report now keeps a figure that is no number as text and marks its cell as failed where a table uses it, and ``tests/test_crossings_report.py`` holds that case. It was then run alone over the same logs to write ``runs/crossings.md``. After that record the deck reads each trial's decision as the last point of its run instead of by a measure, so it prints no vector at all; ``signoff run signoff/comparator.toml`` gives the same figures as before, sample for sample.
+The first ``make crossings`` on every leaf extracted ran all its benches, but its report stopped with ``could not convert string to float: '5.0111e-07..1.08'``: the comparator's deck measures ``final`` once a trial, and ``signoff sim`` prints such a vector as its range. The report now keeps a figure that is no number as text and marks its cell as failed where a table uses it, and ``tests/test_crossings_report.py`` holds that case. It was then run alone over the same logs to write ``runs/crossings.md``. After that record the deck reads each trial's decision as the last point of its run instead of by a measure, so it prints no vector at all; ``signoff run signoff/comparator.toml`` gives the same 3 sigma bounds as before, and the same mean and sigma of its 20 samples to every printed digit.
 
 Open against the budgets
 ------------------------
