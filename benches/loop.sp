@@ -2,7 +2,7 @@ loop gain of the transimpedance stage
 .include ../cells/anstil_analog.spice
 
 * BLOCKS WITH THE LOOP OPEN BETWEEN OUT AND FB
-xdut in out fb ref ibias en clk en_cmp vss vss vss vss vss vdd decision vdd vss anstil_analog_open
+xdut in out fb out ref ibias en clk en_cmp vss vss vss vss vss vdd decision cancel_on rssi vdd vss anstil_analog_open
 
 * PROBE
 * Tian's method: one run injects a voltage in series, the other a current into fb.

@@ -13,6 +13,7 @@ ibias bench_supply ibias 20u
 rbias bench_supply ibias 1meg
 vreference reference_source vss 0.6
 rreference reference_source ref 200
+vmonitor rssi vss 0.5
 
 * PHOTODIODE
 cdiode in vss 300f
@@ -29,7 +30,12 @@ renable enable_source en 50
 * SLICER
 cslicer out vss 100f
 
-xdut in out ref ibias clk en done code0 code1 code2 code3 code4 code5 vdd vss anstil
+* RANGE MODE
+* Held off, so that every row of the specification judges the front end without it.
+vextend extend_source vss 0
+rextend extend_source extend 50
+
+xdut in out ref ibias clk en extend done code0 code1 code2 code3 code4 code5 rssi vdd vss anstil
 
 .tran 1n 2.7u
 

@@ -5,3 +5,7 @@ ibias vdd ibias 20u
 rbias vdd ibias 1meg
 vreference reference_source vss 0.6
 rreference reference_source ref 200
+
+* SIGNAL-STRENGTH MONITOR
+* rssi is a current output; the monitor holds it at mid-window.
+vmonitor rssi vss 0.5

@@ -1,9 +1,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include anstil_analog.spice
 
-.subckt anstil in out ref ibias clk en done code0 code1 code2 code3 code4 code5 vdd vss
+.subckt anstil in out ref ibias clk en extend done code0 code1 code2 code3 code4 code5 rssi vdd vss
 * ANALOG BLOCKS
-xanalog in out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision vdd vss anstil_analog
+xanalog in out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision cancel_on rssi vdd vss anstil_analog
 
 * LOGIC INPUTS
 * XSPICE bridges and d_cosim default to 1 ns delays, so every delay is set.
@@ -34,4 +34,6 @@ xbuffercode4 code4 code4_bridge vdd vss sg13g2_buf_1
 xbuffercode5 code5 code5_bridge vdd vss sg13g2_buf_1
 xbufferencmp en_cmp en_cmp_bridge vdd vss sg13g2_buf_1
 xbufferdone done done_bridge vdd vss sg13g2_buf_1
+* Range mode held off until the logic drives cancel_on.
+xbuffercancel cancel_on vss vdd vss sg13g2_buf_1
 .ends

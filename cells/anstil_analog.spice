@@ -1,9 +1,11 @@
-.subckt anstil_analog in out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision vdd vss
-* The loop closes here, out on fb; the loop bench opens it at the level below.
-xblocks in out out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision vdd vss anstil_analog_open
+.subckt anstil_analog in out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision cancel_on rssi vdd vss
+* Both loops close here, out on fb and on sense; the loop benches open them at the level below.
+xblocks in out out out ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision cancel_on rssi vdd vss
++ anstil_analog_open
 .ends
 
-.subckt anstil_analog_open in out fb ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision vdd vss
+.subckt anstil_analog_open in out fb sense ref ibias en clk en_cmp code0 code1 code2 code3 code4 code5 decision cancel_on
++ rssi vdd vss
 * BLOCKS
 xbias ibias en nbias pbias dbias vdd vss bias_mirror
 xcore in ref out fb nbias en vdd vss tia_core

@@ -6,7 +6,7 @@ op-amp open loop, input admittance, output impedance and input noise
 .include ../idle_logic.spice
 
 * BLOCKS WITH THE LOOP OPEN AT FB
-xdut in out fb ref ibias en clk en_cmp vss vss vss vss vss vdd decision vdd vss anstil_analog_open
+xdut in out fb out ref ibias en clk en_cmp vss vss vss vss vss vdd decision cancel_on rssi vdd vss anstil_analog_open
 
 * LOOP BREAK
 * The inductor closes the loop for the operating point, and the capacitor holds fb at AC ground.
