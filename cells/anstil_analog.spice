@@ -11,6 +11,7 @@ xbias ibias en nbias pbias dbias vdd vss bias_mirror
 xcore in ref out fb nbias en vdd vss tia_core
 xdac in code0 code1 code2 code3 code4 code5 en pbias dbias vdd vss trim_dac
 xcomparator out ref clk en_cmp decision vdd vss comparator
+xcancel in sense ref nbias cancel_on rssi vdd vss mean_cancel
 
 * ESTIMATED WIRE LOADS
 cwire_in in vss 15f
