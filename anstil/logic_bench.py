@@ -9,7 +9,7 @@ RTL = Path("rtl/cal_sar.sv")
 BENCH = Path("benches/logic/cal_sar_bench.sv")
 RESET = Path("benches/logic/cal_sar_reset.sv")
 TOOLS = ("verilator", "iverilog", "vvp")
-OUTPUT_BITS = 8  # code[5:0], en_cmp, done
+OUTPUT_BITS = 9  # code[5:0], en_cmp, done, cancel_on
 
 
 class LogicBenchError(Exception):
@@ -103,7 +103,7 @@ def main(build=BUILD, bench_source=BENCH, reset_source=RESET):
     unknown = reset_unknown(reset)
 
     for line in (bench + reset).splitlines():
-        if line.startswith(("FAIL", "UNKNOWN", "final codes")):
+        if line.startswith(("FAIL", "UNKNOWN", "extend changed", "cancel_on rose", "final codes")):
             print(line)
     print(f"failures = {failures}")
     print(f"reset_unknown = {unknown}")

@@ -4,9 +4,11 @@ module cal_sar (
     input  logic       clk,
     input  logic       en,
     input  logic       decision,  // 1 when out is above ref
+    input  logic       extend,    // range mode asked for
     output logic [5:0] code,
     output logic       en_cmp,
-    output logic       done
+    output logic       done,
+    output logic       cancel_on  // mean cancellation switched on
 );
 
   typedef enum logic [1:0] {
@@ -72,5 +74,10 @@ module cal_sar (
       endcase
     end
   end
+
+  // RANGE MODE
+  // A plain AND rather than a flop, because the clock may stop after done: extend acts at once, and en falling
+  // clears done, and with it cancel_on, through the synchroniser's asynchronous reset.
+  assign cancel_on = extend & done;
 
 endmodule

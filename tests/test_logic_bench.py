@@ -16,9 +16,9 @@ def read(name):
 
 def test_known_counts():
     assert bench_failures(read("bench_clean")) == 0
-    assert bench_failures(read("bench_decision_inverted")) == 360
+    assert bench_failures(read("bench_decision_inverted")) == 720
     assert reset_unknown(read("reset_clean")) == 0
-    assert reset_unknown(read("reset_done_not_reset")) == 14
+    assert reset_unknown(read("reset_done_not_reset")) == 28
 
 
 def test_failure_lines_are_not_the_count():
@@ -58,7 +58,7 @@ def test_bench_without_cases_fails():
 
 def test_more_unknown_bits_than_outputs_fails():
     with pytest.raises(LogicBenchError, match="unknown bits"):
-        reset_unknown(read("reset_clean").replace("unknown = 0", "unknown = 169"))
+        reset_unknown(read("reset_clean").replace("unknown = 0", "unknown = 190"))
 
 
 def test_crash_after_a_count_fails(tmp_path):

@@ -23,32 +23,45 @@ module cal_sar_bench;
   // RUN
   localparam int CASES = 400;
   localparam int ABORT_EVERY = 10;  // en falls during the search in one case in ten
+  localparam int STOP_EVERY = 4;  // the clock stops after done in about one case in four
   localparam int REPORTED = 20;
   localparam int unsigned SEED = 32'd20261221;
 
-  logic       clk = 1'b0;
+  logic       clk;
   logic       en = 1'b0;
   logic       decision = 1'b0;
+  logic       extend = 1'b0;
   logic [5:0] code;
   logic       en_cmp;
   logic       done;
+  logic       cancel_on;
 
   cal_sar sar (
-      .clk     (clk),
-      .en      (en),
-      .decision(decision),
-      .code    (code),
-      .en_cmp  (en_cmp),
-      .done    (done)
+      .clk      (clk),
+      .en       (en),
+      .decision (decision),
+      .extend   (extend),
+      .code     (code),
+      .en_cmp   (en_cmp),
+      .done     (done),
+      .cancel_on(cancel_on)
   );
 
-  always #(HALF_PERIOD_NS) clk = ~clk;
+  // CLOCK
+  // The calibration clock may stop after done, so the bench can hold clk low between its edges.
+  logic clock_phase = 1'b0;
+  logic clock_stopped = 1'b0;
+
+  always #(HALF_PERIOD_NS) clock_phase = ~clock_phase;
+  assign clk = clock_phase & !clock_stopped;
 
   // RANDOM NUMBERS
   // A xorshift of our own keeps every case the same in any simulator. The cases and the ignored decisions
-  // draw from separate streams, so no two processes share one.
+  // draw from separate streams, so no two processes share one. The range mode draws from a third, so that
+  // the offsets, dark currents and phases of en stay those of the cases before it.
   int unsigned case_state = SEED;
   int unsigned decision_state = ~SEED;
+  int unsigned range_state = {SEED[15:0], SEED[31:16]};
 
   function automatic int unsigned xorshift(int unsigned value);
     value ^= value << 13;
@@ -64,6 +77,20 @@ module cal_sar_bench;
 
   function automatic real uniform(real low, real high);
     return low + (high - low) * real'(next_random() >> 8) / 16777216.0;
+  endfunction
+
+  function automatic int unsigned next_range();
+    range_state = xorshift(range_state);
+    return range_state;
+  endfunction
+
+  function automatic logic one_in(int every);
+    return next_range() % every == 0;
+  endfunction
+
+  // from low to high - 1
+  function automatic int range_pick(int low, int high);
+    return low + int'(next_range() % (high - low));
   endfunction
 
   // CASE
@@ -111,6 +138,14 @@ module cal_sar_bench;
   int checks = 0;
   logic [63:0] codes_seen = 64'd0;
 
+  // RANGE MODE COVERAGE
+  int extend_before = 0;  // extend changed with en low
+  int extend_during = 0;  // extend changed in the search, before done
+  int extend_after = 0;  // extend changed after done, the clock running
+  int extend_stopped = 0;  // extend changed after done, the clock stopped
+  int rose_with_done = 0;  // cancel_on rose on the done edge
+  int fell_with_enable = 0;  // en fell with cancel_on high
+
   task automatic expect_true(input logic condition, input string what);
     checks++;
     if (!condition) begin
@@ -125,6 +160,7 @@ module cal_sar_bench;
     expect_true(code == RESET_CODE, $sformatf("code %b, not 100000, %s", code, when));
     expect_true(!done, $sformatf("done high %s", when));
     expect_true(!en_cmp, $sformatf("en_cmp high %s", when));
+    expect_true(!cancel_on, $sformatf("cancel_on high %s", when));
   endtask
 
   // Steps of a fixed delay keep every delay known at compile time, so no simulator need allow for #0.
@@ -132,24 +168,42 @@ module cal_sar_bench;
     repeat (tenths) #0.1;
   endtask
 
-  // en falls at a random point of the cycle, at least 5 ns from an edge, and is checked 1 ns later
+  // en falls at a random point of the cycle, at least 5 ns from an edge, and is checked 1 ns later.
+  // cancel_on must fall at once, with no clock edge, so it is checked 0.1 ns after en too.
   task automatic drop_enable();
     wait_tenths(int'(uniform(40.0, 440.0)));
+    if (cancel_on) fell_with_enable++;
     en = 1'b0;
-    #1;
+    #0.1;
+    expect_true(!cancel_on, "cancel_on high 0.1 ns after en fell");
+    #0.9;
     expect_idle("just after en fell");
   endtask
 
+  // extend changes asynchronously, the given time after a check point, and cancel_on must follow at once.
+  task automatic toggle_extend(input int tenths, input logic done_expected, input string when);
+    wait_tenths(tenths);
+    extend = ~extend;
+    #0.1;
+    expect_true(cancel_on == (extend && done_expected),
+                $sformatf("cancel_on %b 0.1 ns after extend went %b %s", cancel_on, extend, when));
+  endtask
+
   // CASES
-  // Every check samples the outputs 1 ns after a rising edge. en rises between two rising edges, at least
-  // 0.1 ns from either, so the first edge after it is the synchroniser's first, and done must be low after
-  // edges 1 to 12 and high after edge 13. An en inside a flop's aperture can take one edge more in silicon,
-  // which no RTL simulation shows.
+  // Every check samples the outputs 1 ns after a rising edge, or 0.1 ns after en or extend changes. en rises
+  // between two rising edges, at least 0.1 ns from either, so the first edge after it is the synchroniser's
+  // first, and done must be low after edges 1 to 12 and high after edge 13. An en inside a flop's aperture can
+  // take one edge more in silicon, which no RTL simulation shows. cancel_on is extend and done: extend changes
+  // with en low, in the search, after done with the clock running or stopped, and at random when en falls.
+  // With the clock running each change lies 2 to 41 ns after a check point, so no change meets a clock edge.
   initial begin
     logic [5:0] final_code;
     logic [5:0] best;
     logic [5:0] expected;
     int abort_edge;
+    logic extend_early;
+    int extend_edge;
+    logic stop_clock;
 
     repeat (3) @(posedge clk);
 
@@ -173,12 +227,20 @@ module cal_sar_bench;
       abort_edge = (case_index % ABORT_EVERY == ABORT_EVERY - 1) ? 1 + int'(next_random() % (DONE_EDGE - 1)) : 0;
       best = best_code();
       expected = search_code();
+      extend_early = one_in(2);
+      extend_edge = one_in(2) ? 1 + range_pick(0, DONE_EDGE - 1) : 0;
+      stop_clock = one_in(STOP_EVERY);
 
       // EN LOW
       repeat (2 + next_random() % 3) begin
         @(posedge clk);
         #1;
         expect_idle("while en is low");
+        if (extend_early) begin
+          toggle_extend(range_pick(10, 400), 1'b0, "with en low");
+          extend_before++;
+          extend_early = 1'b0;
+        end
       end
       @(posedge clk);
       wait_tenths(enable_tenths);
@@ -191,7 +253,14 @@ module cal_sar_bench;
         expect_true(done == (edge_count == DONE_EDGE), $sformatf("done %b at edge %0d after en", done, edge_count));
         expect_true(en_cmp == (edge_count >= COMPARATOR_ON_EDGE && edge_count < DONE_EDGE),
                     $sformatf("en_cmp %b at edge %0d after en", en_cmp, edge_count));
+        expect_true(cancel_on == (extend && edge_count == DONE_EDGE),
+                    $sformatf("cancel_on %b with extend %b at edge %0d after en", cancel_on, extend, edge_count));
+        if (edge_count == DONE_EDGE && cancel_on) rose_with_done++;
         if (edge_count == abort_edge) break;
+        if (edge_count == extend_edge) begin
+          toggle_extend(range_pick(10, 400), 1'b0, $sformatf("after edge %0d", edge_count));
+          extend_during++;
+        end
       end
       if (abort_edge != 0) begin
         drop_enable();
@@ -205,16 +274,48 @@ module cal_sar_bench;
       expect_true(final_code == expected, $sformatf("code %0d, not %0d of an exact search", final_code, expected));
 
       // HOLD
-      for (int edge_count = 1; edge_count <= HELD_EDGES; edge_count++) begin
-        @(posedge clk);
-        #1;
-        expect_true(code == final_code, $sformatf("code %0d, not held at %0d, edge %0d after done", code, final_code, edge_count));
-        expect_true(done, $sformatf("done low, edge %0d after done", edge_count));
-        expect_true(!en_cmp, $sformatf("en_cmp high, edge %0d after done", edge_count));
+      // extend may change in any cycle after done but the last, whose end belongs to en.
+      for (int edge_count = 0; edge_count <= HELD_EDGES; edge_count++) begin
+        if (edge_count > 0) begin
+          @(posedge clk);
+          #1;
+          expect_true(code == final_code, $sformatf("code %0d, not held at %0d, edge %0d after done", code, final_code, edge_count));
+          expect_true(done, $sformatf("done low, edge %0d after done", edge_count));
+          expect_true(!en_cmp, $sformatf("en_cmp high, edge %0d after done", edge_count));
+          expect_true(cancel_on == extend,
+                      $sformatf("cancel_on %b with extend %b, edge %0d after done", cancel_on, extend, edge_count));
+        end
+        if (edge_count < HELD_EDGES && one_in(3)) begin
+          toggle_extend(range_pick(10, 400), 1'b1, $sformatf("%0d edges after done", edge_count));
+          extend_after++;
+        end
+      end
+
+      // CLOCK STOPPED
+      // clk stops low after its falling edge; extend still acts, and en falls with no edge.
+      if (stop_clock) begin
+        @(negedge clk);
+        clock_stopped = 1'b1;
+        repeat (1 + range_pick(0, 3)) begin
+          toggle_extend(range_pick(100, 1000), 1'b1, "with the clock stopped");
+          extend_stopped++;
+        end
+        expect_true(done && code == final_code, "done or code lost with the clock stopped");
       end
       drop_enable();
+      if (stop_clock) begin
+        @(negedge clock_phase);
+        #1;
+        clock_stopped = 1'b0;
+      end
     end
 
+    expect_true(extend_before > 0 && extend_during > 0 && extend_after > 0 && extend_stopped > 0,
+                "extend never changed in one of the phases");
+    expect_true(rose_with_done > 0 && fell_with_enable > 0, "cancel_on never rose with done or fell with en");
+    $display("extend changed %0d times with en low, %0d in the search, %0d after done and %0d with the clock stopped",
+             extend_before, extend_during, extend_after, extend_stopped);
+    $display("cancel_on rose with done in %0d cases and fell with en in %0d", rose_with_done, fell_with_enable);
     $display("final codes seen: %0d of 64", $countones(codes_seen));
     $display("cases = %0d", CASES);
     $display("checks = %0d", checks);

@@ -9,21 +9,26 @@ module cal_sar_reset;
   localparam int HELD_EDGES = 4;
   localparam logic [5:0] CROSSING_CODE = 6'd22;  // out above ref from code 23 up
 
-  // Every flop starts unknown, and so does the comparator's latch until its first evaluation.
+  // Every flop starts unknown, and so does the comparator's latch until its first evaluation. extend is held
+  // high, so that cancel_on shows done's state as well.
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       decision = 1'bx;
+  logic       extend = 1'b1;
   logic [5:0] code;
   logic       en_cmp;
   logic       done;
+  logic       cancel_on;
 
   cal_sar sar (
-      .clk     (clk),
-      .en      (en),
-      .decision(decision),
-      .code    (code),
-      .en_cmp  (en_cmp),
-      .done    (done)
+      .clk      (clk),
+      .en       (en),
+      .decision (decision),
+      .extend   (extend),
+      .code     (code),
+      .en_cmp   (en_cmp),
+      .done     (done),
+      .cancel_on(cancel_on)
   );
 
   always #(HALF_PERIOD_NS) clk = ~clk;
@@ -39,15 +44,17 @@ module cal_sar_reset;
   int points = 0;
 
   task automatic check(input string when);
-    logic [7:0] outputs;
+    logic [8:0] outputs;
     int found;
-    outputs = {code, en_cmp, done};
+    outputs = {code, en_cmp, done, cancel_on};
     found = 0;
-    for (int bit_index = 0; bit_index < 8; bit_index++)
+    for (int bit_index = 0; bit_index < 9; bit_index++)
       if ($isunknown(outputs[bit_index])) found++;
     points++;
     unknown += found;
-    if (found != 0) $display("UNKNOWN at %.1f ns, %s: code %b, en_cmp %b, done %b", $realtime, when, code, en_cmp, done);
+    if (found != 0)
+      $display("UNKNOWN at %.1f ns, %s: code %b, en_cmp %b, done %b, cancel_on %b", $realtime, when, code, en_cmp, done,
+               cancel_on);
   endtask
 
   // SEQUENCE
