@@ -28,7 +28,7 @@ iphoto in vss {{iph}}
 """
 
 
-def devices(netlist_text, top_text, bench_text):
+def devices(netlist_text, top_text, bench_text, checked=CHECKED):
     """(probe, gate net) of every MOS device below the checked cells, with nets named as ngspice flattens them."""
     cells = subcircuits(netlist_text) | subcircuits(top_text)
     if "anstil_analog" not in cells:
@@ -51,13 +51,13 @@ def devices(netlist_text, top_text, bench_text):
             elif KIT_PASSIVE.fullmatch(master):
                 continue
             elif master in cells:
-                walk(master, f"{prefix}{instance}.", actual, inside or master in CHECKED)
+                walk(master, f"{prefix}{instance}.", actual, inside or master in checked)
             else:
                 raise NetlistError(f"{instance} in {name} is an instance of {master}, which no file defines")
 
     walk("anstil_analog", tops[0][0] + ".", tops[0][1], False)
     if not found:
-        raise NetlistError(f"no MOS device below {', '.join(CHECKED)}")
+        raise NetlistError(f"no MOS device below {', '.join(checked)}")
     return found
 
 

@@ -7,5 +7,6 @@ vreference reference_source vss 0.6
 rreference reference_source ref 200
 
 * SIGNAL-STRENGTH MONITOR
-* rssi is a current output; the monitor holds it at mid-window.
-vmonitor rssi vss 0.5
+* rssi is a current output; the monitor holds it at mid-window unless the deck sweeps it.
+.param monitor=0.5
+vmonitor rssi vss {monitor}

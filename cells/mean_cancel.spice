@@ -39,15 +39,15 @@ xmp_rssi rssi gate rssi_tail vdd sg13_lv_pmos w=1.5u l=0.2u ng=2  ; one unit of 
 xrrssi vdd rssi_tail vss rppd w=0.5u l=19.2u  ; one strip of the source's
 
 * PARK CLAMP
-* Four units of the source set park at the gate level where the source carries 2.5 times their current. The clamp
+* A replica of the source's ten units sets park at the gate level where the source carries the replica's current. The clamp
 * follows park through a diode 16 times its strength, so the gate stops above park by about n kT/q ln 16 less the
 * log of the OTA's push, and the parked source leaks tens of nanoamperes.
-xmp_park_replica park park park_tail vdd sg13_lv_pmos w=1.5u l=0.2u ng=2 m=4
-xrpark vdd park_tail vss rppd w=0.5u l=19.2u m=4
-xmp_level park level level vdd sg13_lv_pmos w=1.2u l=1u  ; diode of the clamp's level
-xmn_level_sink level nbias level_switch vss sg13_lv_nmos w=0.15u l=20u  ; about 25 nA
+xmp_park_replica park park park_tail vdd sg13_lv_pmos w=1.5u l=0.2u ng=2 m=10
+xrpark vdd park_tail vss rppd w=0.5u l=19.2u m=10
+xmp_level park level level vdd sg13_lv_pmos w=4.8u l=2u ng=16  ; sixteen fingers of the clamp's
+xmn_level_sink level nbias level_switch vss sg13_lv_nmos w=0.3u l=10u  ; the tail's, so park follows the OTA's push at every corner
 xsw_level level_switch on vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp_clamp vss level gate vdd sg13_lv_pmos w=0.15u l=2u  ; a sixteenth of the diode
+xmp_clamp vss level gate vdd sg13_lv_pmos w=0.3u l=2u  ; one finger of the level diode
 
 * OFF STATE
 xsw_gate gate on vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; source off
