@@ -90,7 +90,7 @@ corner_fs_low_cold_typ := mos_fs res_typ cap_typ -20 1.08
 crossings: cosim layout
 	rm -rf build/crossings $(addprefix build/trim_dac/,$(CROSSINGS))
 	mkdir -p build/crossings runs
-	-$(SIGNOFF) sim crossings/anstil.toml ac loop noise sat thd powerdown dac comparator -j 2 --out build/crossings/front_end > build/crossings/front_end.log 2>&1
+	-$(SIGNOFF) sim crossings/anstil.toml ac loop noise sat thd powerdown dac comparator extend_dark extend_thd -j 2 --out build/crossings/front_end > build/crossings/front_end.log 2>&1
 	-$(SIGNOFF) sim crossings/anstil.toml cal --at idark=0,2e-6 -j 2 --out build/crossings/cal > build/crossings/cal.log 2>&1
 	-$(MAKE) -k -j 2 $(addprefix trim_dac-,$(CROSSINGS)) > build/crossings/blocks.log 2>&1
 	$(PYTHON) crossings/report.py > runs/crossings.md
@@ -225,6 +225,23 @@ signoff_record:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# WHOLE CIRCUIT IN THE RANGE MODE
+# Outside CI: the whole circuit with its logic at typical trims at dark, raises extend after done, takes an 80 uA
+# mean and settles, then a 10 MHz tone of 140 uA p-p. About half an hour of CPU with the clock running.
+EXTEND_FUNCTION = $(SIGNOFF) sim $(RECORDS)/extend.toml extend_function --corner tt --samples 0 --out $(RECORDS)/extend_function
+
+.PHONY: extend_function
+extend_function: cosim layout
+	rm -rf $(RECORDS)/extend_function
+	mkdir -p $(RECORDS) runs
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "extend_function"\ndeck = "benches/extend_function.sp"\npost = "$(PYTHON) -m anstil.thd $$SIGNOFF_DIR/thd.txt"\n' > $(RECORDS)/extend.toml
+	$(EXTEND_FUNCTION) > $(RECORDS)/extend_function.log 2>&1
+	{ echo "# made by make extend_function on $$(date -u '+%Y-%m-%d %H:%M UTC'): $(EXTEND_FUNCTION)"; \
+	  grep '^# \|^Not a sign-off' $(RECORDS)/extend_function.log | sed 's/^/# /'; \
+	  grep '^extend_function tt' $(RECORDS)/extend_function.log | sed 's/^extend_function tt: //' | tr ',' '\n' | sed 's/^ //'; \
+	} > runs/extend_function.txt
+	grep -q '^thd_db' runs/extend_function.txt
 
 # LAYOUT
 # Magic and the kit's generators draw each leaf, and KLayout adds EXTBlock over the rppd bodies.

@@ -1,23 +1,26 @@
 offset after the start-up trim
 .include ../cells/anstil.spice
 .param idark=0
-.param enable_at=110n
+* en rises 10 ns into a clock period as it did at 110 ns, without the powered-down lead-in.
+.param enable_at=10n
 
 .include whole_circuit.spice
 
-* A step of 0.5 ns gives the trim code and offset of a 0.1 ns step to six digits in half the time.
-.tran 0.5n 1.15u
+* KLU solves this matrix in less CPU than SPARSE, at the same tolerances.
+.options klu
+* Only the quiet stretches between clock edges run at the 5 ns ceiling; codes and offsets match a 0.1 ns step.
+.tran 5n {enable_at + 1.005u}
 
-* The reset code sits on the DAC until the first decision at 500 ns. 424 ns is the end of the high half of
-* the last settling cycle, more than 100 ns after the DAC bias has settled to half an LSB at every corner.
-.meas tran untrimmed_out find v(out) at=424n
-.meas tran untrimmed_ref find v(ref) at=424n
+* The reset code sits on the DAC until the first decision 390 ns after en. 314 ns after en is the end of the high
+* half of the last settling cycle, more than 100 ns after the DAC bias has settled to half an LSB at every corner.
+.meas tran untrimmed_out find v(out) at='enable_at + 314n'
+.meas tran untrimmed_ref find v(ref) at='enable_at + 314n'
 .meas tran untrimmed_mv param='(untrimmed_out - untrimmed_ref) * 1e3'
 .meas tran trimmed_out find v(out) at='enable_at + 1u'
 .meas tran trimmed_ref find v(ref) at='enable_at + 1u'
 .meas tran offset_mv param='(trimmed_out - trimmed_ref) * 1e3'
 * vcas and its hold capacitor start from vss at enable and must be recharged by the untrimmed reading.
-.meas tran vcas_untrimmed find v(xdut.xanalog.xblocks.xdac.vcas) at=424n
+.meas tran vcas_untrimmed find v(xdut.xanalog.xblocks.xdac.vcas) at='enable_at + 314n'
 .meas tran vcas_trimmed find v(xdut.xanalog.xblocks.xdac.vcas) at='enable_at + 1u'
 .meas tran vcas_error_pct param='(vcas_untrimmed / vcas_trimmed - 1) * 100'
 .meas tran done_at when v(done)='vdd / 2' rise=1

@@ -15,6 +15,9 @@ venable enable_source vss {vdd}
 vcancel cancel_drive vss pwl(0 {vdd} {cancel_off} {vdd} {cancel_off + 1n} 0 {cancel_on} 0 {cancel_on + 1n} {vdd})
 iphoto in vss pwl(0 0 {light_on} 0 {light_on + 10n} 70u {light_off} 70u {light_off + 10n} 0)
 
+* KLU solves this matrix in less CPU than SPARSE, at the same tolerances.
+.options klu
+
 .control
 set num_threads=1
 save v(out) v(ref) i(vmonitor)

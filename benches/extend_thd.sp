@@ -12,6 +12,9 @@ vcancel cancel_drive vss {vdd}
 .param mean=80u
 iphoto in vss dc {mean} sin({mean} {swing / 2} 10meg)
 
+* KLU solves this matrix in less CPU than SPARSE, at the same tolerances.
+.options klu
+
 .control
 set num_threads=1
 save v(out) v(ref) i(vmonitor) i(vsupply)

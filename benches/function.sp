@@ -9,6 +9,8 @@ transimpedance after the start-up trim
 iphoto_mean in vss pwl(0 0 {tone_at} 0 {tone_at + 1n} 30u)
 iphoto_tone in vss sin(0 20u 10meg {tone_at})
 
+* KLU solves this matrix in less CPU than SPARSE, at the same tolerances.
+.options klu
 * A step of 0.5 ns reads zt_db within 0.001 dB of a 0.1 ns step in half the time.
 .tran 0.5n 1.7u
 

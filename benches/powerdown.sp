@@ -37,6 +37,8 @@ rextend extend_source extend 50
 
 xdut in out ref ibias clk en extend done code0 code1 code2 code3 code4 code5 rssi vdd vss anstil
 
+* KLU solves this matrix in less CPU than SPARSE, at the same tolerances.
+.options klu
 .tran 1n 2.7u
 
 * Averaged from 2 us after en falls.

@@ -34,6 +34,12 @@ BLOCKS = [
     ("comparator", "resolve_ns", "resolve (ns)"),
     ("comparator", "kick_inp_mv", "kick on inp (mV)"),
 ]
+RANGE_MODE = [
+    ("extend_dark", "shift_mv", "shift at dark (mV)"),
+    ("extend_dark", "parked_na", "parked source (nA)"),
+    ("extend_thd", "thd_db", "THD, 140 uA p-p on 80 uA (dBc)"),
+    ("extend_thd", "mean_offset_mv", "out's mean above ref (mV)"),
+]
 TRIM_DAC = [
     ("settle_from_enable_ns", "settling (ns)"),
     ("source_ua", "source (uA)"),
@@ -55,6 +61,9 @@ OWN_LIMITS = {
     "trim_dac.margin_mv": (0, None, "every biased DAC device saturated"),
     "comparator.decision_pos": (1, 1, "decision 1 at 1 mV above the rising trip point"),
     "comparator.decision_neg": (0, 0, "decision 0 at 1 mV below the falling trip point"),
+    "extend_dark.shift_mv": (-0.5, 0.5, "as the row extend_dark"),
+    "extend_dark.parked_na": (None, 47, "a quarter LSB of parked leakage"),
+    "extend_thd.thd_db": (None, -40, "as the row extend_thd"),
 }
 
 
@@ -190,6 +199,15 @@ def main():
                                    for bench, name, _ in BLOCKS])
     out += [table(["corner"] + [heading for _, _, heading in BLOCKS], rows), ""]
 
+    out += ["## Range mode", "", "extend_dark (out at dark with cancel_on high against low, and the parked source's current "
+            "read on rssi) and extend_thd (140 uA p-p on an 80 uA mean with the mean cancelled) of `anstil_analog`, each "
+            "once at the corner's own supply and temperature.", ""]
+    rows = []
+    for c in corners:
+        rows.append([c["name"]] + [cell(front_end.get((bench, c["name"], ())), name, f"{bench}.{name}", limits)
+                                   for bench, name, _ in RANGE_MODE])
+    out += [table(["corner"] + [heading for _, _, heading in RANGE_MODE], rows), ""]
+
     out += ["## Trim DAC", "", "`make trim_dac-CORNER`, the DAC's transfer bench with bias_mirror, on their schematics: it "
             "reads the saturation of named devices, which the extraction renumbers.", ""]
     rows = []
@@ -200,7 +218,8 @@ def main():
 
     out += ["## Limits", ""]
     shown = [f"{bench}.{name}" for bench, name, _ in FRONT_END] + [f"cal.{name}" for name, _ in CALIBRATION]
-    shown += [f"{bench}.{name}" for bench, name, _ in BLOCKS] + [f"trim_dac.{name}" for name, _ in TRIM_DAC]
+    shown += [f"{bench}.{name}" for bench, name, _ in BLOCKS] + [f"{bench}.{name}" for bench, name, _ in RANGE_MODE]
+    shown += [f"trim_dac.{name}" for name, _ in TRIM_DAC]
     rows = []
     for key in shown:
         for low, high, kind, source in limits.get(key, []):
