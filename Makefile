@@ -245,7 +245,7 @@ extend_function: cosim layout
 
 # LAYOUT
 # Magic and the kit's generators draw each leaf, and KLayout adds EXTBlock over the rppd bodies.
-LEAVES := tia_core trim_dac comparator bias_mirror
+LEAVES := tia_core trim_dac comparator bias_mirror mean_cancel
 
 .PHONY: layout pictures
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))

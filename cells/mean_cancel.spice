@@ -27,7 +27,9 @@ xmp_ref_copy gate ref_drain vdd vdd sg13_lv_pmos w=2u l=4u  ; pulls the gate up
 
 * INTEGRATOR
 * MIM, not a MOS gate: a thin oxide of this area leaks as much as the OTA supplies.
-xcintegrator gate vdd cap_cmim w=40.6u l=40.6u  ; 2.5 pF
+* Four plates, since one of 40.6 um exceeds the kit's 30 um; at 20.27 um their longer edge makes up the area,
+* so the four hold the one plate's capacitance.
+xcintegrator gate vdd cap_cmim w=20.27u l=20.27u m=4  ; 2.5 pF
 
 * CANCEL SOURCE AND RSSI COPY
 * Ten units against one, each unit a device of two fingers over its own 10 kohm strip, so the copy is 1:10 in
@@ -44,7 +46,7 @@ xrrssi vdd rssi_tail vss rppd w=0.5u l=19.2u  ; one strip of the source's
 * log of the OTA's push, and the parked source leaks tens of nanoamperes.
 xmp_park_replica park park park_tail vdd sg13_lv_pmos w=1.5u l=0.2u ng=2 m=10
 xrpark vdd park_tail vss rppd w=0.5u l=19.2u m=10
-xmp_level park level level vdd sg13_lv_pmos w=4.8u l=2u ng=16  ; sixteen fingers of the clamp's
+xmp_level level level park vdd sg13_lv_pmos w=4.8u l=2u ng=16  ; sixteen fingers of the clamp's
 xmn_level_sink level nbias level_switch vss sg13_lv_nmos w=0.3u l=10u  ; the tail's, so park follows the OTA's push at every corner
 xsw_level level_switch on vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_clamp vss level gate vdd sg13_lv_pmos w=0.3u l=2u  ; one finger of the level diode
