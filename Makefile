@@ -143,7 +143,7 @@ calibration: cosim layout record_models
 
 curves: layout record_models
 	rm -rf $(RECORDS)/noise_density
-	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "noise_density"\ncommand = "$(RECORD_WRITE) noise_bench"\ncell = ["tia_core", "bias_mirror", "trim_dac", "comparator"]\n' > $(RECORDS)/records.toml
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "noise_density"\ncommand = "$(RECORD_WRITE) noise_bench"\ncell = ["tia_core", "bias_mirror", "trim_dac", "comparator", "mean_cancel"]\n' > $(RECORDS)/records.toml
 	-$(RECORD_NOISE) > $(RECORDS)/noise_density.log 2>&1
 	$(RECORD_WRITE) curves $(RECORDS) --out runs/zt_curves.csv runs/noise_density.csv \
 	  --ran "$(RECORD_MODEL)" --ran "$(RECORD_NOISE)"
@@ -194,7 +194,7 @@ fault_model:
 # The input noise split by contributor at every corner and crossing: the noise bench's deck with Rf, the DAC
 # (with its fixed source and bias) and both swapped in turn for noiseless equivalents, as a bench of configurations
 # that add it to $(CONFIG) and to the crossings.
-SPLIT_BENCH := '\n[[bench]]\nname = "noise_split"\ncommand = "$(RECORD_WRITE) noise_split"\ncell = ["tia_core", "bias_mirror", "trim_dac", "comparator"]\n'
+SPLIT_BENCH := '\n[[bench]]\nname = "noise_split"\ncommand = "$(RECORD_WRITE) noise_split"\ncell = ["tia_core", "bias_mirror", "trim_dac", "comparator", "mean_cancel"]\n'
 SPLIT_CORNERS = $(SIGNOFF) sim $(RECORDS)/noise_split.toml noise_split --corner tt,slow,cold,fast -j 2 --out $(RECORDS)/noise_split
 SPLIT_CROSSINGS = $(SIGNOFF) sim $(RECORDS)/noise_split_crossings.toml noise_split -j 2 --out $(RECORDS)/noise_split_crossings
 

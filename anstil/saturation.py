@@ -46,7 +46,8 @@ def devices(netlist_text, top_text, bench_text, checked=CHECKED):
         for instance, nodes, master in instances:
             actual = [local.get(node, node if node in ("0", "gnd") else prefix + node) for node in nodes]
             if MOS.fullmatch(master):
-                if inside:
+                # A device with its drain and source on one net is a shorted dummy, which carries no current.
+                if inside and actual[0] != actual[2]:
                     found.append((f"@n.{prefix}{instance}.n{master}", actual[1]))
             elif KIT_PASSIVE.fullmatch(master):
                 continue

@@ -158,3 +158,70 @@ A fourth review took the specification, the plan's sections on noise margin, dra
      - Rows ``dac_settle_budget`` and ``bias_settle_budget`` (225 ns or less) beside the locked rows ``dac_settle`` and ``bias_settle`` (1 us), at every corner on the drawn blocks' extractions, in ``signoff run`` of ``signoff/trim_dac.toml`` and ``signoff/bias_mirror.toml``.
 
 Of the lesser points, the comparator's project row at 7 mV and the DAC's settling as its locked row stand in the drawn blocks' configurations; the fast corner of the three new limits files carries its cap and hbt; the CPU budget is counted in the README's run times; and the planted-fault patches were written again against the changed ``tia_opamp``, ``tia_core`` and ``layout/tia_core.py``, each still caught in ``signoff run``.
+
+Review of the range extension and the range mode
+------------------------------------------------
+
+A fifth review took the plan's section on the range extension and worked cases through it by reading and hand calculation (RR1 to RR5). A sixth took the revised section and the design as built after the fourth stage (MR1 to MR5). The mode was designed after both. The runs named ``signoff run`` are the whole sign-off of ``signoff/anstil.toml`` that ``make check`` makes, with every leaf, ``mean_cancel`` included, extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR1
+     - With the mean held at ref + 50 mV, a 120 uA p-p tone drives M6 30 to 80 mV into triode at 1.08 V and -20 C.
+     - high
+     - The target is ref + 24 to 34 mV (n kT/q ln 2.5 from the sense pair's 2 : 5 fingers), and the rows' tone is taken from the window: 140 uA p-p on 80 uA for THD, 80 uA p-p on 60 uA for saturation.
+     - Rows ``extend_thd`` (slow and cold) and ``extend_saturation`` (tt, cold, fast at 1.08 V, -20 C) in ``signoff run``.
+   * - RR2
+     - From dark the gate first crosses the source's dead zone, 36 to 70 us in all.
+     - high
+     - A replica of the source's ten units sets the park level, and a clamp through a matched diode holds the gate there, so the parked source carries tens of nanoamperes. When ``on`` rises the clamp takes the gate from vdd to the park level in well under a microsecond.
+     - Row ``extend_settle`` (30 us, all three steps) at every corner in ``signoff run``.
+   * - RR3
+     - With the loop on, ``thd``, ``sat`` and ``function`` would judge the mode's operating point, not the one they claim.
+     - high
+     - Every deck of a locked row holds ``extend`` or ``cancel_on`` low (``benches/idle_logic.spice``, ``benches/whole_circuit.spice``, ``benches/powerdown.sp``). The mode has its own saturation bench, which steps from the mean to each extreme and reads 50 ns later.
+     - Every locked row in ``signoff run``; row ``extend_saturation``.
+   * - RR4
+     - A thin-oxide integrating capacitor leaks as much as the transconductor supplies.
+     - medium
+     - The integrator is cap_cmim, four plates of 20.27 um (2.48 pF).
+     - Row ``extend_dark`` at every corner, and ``make crossings`` at ff, 1.32 V, 85 C with the parked current.
+   * - RR5
+     - New bias branches and ports would change closed cells.
+     - medium
+     - ``mean_cancel`` takes its tail from ``nbias`` through a 0.3 by 10 um device; no drawn cell changed its ports or its drawing.
+     - LVS of every leaf in the five configurations of ``signoff run``.
+   * - MR1
+     - A five-transistor sense OTA cannot drive the source's gate low enough, and its pair leaves saturation at the tone's crest.
+     - high
+     - A symmetrical OTA: both pair drains into PMOS diodes, copied onto the gate. The turning NMOS mirror is cascoded (see the design notes). The gate reaches 0.32 V at 100 uA at cold.
+     - Rows ``extend_saturation`` and ``rssi_slope`` (which needs the loop's gain up to 80 uA) in ``signoff run``.
+   * - MR2
+     - ``powerdown`` and ``function`` never see the loop act.
+     - medium
+     - Both keep ``extend`` low. The bench ``extend_off`` drops ``cancel_on`` and ``en`` together from the closed loop at 70 uA; the logic bench checks that ``cancel_on`` falls with ``en``; ``make extend_function`` runs the whole circuit into the mode outside CI.
+     - Row ``extend_release`` in ``signoff run``; row ``logic_bench``; ``runs/extend_function.txt``.
+   * - MR3
+     - With the flat macro as the only cell, benches that pick devices by leaf or run a leaf alone fail.
+     - high
+     - Not yet met: the macro is not assembled. Each leaf is listed with its own layout, and ``extend_sat`` walks into ``tia_core`` and ``mean_cancel`` as ``sat`` does.
+     - ``tests/test_extend_saturation.py``; the macro's stage.
+   * - MR4
+     - The model cannot give the mode's -40 dBc crossing.
+     - medium
+     - Left to the model's stage; the transistors' crossing is in the design notes.
+     - The model's stage.
+   * - MR5
+     - The cal bench had no measured saving, and CI would pass 20 minutes on the slowest machine.
+     - medium
+     - The cal deck runs at a 5 ns ceiling with KLU and ``en`` at 10 ns: 37 % of the 0.1 ns deck's CPU over its eight corner runs, side by side, with every figure within a fiftieth of its tolerance (design notes, "The cal bench at 37 % of its CPU").
+     - The side-by-side runs in the design notes; the CI time in the README.
+
+Of the lesser points, ``extend_pm`` shows the cancelling loop's stability at 10 and 80 uA; the loop's corner is in the design notes; the strapped macro is the next stage's; settling from the park at cold is in ``extend_settle``; the parked leakage is recorded at ff, 1.32 V, 85 C by ``make crossings``.

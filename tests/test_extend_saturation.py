@@ -1,7 +1,7 @@
 import pytest
 
 from anstil.extend_saturation import POINTS, deck, margins
-from anstil.saturation import least
+from anstil.saturation import devices, least
 from anstil.spice import NetlistError
 
 FOUND = [
@@ -69,3 +69,16 @@ def test_deck_reads_each_device_50_ns_after_each_step():
     assert "meas tran device1_trough_gate find v(out) at=3e-07" in text
     assert "pwl(0 6e-05 1e-07 6e-05 1.01e-07 0.0001" in text
     assert "+ 2.51e-07 2e-05)" in text
+
+
+def test_shorted_dummy_left_out_of_mean_cancel():
+    cells = (".subckt mean_cancel in sense ref nbias on rssi vdd vss\n"
+             "xmn_sense sense_drain sense common vss sg13_lv_nmos w=4u l=2u\n"
+             "xdummy sense_drain sense_drain sense_drain vss sg13_lv_nmos w=2u l=2u\n.ends\n"
+             ".subckt tia_core in ref out fb nbias en vdd vss\n.ends\n")
+    top = (".subckt anstil_analog in out ref cancel_on rssi vdd vss\n"
+           "xcore in ref out out nbias cancel_on vdd vss tia_core\n"
+           "xcancel in out ref nbias cancel_on rssi vdd vss mean_cancel\n.ends\n")
+    bench = "xdut in out ref cancel_on rssi vdd vss anstil_analog\n"
+    assert devices(cells, top, bench, ("tia_core", "mean_cancel")) == [
+        ("@n.xdut.xcancel.xmn_sense.nsg13_lv_nmos", "out")]

@@ -25,11 +25,11 @@ def log(rows):
 
 
 def test_devices_below_checked_cells_with_flattened_gate_nets():
+    # xdummy has its drain and source on vss, so it is left out.
     assert found() == [
         ("@n.xdut.xbias.xdiode.nsg13_lv_nmos", "xdut.nbias"),
         ("@n.xdut.xcore.xopamp.xm1.nsg13_lv_nmos", "in"),
         ("@n.xdut.xcore.xopamp.xtail.nsg13_lv_nmos", "xdut.nbias"),
-        ("@n.xdut.xcore.xopamp.xdummy.nsg13_lv_nmos", "vss"),
         ("@n.xdut.xdac.xswitch.nsg13_lv_nmos", "vdd"),
         ("@n.xdut.xdac.xunit.nsg13_lv_nmos", "xdut.dbias"),
     ]
