@@ -54,4 +54,8 @@ xmp_clamp vss level gate vdd sg13_lv_pmos w=0.3u l=2u  ; one finger of the level
 * OFF STATE
 xsw_gate gate on vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; source off
 xsw_level_off level on vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; clamp off
+* The OTA's common source and the two sinks' switched nodes are held at vdd, so no node is left on leakage.
+xsw_common_off common on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsw_tail_off tail_switch on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsw_sink_off level_switch on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends

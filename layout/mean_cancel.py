@@ -14,7 +14,7 @@ LEVEL_W, LEVEL_L, LEVEL_FINGERS = 0.3, 2.0, 16  # xmp_level
 SINK_W, SINK_L = 0.3, 10.0  # xmn_level_sink
 CLAMP_W, CLAMP_L = 0.3, 2.0  # xmp_clamp, one finger of the level diode's
 SWITCH_W = 0.5  # xsw_tail, xsw_level and xsw_gate
-OFF_W = 0.3  # xsw_level_off and xinv_p
+OFF_W = 0.3  # xsw_level_off, the three off switches of the OTA's nodes and xinv_p
 INVERTER_N_W = 0.15  # xinv_n
 SHORT = 0.13
 PLATES, PLATE_SIDE = 4, 20.27  # xcintegrator as four plates, each under the kit's 30 um
@@ -47,6 +47,8 @@ ISLAND = 1.2
 POLY_HEAD = 0.43  # rppd poly beyond each end of the body
 HEAD_VIA = 0.19  # rppd body end to its terminal's via
 STRIP_LIFT = 0.5  # tail buses to the strips' poly
+OFF_TURN = 0.8  # the off drains' Metal3 to Metal4 turn, below the gate line
+OFF_DROP = 0.8  # tail_switch's Metal4 line, below the level_switch jog
 
 # GENERATOR GEOMETRY
 # The inverter's NMOS finger of 0.15 um is a dog-bone, drawn as in bias_mirror.
@@ -243,6 +245,8 @@ def place(tcl):
     level_off = Device(tcl, "switch_level_off", PMOS, OFF_W, SHORT, 1, open_bottom)
     switch_gate = Device(tcl, "switch_gate", PMOS, SWITCH_W, SHORT, 1, small)
     inverter_p = Device(tcl, "inverter_p", PMOS, OFF_W, SHORT, 1, open_bottom)
+    node_offs = [Device(tcl, name, PMOS, OFF_W, SHORT, 1, open_bottom)
+                 for name in ("switch_common_off", "switch_sink_off", "switch_tail_off")]
     level = PadsBelow(tcl, "level", PMOS, LEVEL_W, LEVEL_L, LEVEL_FINGERS)
     clamp = PadsBelow(tcl, "clamp", PMOS, CLAMP_W, CLAMP_L, 1)
 
@@ -267,6 +271,13 @@ def place(tcl):
         mos.place(x + mos.hx, ceiling - mos.hy)
         x = mos.x + mos.hx + WELL_GAP
     inverter_p.place(inverter_n.x, ceiling - inverter_p.hy)
+    # The OTA nodes' off switches: common's drain over the tail's drain via, so that its column drops straight
+    # onto the common track; the other two at the row's pitch to its right.
+    x = tail.strip(0) - 0.095 + node_offs[0].pitch / 2
+    assert x - node_offs[0].hx >= switch_gate.x + switch_gate.hx + WELL_GAP
+    for mos in node_offs:
+        mos.place(x, ceiling - mos.hy)
+        x = mos.x + 2 * mos.hx + WELL_GAP
     vdd_line = ceiling + 0.65
     level_y = vdd_line + 0.25 + 0.3 + ONE_SIDE_BELOW + 0.08
     level.place(left + level.outer + level.hx, level_y)
@@ -288,7 +299,7 @@ def place(tcl):
     return dict(
         pair=pair, tail=tail, turning=turning, sink=sink, switch_tail=switch_tail, switch_level=switch_level,
         inverter_n=inverter_n, mirror_sense=mirror_sense, mirror_ref=mirror_ref, level=level, level_off=level_off,
-        switch_gate=switch_gate, inverter_p=inverter_p, clamp=clamp, right=right, gate_x=gate_x,
+        switch_gate=switch_gate, inverter_p=inverter_p, clamp=clamp, node_offs=node_offs, right=right, gate_x=gate_x,
         plate=plate, cap_left=cap_left, left=left, ceiling=ceiling, well_bottom=well_bottom, vdd_line=vdd_line,
         pitch=pitch, row_left=row_left,
     )
@@ -329,6 +340,7 @@ def sense_pair(tcl, g):
     # TAIL: drain on common, source up to its switch; the gate strap on nbias.
     vx, vy = strip_via(tcl, tail, 0, 1)
     via(tcl, 2, vx, vy)
+    g["common_via"] = (vx, vy)
     g["tail_switch"] = strip_via(tcl, tail, 1, 1)
 
 
@@ -384,6 +396,7 @@ def bias_and_switches(tcl, g):
     # level_switch: up from the sink's right strip, then over to the switch's pin
     x_pin = pins[sw_level.name]
     jog = sw_level.y - 0.6
+    g["level_switch_jog"] = jog
     via(tcl, 2, lx, ly)
     vbar(tcl, "m3", lx, ly, jog)
     hbar(tcl, "m3", lx - 0.15, x_pin + 0.15, jog)
@@ -518,6 +531,27 @@ def pmos_rows(tcl, g):
     hbar(tcl, "m2", level_off.x - 0.15, on_right + 0.2, on_y)
     stack(tcl, on_right, on_y, 2, 4)
     hbar(tcl, "m4", on_right, right, on_y)
+
+    # OTA NODES' OFF SWITCHES: gates on the on line; each drain down on Metal3 past the gate line, then on
+    # Metal4 past the level line to common's track, the level_switch jog and the tail_switch column.
+    common_off, sink_off, tail_off = g["node_offs"]
+    turn = gate_y - OFF_TURN
+    tail_line = g["level_switch_jog"] - OFF_DROP
+    tx, _ = g["tail_switch"]
+    assert tail_off.x + tail_off.hx + tail_off.outer < riser - 0.5
+    for mos, end in ((common_off, g["common_via"][1]), (sink_off, g["level_switch_jog"]), (tail_off, tail_line)):
+        off_gate = inverter_finger(tcl, mos, -1)
+        vbar(tcl, "m2", mos.x, off_gate, on_y)
+        drain = mos.strip(0)
+        via(tcl, 2, drain, mos.y)
+        vbar(tcl, "m3", drain, mos.y, turn)
+        via(tcl, 3, drain, turn)
+        vbar(tcl, "m4", drain, turn, end)
+        if mos is not tail_off:
+            via(tcl, 3, drain, end)
+    assert abs(common_off.strip(0) - g["common_via"][0]) < 0.01
+    hbar(tcl, "m4", tail_off.strip(0) - 0.15, tx + 0.15, tail_line)
+    via(tcl, 3, tx, tail_line)
 
 
 # SOURCE ROW AND ITS STRIPS
@@ -696,6 +730,7 @@ def supplies_and_ports(tcl, g):
         x += 1.0
     line, ceiling = g["vdd_line"], g["ceiling"]
     lower = [g[name] for name in ("mirror_sense", "mirror_ref", "level_off", "switch_gate", "inverter_p")]
+    lower += g["node_offs"]
     upper = [g["level"], g["clamp"]]
     line_left = SPINE + 0.6
     line_right = max(m.x + m.hx for m in lower + upper)

@@ -1,12 +1,21 @@
 op-amp open loop, input admittance, output impedance and input noise
 
-.include ../../cells/anstil_analog.spice
-
 .include ../supply.spice
 .include ../idle_logic.spice
 
 * BLOCKS WITH THE LOOP OPEN AT FB
-xdut in out fb out ref ibias en clk en_cmp vss vss vss vss vss vdd decision cancel_on rssi vdd vss anstil_analog_open
+* As anstil_analog_open, with mean_cancel left out: off, its inner nodes sit on leakage, the operating point then
+* needs ngspice's transient fallback, and with the 1 F break below that lands out on the rail at cold.
+xbias ibias en nbias pbias dbias vdd vss bias_mirror
+xcore in ref out fb nbias en vdd vss tia_core
+xdac in vss vss vss vss vss vdd en pbias dbias vdd vss trim_dac
+xcomparator out ref clk en_cmp decision vdd vss comparator
+cwire_in in vss 15f
+cwire_out out vss 20f
+cwire_ref ref vss 10f
+cwire_nbias nbias vss 10f
+cwire_dbias dbias vss 10f
+cwire_pbias pbias vdd 10f
 
 * LOOP BREAK
 * The inductor closes the loop for the operating point, and the capacitor holds fb at AC ground.
