@@ -394,7 +394,7 @@ def test_prepare_adds_the_corner_and_makes_includes_absolute(tmp_path):
     text = prepare(Path("benches/model/open_loop.sp"), tmp_path / "header.spice", tmp_path / "cells.spice").splitlines()
     assert text[0].startswith("op-amp open loop")
     assert text[1:3] == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
-    assert f'.include "{Path("cells/anstil_analog.spice").resolve()}"' in text
+    assert f'.include "{Path("benches/supply.spice").resolve()}"' in text
 
 
 def test_failed_simulation_fails(tmp_path):
