@@ -116,9 +116,9 @@ RECORD_CAL = $(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --at idark=0,0
 RECORD_NOISE = $(SIGNOFF) sim $(RECORDS)/records.toml noise_density --corner tt,slow,cold,fast -j 2 --out $(RECORDS)/noise_density
 RECORD_WRITE = $(PYTHON) -m anstil.records
 
-.PHONY: record_models dynamic_range calibration curves signoff_record plots records
+.PHONY: record_models dynamic_range calibration curves mode_curve signoff_record plots records
 
-records: dynamic_range calibration curves views fault_model noise_split signoff_record plots
+records: dynamic_range calibration curves mode_curve views fault_model noise_split signoff_record plots
 
 record_models: layout
 	rm -rf $(RECORDS)/model $(RECORDS)/model_low
@@ -225,6 +225,16 @@ signoff_record:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# The range mode's out and rssi against the mean photocurrent, as a bench of a configuration that adds it.
+RECORD_MODE = $(SIGNOFF) sim $(RECORDS)/mode.toml mode_curve --corner tt,slow,cold,fast -j 2 --out $(RECORDS)/mode_curve
+
+mode_curve: layout
+	rm -rf $(RECORDS)/mode_curve
+	mkdir -p $(RECORDS) runs
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "mode_curve"\ndeck = "benches/mode_curve.sp"\n' > $(RECORDS)/mode.toml
+	-$(RECORD_MODE) > $(RECORDS)/mode_curve.log 2>&1
+	$(RECORD_WRITE) mode_curve $(RECORDS) --out runs/mode_curve.csv --ran "$(RECORD_MODE)"
 
 # WHOLE CIRCUIT IN THE RANGE MODE
 # Outside CI: the whole circuit with its logic at typical trims at dark, raises extend after done, takes an 80 uA

@@ -551,6 +551,34 @@ def curves(records, zt_out, noise_out, ran):
     return zt_curves(records, zt_out, ran) + noise_curves(records, noise_out, ran)
 
 
+# RANGE MODE
+MODE_CORNERS = ("tt", "slow", "cold", "fast")
+
+
+def mode_curve(records, out, ran):
+    """out's mean above ref and rssi against the mean photocurrent with the range mode on, at each corner."""
+    rows, runs = [], []
+    for corner in MODE_CORNERS:
+        folder = Path(records) / "mode_curve"
+        try:
+            run = one_run(folder, "mode_curve", corner)
+            current, (rssi, offset) = read_table(run / "mode_curve.txt", 2, False)
+            if current[0] > 1e-9 or current[-1] < 100e-6:
+                raise RecordError(f"{run}: the sweep runs from {current[0] * 1e6:g} to {current[-1] * 1e6:g} uA, not 0 to 100")
+        except (RecordError, BenchError) as error:
+            rows.append(failed(str(error), corner=corner))
+            continue
+        runs.append(f"{corner}: {run}")
+        for k in range(len(current)):
+            rows.append(dict(corner=corner, mean_ua=fixed(current[k] * 1e6, 2), rssi_ua=fixed(rssi[k] * 1e6, 4),
+                             out_above_ref_mv=fixed(offset[k] * 1e3, 3), status="ok"))
+    header = header_lines("mode_curve", [
+        "extracted: every leaf, mean_cancel included, from its extracted layout, with cancel_on high"], ran, [
+        "a .dc of the mean photocurrent with the cancelling loop closed, code 100000, rssi held at 0.5 V"], runs)
+    columns = ["corner", "mean_ua", "rssi_ua", "out_above_ref_mv", "status", "reason"]
+    return write_record(out, header, columns, rows)
+
+
 # SIGN-OFF OFFSET SAMPLES
 def signoff_values(signoff, out):
     """Untrimmed samples from values.csv and trimmed ones from the run logs of the last signoff run."""
@@ -687,7 +715,7 @@ def noise_split():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="records of the make targets")
     parser.add_argument("record", choices=["dynamic_range", "calibration", "curves", "signoff_values",
-                                           "noise_bench", "noise_split"])
+                                           "noise_bench", "noise_split", "mode_curve"])
     parser.add_argument("folder", nargs="?", help="the records' run folders, or the sign-off's")
     parser.add_argument("--out", nargs="*", default=[], help="CSV files to write")
     parser.add_argument("--ran", action="append", default=[], help="a command whose runs the record reads")
@@ -708,6 +736,8 @@ def main(argv=None):
             count = calibration(args.folder, args.out[0], args.ran)
         elif args.record == "curves":
             count = curves(args.folder, *args.out, args.ran)
+        elif args.record == "mode_curve":
+            count = mode_curve(args.folder, args.out[0], args.ran)
         else:
             count = signoff_values(args.folder, args.out[0])
     except (RecordError, BenchError, NetlistError, KeyError, OSError) as error:

@@ -10,7 +10,7 @@ A two-stage Miller op-amp holds the photodiode cathode ``in`` at the 0.6 V refer
 
 At enable a 6-bit successive-approximation search, ``cal_sar``, sets a current DAC at ``in`` (63 units of about 190 nA, copied from a 63-unit diode inside the DAC, against a fixed 7 uA source) so that ``out`` sits on the reference while the laser is dark. A gated preamplifier and a StrongARM latch make one decision per 50 ns clock cycle. After six decisions the comparator stops and the code is held. The logic is SystemVerilog, run in ngspice through ``d_cosim`` with Verilator in the whole-circuit benches, and taken through the OpenROAD flow on the kit's standard cells.
 
-While ``en`` is low the bias is off, clamps hold the op-amp's second-stage gates off, and the DAC's cascode feed is open. The front end then draws 0.021 to 0.226 uA over the four corners (*check*) and 2.85 uA at ff, 1.32 V, 85 C with best-case passives (``make crossings``, ``runs/crossings.md``), the bench's bias current aside.
+While ``en`` is low the bias is off, clamps hold the op-amp's second-stage gates off, and the DAC's cascode feed is open. The front end then draws 0.022 to 0.228 uA over the four corners (row ``powerdown`` of the run *check* below) and 2.85 uA at ff, 1.32 V, 85 C with best-case passives (``make crossings``, ``runs/crossings.md``), the bench's bias current aside.
 
 A Python model (``anstil/model.py``) computes the closed-loop transimpedance, the noise spectrum, the second- and third-order distortion and the calibration residue from parameters that the bench ``model`` fits at each corner to block simulations of the extracted leaves.
 
@@ -26,6 +26,8 @@ ref        input      0.6 V             reference, 200 ohm source
 ibias      input      20 uA             bias current into the chip
 clk        input      0 / vdd           20 MHz calibration clock
 en         input      0 / vdd           enable; bias off, gates clamped, code 100000 while low
+extend     input      0 / vdd           range mode, active once done is high
+rssi       output     0.3 to 0.7 V      a tenth of the cancelled mean photocurrent, as a current
 done       output     0 / vdd           high once the trim search ends
 code[5:0]  output     0 / vdd           trim code, read back for test
 vdd, vss   supply     1.08 to 1.32 V
@@ -64,7 +66,7 @@ hold           \-      ``done`` high 13 rising edges after ``en``, comparator of
 Results
 -------
 
-Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``signoff run signoff/anstil.toml`` of 2026-12-22, finished 16:46 UTC, as ``make check`` runs it; *blocks* are ``signoff run`` of ``signoff/tia_core.toml``, ``signoff/bias_mirror.toml`` and ``signoff/trim_dac.toml`` of 16:49 UTC and of ``signoff/comparator.toml`` of 16:05 UTC the same day; *comparator* is ``make comparator`` of 16:47 UTC; *views* is ``make views`` of 17:09 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``).
+Each table gives the least value, the value at tt and the greatest value over the corners, with the corner of each extreme. Runs: *check* is ``signoff run signoff/anstil.toml`` in the CI run of commit bc87498 (``.ci/run`` in a fresh clone, 2026-12-22, 22:01 to 22:19 UTC), on every leaf extracted, ``mean_cancel`` included; *blocks* are ``signoff run`` of ``signoff/tia_core.toml``, ``signoff/bias_mirror.toml``, ``signoff/trim_dac.toml`` and ``signoff/comparator.toml`` in the same CI run; *comparator* is ``make comparator`` of 16:47 UTC; *views* is ``make views`` of 17:09 UTC (``runs/views.txt``); *records* are ``make dynamic_range`` and ``make calibration`` (``runs/dynamic_range.csv``, ``runs/calibration.csv``). *comparator*, *views* and *records* were made before ``mean_cancel`` joined the front end.
 
 Extracted leaves
 ~~~~~~~~~~~~~~~~
@@ -89,9 +91,9 @@ Extracted leaves
      - check
    * - -3 dB bandwidth (MHz)
      - 120 (stretch 160)
-     - 167.7 slow
-     - 210.6
-     - 270.6 fast
+     - 168.7 slow
+     - 211.9
+     - 272.2 fast
      - check
    * - -3 dB bandwidth of the drawn core alone (MHz)
      - 120
@@ -101,9 +103,9 @@ Extracted leaves
      - blocks
    * - loop phase margin (deg)
      - 45 (own row 50)
-     - 58.2 fast
-     - 61.6
-     - 65.9 cold
+     - 57.6 fast
+     - 61.0
+     - 65.5 cold
      - check
    * - THD, 40 uA p-p at 10 MHz, 1.08 V, -20 C (dBc)
      - -40 (stretch -50)
@@ -119,9 +121,9 @@ Extracted leaves
      - check
    * - input noise, 1 to 120 MHz (nA rms)
      - 60 (own row 50)
-     - 32.2 cold
-     - 36.2
-     - 40.7 slow
+     - 32.4 cold
+     - 36.5
+     - 41.1 slow
      - check
    * - offset after trim, 0 and 2 uA dark (mV)
      - -12 to 12
@@ -155,15 +157,15 @@ Extracted leaves
      - check
    * - model bandwidth against the transistors (%)
      - 10
-     - 0.11 slow
-     - 0.22
-     - 0.42 fast
+     - 0.53 cold
+     - 0.82
+     - 1.02 fast
      - check
    * - supply current with en low, 2 us after it falls (uA)
      - own row 2
-     - 0.021 cold
-     - 0.088
-     - 0.226 slow
+     - 0.022 cold
+     - 0.089
+     - 0.228 slow
      - check
    * - DAC's cascode level at the untrimmed reading against its final value (%)
      - own row -1 to 1
@@ -255,7 +257,7 @@ On the schematic the bandwidth at slow is 161.9 MHz, against 167.7 MHz on the ex
 Model
 ~~~~~
 
-Parameters fitted at each corner by the bench ``model`` to block simulations of the extracted leaves. The model's bandwidth lies within 0.11 to 0.42 % of the extracted transistors' and within 0.05 to 0.36 % of the schematic's (views).
+Parameters fitted at each corner by the bench ``model`` to block simulations of the extracted leaves. The model's bandwidth lies within 0.53 to 1.02 % of the extracted transistors' in *check*, where the model's block decks leave ``mean_cancel`` out and the transistors carry its off-state load; the table below and the schematic's figures (0.05 to 0.36 %) are from *views*, made before ``mean_cancel`` joined the front end.
 
 .. list-table::
    :header-rows: 1
@@ -429,19 +431,92 @@ Logic
      - 0
      - 0
    * - worst setup slack at slow (1.08 V, 125 C) with a 5% derate
-     - 3.853 ns, at the output code[5]
+     - 3.715 ns, from done to the output cancel_on
      - 0 or more
    * - worst hold slack at fast (1.32 V, -40 C) with a 5% derate
-     - 0.127 ns, code[5] to itself
+     - 0.132 ns, code[5] to itself
      - 0 or more
    * - cells without fill
-     - 100, of which 21 flip-flops
+     - 104, of which 21 flip-flops
      -
    * - die
      - 99.84 by 98.28 um
      -
 
 All from *check*. The kit's slow and fast Liberty views lie beyond the specification's temperature range, on the safe side.
+
+Range mode
+----------
+
+With ``extend`` high and ``done`` high, ``cal_sar`` raises ``cancel_on`` and ``mean_cancel`` cancels the mean photocurrent at ``in``: a symmetrical OTA in weak inversion compares ``out`` with ``ref`` and integrates the difference on a 2.48 pF cap_cmim that is the gate of a degenerated PMOS source into ``in``. The loop holds ``out``'s mean at a target above ``ref`` set by the sense pair's 2 : 5 fingers, so a tone swings about the middle of the output's window instead of from ``ref`` upwards. Under about 5 uA of mean the source is parked just above its turn-on, and the front end is the front end without the mode. A tenth of the source's current leaves on ``rssi``. ``cancel_on`` falls at once with ``en``.
+
+All figures of the table are from the benches of the mode in the run *check*, on every leaf extracted, ``mean_cancel`` included, with ``cancel_on`` driven through a kit buffer and the code at 100000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 10 12
+
+   * - figure
+     - limit (own row)
+     - min
+     - tt
+     - max
+   * - THD, 140 uA p-p at 10 MHz on an 80 uA mean, 1.08 V (dBc), slow and cold
+     - -40
+     - -47.14 cold
+     -
+     - -42.78 slow
+   * - least Vds - Vdsat of tia_core and mean_cancel, 80 uA p-p on 60 uA, 1.08 V, -20 C (mV)
+     - 0
+     - 1.2 cold
+     - 26.7
+     - 56.5 fast
+   * - phase margin of the cancelling loop at 10 and 80 uA (deg)
+     - 60
+     - 77.7 fast, 80 uA
+     - 80.2, 88.2
+     - 88.7 slow, 10 uA
+   * - settling of out's mean to 5 mV after a 70 uA step, cancel_on rising, and the light going (us)
+     - 30
+     - 10.6 fast
+     - 16.5
+     - 24.5 slow
+   * - release of the source to 47 nA after cancel_on and en fall (us)
+     - 2
+     - 0.007 fast
+     - 0.012
+     - 0.043 cold
+   * - shift of out at dark, cancel_on high against low (mV)
+     - -0.5 to 0.5
+     - -0.089 fast
+     - -0.078
+     - -0.056 cold
+   * - input noise at dark with cancel_on high, 1 to 120 MHz (nA rms)
+     - 50
+     - 32.4 cold
+     - 36.5
+     - 41.1 slow
+   * - slope of rssi from 20 to 80 uA against a tenth, rssi at 0.3 and 0.7 V (%)
+     - -5 to 5
+     - -2.04 slow, 0.7 V
+     - 3.32, -1.51
+     - 3.86 cold, 0.3 V
+
+==================================  ================================================================
+quantity                            value
+==================================  ================================================================
+target, out's mean above ref        28.3 mV at tt, 33.7 slow, 24.4 cold, 24.0 fast, at 100 uA
+threshold                           the loop takes over between 5 and 10 uA of mean at every corner
+range                               0 to 120 uA of mean held at the target at every corner
+rssi transfer                       9.52 to 9.66 uA at 100 uA of mean, with rssi at 0.5 V
+loop corner                         20.5 kHz (slow, 10 uA) to 262 kHz (fast, 80 uA), ``extend_loop``
+==================================  ================================================================
+
+The target, threshold, range and transfer are from ``make mode_curve`` (``runs/mode_curve.csv``, a .dc of the mean photocurrent at each corner on the extracted leaves).
+
+.. figure:: mode_curve.png
+
+   ``out``'s mean above ``ref`` and ``rssi`` against the mean photocurrent at the four corners, with the range mode on and ``rssi`` held at 0.5 V, on the extracted leaves (``make mode_curve``).
 
 Layout
 ------
@@ -455,6 +530,7 @@ block            size (um)      area (um2)  matching
 ``trim_dac``     89.4 by 99.3   8,873       63 units and the dbias diode in one array, each bit about its centre, a ring of dummies
 ``comparator``   54.8 by 43.2   2,369       pair A B B A A B B A with end dummies; load strips side by side; the latch mirrored
 ``bias_mirror``  43.2 by 18.3   791         NMOS and PMOS rows interdigitated, dummies at the row ends
+``mean_cancel``  48.8 by 47.9   2,337       sense pair d B B x x A x A B B B d on one centroid; 23 equal source units over equal strips
 ===============  =============  ==========  =======================================================================================
 
 The matching test (``python3 -m anstil.matching``) reads the core's and the comparator's pair rows and the DAC's array from the GDS, since LVS merges the parallel fingers and cannot see their order.
@@ -497,3 +573,7 @@ Curves
 .. figure:: bias_mirror_layout.png
 
    ``bias_mirror``, 43.2 by 18.3 um.
+
+.. figure:: mean_cancel_layout.png
+
+   ``mean_cancel``, 48.8 by 47.9 um: the four integrator plates over most of the cell, the source row with its strips along one edge, the sense pair and the mirrors below.

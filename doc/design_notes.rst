@@ -518,6 +518,86 @@ Crossings report stopped on a vector
 
 The first ``make crossings`` on every leaf extracted ran all its benches, but its report stopped with ``could not convert string to float: '5.0111e-07..1.08'``: the comparator's deck measures ``final`` once a trial, and ``signoff sim`` prints such a vector as its range. The report now keeps a figure that is no number as text and marks its cell as failed where a table uses it, and ``tests/test_crossings_report.py`` holds that case. It was then run alone over the same logs to write ``runs/crossings.md``. After that record the deck reads each trial's decision as the last point of its run instead of by a measure, so it prints no vector at all; ``signoff run signoff/comparator.toml`` gives the same 3 sigma bounds as before, and the same mean and sigma of its 20 samples to every printed digit.
 
+Range mode notes
+----------------
+
+The range mode, ``extend``, cancels the mean photocurrent at ``in`` once the trim is done. ``mean_cancel`` senses ``out`` against ``ref`` with a symmetrical OTA in weak inversion whose pair is two fingers against five of 2 by 2 um, so the loop holds ``out``'s mean at ref + n kT/q ln 2.5. The OTA's output is the gate of a ten-unit PMOS source into ``in``, held by a 2.48 pF cap_cmim integrator; each unit is 2 fingers of 1.5 by 0.2 um over its own 10 kohm rppd strip, and one more unit is the 1:10 copy on ``rssi``. A replica of the source's ten units sets the park level, and a clamp through a diode 16 times its strength stops the gate just above the source's turn-on. While ``cancel_on`` is low, switches hold the gate, the clamp's level, the OTA's common source and both sinks' switched nodes at vdd. ``cal_sar`` raises ``cancel_on`` while ``extend`` and ``done`` are both high, and clears it with ``en``.
+
+The figures below are on the extraction of every leaf, ``mean_cancel`` included, at the locked corners, from the runs named in the README.
+
+The range at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the mode on, a 10 MHz tone of 140 uA p-p on an 80 uA mean gives -42.78 dBc at slow and -47.14 dBc at cold (row ``extend_thd``, against -43.7 and -49.6 dBc with the mean held at ref + 22 mV by an ideal current). ``signoff sim signoff/anstil.toml extend_thd --corner slow,cold`` at 140, 150 and 160 uA p-p on 80 uA, and at 170, 180 and 190 uA p-p on 95 uA so that the photocurrent stays positive, gave:
+
+============  ================  ================
+swing (p-p)   slow (dBc)        cold (dBc)
+============  ================  ================
+140 uA        -42.78            -47.14
+150 uA        -38.44            -45.06
+160 uA        -33.66            -40.87
+170 uA        -29.47            -35.79
+180 uA        -26.23            -30.85
+190 uA        -23.87            -27.16
+============  ================  ================
+
+Interpolated, the -40 dBc point lies at about 146 uA p-p at slow and 162 uA p-p at cold, against about 63 and 69 uA p-p without the mode: 2.3 times the linear range at both. The target at slow is ref + 33.6 mV against the ideal run's 22 mV, which puts the crest about 12 mV nearer the top of the window. These runs were made on every leaf extracted, on the design of commit bc87498 (22:02 to 22:22 UTC, beside its CI run), and their 140 uA points equal that CI run's ``extend_thd``.
+
+Cal bench at 37 % of its CPU
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cal deck runs at a 5 ns ceiling with KLU and ``en`` at 10 ns, where it ran at 0.1 ns (at 0.5 ns since the last stage) with ``en`` at 110 ns. Beyond 5 ns the truncation error, not the ceiling, sets the step. KLU cut factoring and solving from 5.0 to 1.9 s a run and the matrix load with it. With ``en`` earlier the untrimmed reading moves with it, 314 ns after ``en``. The eight corner runs of the deck before (0.1 ns), of last stage's deck (0.5 ns) and of the new one were run interleaved, at most four at once, on the same extracted netlists, before ``mean_cancel`` joined the front end:
+
+==========  ===================  ===================  =================  =========================
+run         untrimmed_mv         offset_mv            done_ns            CPU (s), 0.1 / 0.5 / 5 ns
+==========  ===================  ===================  =================  =========================
+tt, 0 uA    -1.95607 / -1.95607  1.29906 / 1.29906    640.475 / 640.489  115.6 / 58.7 / 45.3
+tt, 2 uA    7.99593 / 7.99594    0.38874 / 0.38874    640.490 / 640.482  119.7 / 58.6 / 42.4
+slow, 0 uA  -1.21780 / -1.21757  -0.15245 / -0.15245  640.508 / 640.515  124.0 / 63.7 / 46.5
+slow, 2 uA  9.76167 / 9.76190    0.18459 / 0.18459    640.493 / 640.496  130.7 / 62.1 / 46.5
+cold, 0 uA  -3.19099 / -3.19094  -0.25695 / -0.25696  640.504 / 640.509  119.3 / 53.5 / 47.2
+cold, 2 uA  7.65605 / 7.65611    0.72059 / 0.72059    640.511 / 640.524  113.9 / 58.2 / 42.8
+fast, 0 uA  -2.57781 / -2.57784  0.75730 / 0.75730    640.470 / 640.467  122.5 / 63.1 / 41.4
+fast, 2 uA  6.38964 / 6.38961    0.86591 / 0.86590    640.465 / 640.458  118.7 / 67.5 / 44.5
+==========  ===================  ===================  =================  =========================
+
+Each pair is the 0.1 ns deck against the new one. The eight runs took 964.4 s, 485.5 s and 356.5 s of CPU: the new deck takes 37 % of the 0.1 ns deck's CPU and 73 % of last stage's. ``vcas_error_pct`` moved by at most 0.0002 % and the trim codes are the same. Three mismatch samples at tt at both dark currents gave the same codes and figures within 0.00002 mV and 0.02 ns. Saving only the measured vectors changed nothing, since ngspice in batch mode keeps only what the measures read; bridges' delays and clock edges saved at most 2 % and moved ``done_ns`` by up to 0.35 ns, and were not kept. KLU took ``function`` from 71.5 to 64.5 s and ``powerdown`` from 58.2 to 52.4 s at tt with the same figures, and runs in the mode's THD and settling decks too (the THD deck's figures equal to every printed digit at cold).
+
+Turning mirror gained a third of its current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut held ``out``'s mean at ref + 12.3 mV at tt where n kT/q ln 2 gave about 23 mV. The sense device carried 34.6 nA and the ref device 46.1 nA, yet the NMOS mirror that turns the sense current onto the gate gave 46.5 nA: its diode sat at 0.16 V and its copy at 0.57 V, and the thin-oxide NMOS in weak inversion gains 35 to 60 % from that drain swing even at 4 to 20 um (the PMOS mirrors 1 %). The turning mirror is now cascoded, so its copy's drain sits at the diode's own 0.16 V, and the gate still reaches about 0.26 V. The pair went from 2 : 4 to 2 : 5 fingers, which holds the mean at ref + 23.9 mV at fast to 33.6 mV at slow.
+
+rssi's slope moved with its voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 0.13 um units the copy's slope from 20 to 80 uA moved from +6.1 % with ``rssi`` at 0.3 V to -2.4 % at 0.7 V, from the drain voltage's pull on a short channel. At 0.2 um it is +3.0 to -1.4 % alone and +3.9 to -2.0 % in the loop over the corners (row ``rssi_slope``), and the ten units are 1.5 um wide so that the gate still carries 100 uA at cold above 0.32 V.
+
+Parked leakage spread over a factor of 14
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parked source leaked 1.4 nA at cold and 38 nA at ff, 1.32 V, 85 C when the clamp's level came from a 0.15 by 20 um sink, whose current tracks the tail's badly. The clamp's gate sits above park by n kT/q ln of the OTA's push over the level current, so the two must come from the same device: the level sink is now the tail's 0.3 by 10 um. The leakage was then 26 to 73 nA, with the level diode and the clamp at different lengths; at one length it was 13 to 49 nA. A replica of two units instead of four doubled it, since fewer units need more drive for the same current; the replica is now the source's own ten units, and the parked source leaks 10.8 to 20.7 nA at the locked corners on the extraction and 44 nA at ff, 1.32 V, 85 C on the schematic (``extend_dark``, ``parked_na``).
+
+Settling set by the gate's travel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``extend_settle`` took 26 us at slow with the first park, where the gate rested at 1.009 V, 0.07 V below vdd, and had 0.57 V to travel to the 70 uA level at about 26 mV/us (65 nA of tail into 2.5 pF). With park nearer turn-on it takes 24.5 us at slow. Faster slewing needs more tail, which raises the loop's corner, already 262 kHz at fast against the 200 kHz of the budget (see "Open against the budgets").
+
+An undrawn leaf failed every row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``mean_cancel`` listed as a leaf with no layout, ``signoff run`` failed every row whose bench holds it as "met on the schematic", and every planted fault as unable to catch anything, since its row failed without it. ``mean_cancel`` was therefore drawn in this stage rather than with the assembled macro, so that every row is judged on the extraction of every leaf.
+
+Shorted dummies read as triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``extend_sat`` on the drawn cell gave -91.8 mV: the pair row's inner dummies have drain, gate and source on one net, so Vds is zero whatever the bias. The saturation benches now leave out every device with its drain and source on one net, with a test on a small netlist. The least margin is the sense device at the tone's crest at cold, 1.2 mV on the extraction (2.6 mV before the off switches below were drawn) against 22 mV on the schematic.
+
+Off-state nodes on leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``cancel_on`` low, the OTA's common source and the nodes between each sink and its switch sat on picoamperes of leakage. Every operating point of the front end then needed ngspice's transient fallback, the model's transfer sweep at its tight tolerance stalled for more than 13 minutes a corner, and at cold the model's open-loop deck, whose loop break is a 1 F capacitor, landed with ``out`` on the rail ("the loop gain never crosses 0 dB"). Three PMOS switches now hold those nodes at vdd while ``cancel_on`` is low, which lets the schematic's operating point converge by gmin stepping, but the extraction still needs the transient fallback (the sign-off notes it on every bench) and the sweep still stalls. The model's two block decks therefore leave ``mean_cancel`` out; its off-state load, about 40 fF on ``out`` and 8 fF on ``in``, is missing from the model, and ``model_bw`` rose from 0.1 to 0.4 % to 0.5 to 1.0 %. Finding the remaining nodes of the extraction is open.
+
 Open against the budgets
 ------------------------
 
@@ -529,3 +609,7 @@ These figures miss a budget of the architecture but no row of the specification.
 - The extracted wiring is 22.7 fF on ``in`` and 48.8 fF on ``out``, against 10 to 20 fF and 20 to 30 fF. On ``out`` most of it (29.7 fF) is Metal1 between the interleaved drain and source strips of M6's 45 fingers. On ``in`` it is the gate pads of the 24 pair fingers and the route to the strips (13.3 fF to vss, 2.1 fF to the tail track, which follows ``in``). The mirror node ``x1`` carries 26.2 fF and ``x2`` 50.9 fF. The phase margin was taken back on the schematic (see above).
 - Cf is 200 fF, at the top of its range.
 - The comparator loads ``out`` with 93.7 fF at tt on its extraction, against the 40 fF of the output load's budget and the 57 to 86 fF that the plan's review foresaw, because its pair grew to 16 um2 a device for its offset budget (see "The comparator's offset over its budget").
+- The cancelling loop's corner reaches 262 kHz at fast with 80 uA of mean (crossover of ``extend_loop``), against the 10 to 200 kHz of the range mode's budget; it is 20.5 kHz at slow with 10 uA.
+- ``mean_cancel`` adds its sense device's gate to ``out``: the least phase margin fell from 58.2 to 57.6 degrees at fast, and the noise at slow rose from 40.7 to 41.1 nA.
+- The inverter of ``on`` in ``mean_cancel`` drives nothing since the off switches take ``on`` directly; it stays until the cell is redrawn with the macro.
+- The sense device's saturation margin at the tone's crest at cold is 1.2 mV on the extraction (``extend_saturation``).

@@ -163,9 +163,27 @@ def calibration():
            source(header, rows, "model (lines) and extracted core with the logic (points)"), "calibration_residue.png")
 
 
+# RANGE MODE
+def mode():
+    header, rows = read_record(RUNS / "mode_curve.csv")
+    figure, panels = plt.subplots(1, 2, figsize=SIZE)
+    for corner, colour in CORNERS.items():
+        points = good(rows, corner=corner)
+        mean = [number(row, "mean_ua") for row in points]
+        panels[0].plot(mean, [number(row, "out_above_ref_mv") for row in points], color=colour, label=corner)
+        panels[1].plot(mean, [number(row, "rssi_ua") for row in points], color=colour, label=corner)
+    panels[0].set_ylabel("out's mean above ref (mV)")
+    panels[1].set_ylabel("rssi (uA)")
+    for axes in panels:
+        axes.set_xlabel("mean photocurrent (uA)")
+        axes.legend(fontsize=7, loc="lower right")
+    finish(figure, panels, "Range mode: out's mean and rssi against the mean photocurrent, rssi at 0.5 V",
+           source(header, rows, "extracted leaves, mean_cancel included"), "mode_curve.png")
+
+
 def main():
     try:
-        for plot in (transimpedance, distortion, noise, offset, calibration):
+        for plot in (transimpedance, distortion, noise, offset, calibration, mode):
             plot()
     except (RecordError, KeyError, ValueError) as error:
         sys.exit(f"plots: {error}")

@@ -416,3 +416,49 @@ def test_garbled_model_parameters_fail(tmp_path):
     (tmp_path / "model_parameters.json").write_text('{"corner": "tt", "parameters": {"gain": 270}}')
     with pytest.raises(RecordError, match="unreadable parameters"):
         records.model_run(tmp_path)
+
+
+# RANGE MODE CURVE
+def mode_run(tmp_path, corner, text):
+    folder = tmp_path / "mode_curve" / "spec" / "mode_curve" / corner
+    folder.mkdir(parents=True)
+    (folder / "mode_curve.txt").write_text(text)
+
+
+def mode_sweep(rssi_per_amp=0.1):
+    lines = []
+    for k in range(41):
+        current = k * 2.5e-6
+        lines.append(f" {current:.6e}  {rssi_per_amp * current:.6e}  {current:.6e}  {0.028 if k else -0.002:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_mode_curve_known_rows(tmp_path):
+    from anstil.records import MODE_CORNERS, mode_curve, read_record
+    for corner in MODE_CORNERS:
+        mode_run(tmp_path, corner, mode_sweep())
+    out = tmp_path / "mode_curve.csv"
+    assert mode_curve(tmp_path, out, ["signoff sim ..."]) == 0
+    header, rows = read_record(out)
+    last = [row for row in rows if row["corner"] == "cold"][-1]
+    assert (last["mean_ua"], last["rssi_ua"], last["out_above_ref_mv"]) == ("100.00", "10.0000", "28.000")
+    assert [row for row in rows if row["corner"] == "tt"][0]["out_above_ref_mv"] == "-2.000"
+
+
+def test_mode_curve_missing_run_fails_its_corner(tmp_path):
+    from anstil.records import mode_curve, read_record
+    for corner in ("tt", "slow", "cold"):
+        mode_run(tmp_path, corner, mode_sweep())
+    out = tmp_path / "mode_curve.csv"
+    assert mode_curve(tmp_path, out, []) == 1
+    _, rows = read_record(out)
+    assert [row["corner"] for row in rows if row["status"] == "failed"] == ["fast"]
+
+
+def test_mode_curve_garbled_or_short_sweep_fails(tmp_path):
+    from anstil.records import mode_curve
+    mode_run(tmp_path, "tt", mode_sweep().replace("2.500000e-06", "2.5e-0x", 1))
+    mode_run(tmp_path, "slow", "\n".join(mode_sweep().splitlines()[:20]) + "\n")
+    mode_run(tmp_path, "cold", mode_sweep())
+    mode_run(tmp_path, "fast", mode_sweep())
+    assert mode_curve(tmp_path, tmp_path / "mode_curve.csv", []) == 2

@@ -1,6 +1,6 @@
 # Anstil
 
-Anstil is a linear shunt-feedback transimpedance front end for the photodiode of a short-reach multimode VCSEL link. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A two-stage Miller op-amp holds the photodiode cathode at a 0.6 V reference, and a 5 kohm rppd resistor shunted by 200 fF of cap_cmim closes the loop, which gives 74 dBohm over more than 120 MHz. At enable, a successive-approximation search sets a 6-bit current DAC at the input so that the output sits on the reference while the laser is dark. After the search the comparator stops and the code is held.
+Anstil is a linear shunt-feedback transimpedance front end for the photodiode of a short-reach multimode VCSEL link. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A two-stage Miller op-amp holds the photodiode cathode at a 0.6 V reference, and a 5 kohm rppd resistor shunted by 200 fF of cap_cmim closes the loop, which gives 74 dBohm over more than 120 MHz. At enable, a successive-approximation search sets a 6-bit current DAC at the input so that the output sits on the reference while the laser is dark. After the search the comparator stops and the code is held. A range mode, `extend`, cancels the mean photocurrent at `in` once the trim is done, so that the tone's swing uses both halves of the output's window, and gives the cancelled current as a signal-strength output, `rssi`.
 
 The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both ends and a dummy finger beyond each end, and Rf is six equal rppd strips in series with a grounded dummy strip at each end. The op-amp and its feedback network are drawn as one cell, `tia_core`, and the bias mirror, the trim DAC and the comparator as one cell each, by short scripts in `layout/` that drive Magic and the kit's device generators through one shared drawing module. Every bench of the front end simulates the extraction of all four.
 
@@ -11,43 +11,53 @@ The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both e
  (300 fF,           │           │−                   │ inp       ^ clk, en_cmp           │
   0 to 2 uA dark)   ├── tia_feedback (Rf ‖ Cf) ─ fb ─┘                             code[5:0]
                     │                                └── slicer, 100 fF                  │
-                    └── trim_dac: 7 uA PMOS source in, 0 to 12 uA NMOS sink out <────────┘
+                    ├── trim_dac: 7 uA PMOS source in, 0 to 12 uA NMOS sink out <────────┘
+                    └── mean_cancel: sense OTA (out against ref), integrator, source into in ── rssi
+                          ^ cancel_on from cal_sar (extend and done)
  ibias (20 uA) ── bias_mirror ── nbias, pbias, dbias        en ── bias_mirror, tia_core, trim_dac, cal_sar
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/anstil.toml` of 2026-12-22 (finished 16:46 UTC) and from `signoff run` of each block's own configuration on the same day (`tia_core`, `bias_mirror` and `trim_dac` at 16:49 UTC, `comparator` at 16:05 UTC). In every bench each analog leaf, `tia_core`, `bias_mirror`, `trim_dac` and `comparator`, is the extraction of its drawn layout (Magic, wiring capacitance, `pre_layout=0` devices). The only cell simulated from SPICE is the kit's `sg13g2_buf_1`, which drives the logic's outputs into the analog blocks, and the sign-off's run note names it alone. For that cell the sign-off marks the rows of the benches with the logic as met "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). The model column gives the least and greatest figure of the Python model over the same corners, fitted by the bench `model` to block runs on the extracted leaves (`runs/views.txt` from `make views`, and `runs/dynamic_range.csv` and `runs/calibration.csv` for THD at 1.08 V and -20 C and the residue). `doc/datasheet.rst` has the schematic's figures beside these.
+The figures below come from the CI run of commit bc87498 (`.ci/run` in a fresh clone, 2026-12-22, 22:01 to 22:19 UTC): `signoff run` of `signoff/anstil.toml` and of each block's own configuration (`tia_core`, `bias_mirror`, `trim_dac` and `comparator`), as `make check` runs them. In every bench each analog leaf, `tia_core`, `bias_mirror`, `trim_dac`, `comparator` and `mean_cancel`, is the extraction of its drawn layout (Magic, wiring capacitance, `pre_layout=0` devices). The only cell simulated from SPICE is the kit's `sg13g2_buf_1`, which drives the logic's outputs into the analog blocks, and the sign-off's run note names it alone. For that cell the sign-off marks the rows of the benches with the logic or with `cancel_on` as met "on the schematic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, worst-case passives), cold (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, -20 C, best-case passives). The model column gives the least and greatest figure of the Python model over the same corners, fitted by the bench `model` to block runs on the extracted leaves (`runs/views.txt` from `make views`, and `runs/dynamic_range.csv` and `runs/calibration.csv` for THD at 1.08 V and -20 C and the residue). Those records were made before `mean_cancel` joined the front end and were not made again in this stage; the model's block decks leave `mean_cancel` out (see the design notes). `doc/datasheet.rst` has the schematic's figures beside these.
 
 | row | limit | min | tt | max | worst at | view | model |
 |---|---|---|---|---|---|---|---|
 | transimpedance at 10 MHz (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.78 | fast | extracted | 73.03 to 74.78 |
-| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 167.7 | 210.6 | 270.6 | slow | extracted | 167.6 to 269.5 |
-| loop phase margin (deg) | 45 or more (own row 50) | 58.2 | 61.6 | 65.9 | fast | extracted | |
+| -3 dB bandwidth (MHz) | 120 or more (stretch 160) | 168.7 | 211.9 | 272.2 | slow | extracted | 167.6 to 269.5 |
+| loop phase margin (deg) | 45 or more (own row 50) | 57.6 | 61.0 | 65.5 | fast | extracted | |
 | THD at 1.08 V, -20 C (dBc) | -40 or less (stretch -50) | -70.6 | -67.8 | -65.4 | cold | extracted | -67.1 at tt, -64.8 at cold |
 | least Vds - Vdsat at 1.08 V, -20 C (mV) | 0 or more | 43.8 | 61.0 | 79.7 | cold | extracted | |
-| input noise current, 1 to 120 MHz (nA rms) | 60 or less (own row 50) | 32.2 | 36.2 | 40.7 | slow | extracted | 31.9 to 40.2 |
+| input noise current, 1 to 120 MHz (nA rms) | 60 or less (own row 50) | 32.4 | 36.5 | 41.1 | slow | extracted | 31.9 to 40.2 |
 | offset after trim, 0 and 2 uA dark (mV) | -12 to 12 | -0.26 | 1.30, 0.39 | 1.30 | tt, 0 uA | extracted, with the logic | -1.10 to 0 over 0 to 2 uA |
 | offset after trim under mismatch, mean and 3 sigma (mV) | -12 to 12 | -5.79 | | 6.13 | tt, 0 uA | extracted, with the logic, 20 samples | |
 | offset before trim under mismatch (mV) | reported | -4.42 | | 10.79 | | extracted, with the logic, 20 samples | |
 | supply current after calibration (mA) | 4 or less | | 1.50 | | tt | extracted, with the logic | |
 | transimpedance of the whole circuit after its own trim (dBohm) | 72 to 76 | 73.03 | 73.93 | 74.77 | fast | extracted, with the logic | |
 | bandwidth of the drawn core alone (MHz) | 120 or more | 165.5 | 207.5 | 266.4 | cold | `tia_core` extracted alone | |
-| model bandwidth against the transistors (%) | 10 or less | 0.11 | 0.22 | 0.42 | fast | model against extracted | |
-| supply current with `en` low, 2 us after it falls (uA) | own row, 2 or less | 0.021 | 0.088 | 0.226 | slow | extracted, with the logic | |
+| model bandwidth against the transistors (%) | 10 or less | 0.53 | 0.82 | 1.02 | fast | model against extracted | |
+| supply current with `en` low, 2 us after it falls (uA) | own row, 2 or less | 0.022 | 0.089 | 0.228 | slow | extracted, with the logic | |
 | DAC's cascode level at the untrimmed reading against its final value (%) | own row, -1 to 1 | -0.016 | 0.000 | 0.000 | slow | extracted, with the logic | |
 | comparator's input offset, mean and 3 sigma (mV) | 12 or less (own row 7) | -5.72 | | 6.73 | tt | `comparator` extracted alone, 20 samples | |
 | DAC alone at full scale, settled to half an LSB after `en` (ns) | 1000 or less (own row 225) | 138.4 | 155.3 | 178.0 | slow | `trim_dac` extracted alone | |
 | `bias_mirror` alone, settled to 1% after `en` (ns) | 1000 or less (own row 225) | 66.7 | 80.4 | 95.8 | slow | `bias_mirror` extracted alone | |
+| range mode: THD, 140 uA p-p on an 80 uA mean at 1.08 V (dBc) | own row, -40 or less | -47.14 | | -42.78 | slow | extracted, slow and cold | |
+| range mode: least Vds - Vdsat of `tia_core` and `mean_cancel` over 80 uA p-p on 60 uA, 1.08 V, -20 C (mV) | own row, 0 or more | 1.2 | 26.7 | 56.5 | cold | extracted | |
+| range mode: phase margin of the cancelling loop at 10 and 80 uA (deg) | own row, 60 or more | 77.7 | 80.2, 88.2 | 88.7 | fast, 80 uA | extracted | |
+| range mode: settling of `out`'s mean to 5 mV (us) | own row, 30 or less | 10.6 | 16.5 | 24.5 | slow | extracted | |
+| range mode: release to 47 nA after `cancel_on` and `en` fall (us) | own row, 2 or less | 0.007 | 0.012 | 0.043 | cold | extracted | |
+| range mode: shift of `out` at dark, `cancel_on` high against low (mV) | own row, -0.5 to 0.5 | -0.089 | -0.078 | -0.056 | fast | extracted | |
+| range mode: input noise at dark, `cancel_on` high (nA rms) | own row, 50 or less | 32.4 | 36.5 | 41.1 | slow | extracted | |
+| range mode: slope of `rssi` from 20 to 80 uA, `rssi` at 0.3 and 0.7 V (%) | own row, -5 to 5 | -2.04 | 3.32, -1.51 | 3.86 | cold, 0.3 V | extracted | |
 | failed checks of the logic bench | 0 | | 0 | | | RTL, Verilator, 400 cases | |
 | unknown output bits after reset | 0 | | 0 | | | RTL, Icarus | |
 | routing violations of the logic | 0 | | 0 | | | OpenROAD flow, routed | |
-| worst setup slack, slow and fast, 5% derate (ns) | 0 or more | | 3.853 | | slow | OpenROAD flow, routed | |
-| worst hold slack, slow and fast, 5% derate (ns) | 0 or more | | 0.127 | | fast | OpenROAD flow, routed | |
+| worst setup slack, slow and fast, 5% derate (ns) | 0 or more | | 3.715 | | slow | OpenROAD flow, routed | |
+| worst hold slack, slow and fast, 5% derate (ns) | 0 or more | | 0.132 | | fast | OpenROAD flow, routed | |
 
 The rows marked "own row" are the project's, beside the locked ones: in `signoff/anstil.toml`, `noise_margin` and `pm_margin` hold the design's margins, `powerdown` the current with `en` low and `vcas_recharge` the DAC's cascode level before the untrimmed reading; in the blocks' own configurations, `comparator_offset_budget` holds the comparator's 7 mV share of the offset budget, and `dac_settle_budget` and `bias_settle_budget` the settling that the first evaluation needs, 100 ns before it. The locked rows of the blocks, `comparator_offset`, `dac_settle` and `bias_settle`, take the specification's 12 mV and 1 us.
 
-All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.toml`, `signoff/bias_mirror.toml`, `signoff/trim_dac.toml` and `signoff/comparator.toml` finds zero errors in the kit's KLayout DRC deck and an LVS match in netgen on each drawn block, and its rows met on its extraction at every corner. Six planted faults are caught:
+All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.toml`, `signoff/bias_mirror.toml`, `signoff/trim_dac.toml` and `signoff/comparator.toml` finds zero errors in the kit's KLayout DRC deck and an LVS match in netgen on each drawn block, and its rows met on its extraction at every corner. `mean_cancel` has no configuration of its own (no locked file names it); `signoff run signoff/anstil.toml` checks its DRC, LVS and extraction. Seven planted faults are caught:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -56,7 +66,10 @@ All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.tom
 | `pair_drain_on_x2` | the drains of M1 wired to `x2` in the drawing | LVS of `signoff/tia_core.toml` |
 | `split_pair_row` | the pair row drawn A A A A B B B B | the matching test |
 | `bit5_in_one_half` | the DAC's bit 5 gathered in the array's top half, in the drawing | the matching test, through `signoff/trim_dac.toml` |
+| `sense_inputs_swapped` | the sense OTA's inputs swapped in `mean_cancel`, in the schematic and the drawing, so the cancelling loop's feedback is positive | `extend_dark` |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
+
+With the range mode on, the -40 dBc point of the 10 MHz tone lies at about 146 uA p-p at slow and 162 uA p-p at cold on the extracted leaves, against about 63 and 69 uA p-p without it (`signoff sim` of `extend_thd` at 140 to 190 uA p-p, in the design notes, "The range at slow and cold"). The whole circuit entering the mode with its logic is recorded by `make extend_function` in `runs/extend_function.txt`.
 
 The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted leaves give -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
 
@@ -70,13 +83,14 @@ The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-cas
 
 The extracted wiring is 22.9 fF on `in` and 49.0 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
 
-`layout/draw.py` holds what the four scripts share: the Magic batch call, boxes, vias, labels, the kit's generators and the EXTBlock that Magic leaves out over rppd. Each block below is clean in the kit's DRC deck and matches its schematic in LVS in its own configuration, and the areas are `NAME.area_um2` of its `signoff run`.
+`layout/draw.py` holds what the five scripts share: the Magic batch call, boxes, vias, labels, the kit's generators and the EXTBlock that Magic leaves out over rppd. Each block below is clean in the kit's DRC deck and matches its schematic in LVS in its own configuration, and the areas are `NAME.area_um2` of its `signoff run`.
 
 | block | size (um) | area (um2) | drawing |
 |---|---|---|---|
 | `tia_core` | 103.5 by 45.6 | 4,720 | as above |
 | `trim_dac` | 89.4 by 99.3 | 8,873 | one array of 24 rows of 8 fingers of 0.3 by 10 um: the 63 units and the 63-unit `dbias` diode in pairs of fingers about a shared drain, each bit spread about the array's centre (bit 5 in both halves, bit 4 in every quadrant, bits 0 and 1 at the centre), and a ring of dummy fingers, one at each row's end and a row above and below, with their gates on vss; the switch pairs, drivers and enable in columns beside it; the cascode level with its feed strips and hold capacitor; the fixed 7 uA source with its degeneration and gate filter in its own row |
 | `comparator` | 54.8 by 43.2 | 2,369 | the preamplifier pair in one row, dummy, A B B A A B B A, dummy, above its tail and bias diode; the load strips side by side between grounded dummies under the two kick capacitors; the StrongARM mirrored about its centre line (clock switch, pair, cross-coupled NMOS and PMOS, reset switches), the output inverters and the SR latch to its right; the bias resistor as 20 strips |
+| `mean_cancel` | 48.8 by 47.9 | 2,337 | the sense pair in one row, d B B x x A x A B B B d (A the `sense` device, B the `ref` device, x a dummy shorted to the strips beside it), both centroids on one gate; each mirror's diode and copy as one two-finger device; the cascoded turning mirror as one symmetric group; the source's ten units, the `rssi` copy and the ten replica units in one row of 23 equal units, symmetric about the copy, each over its own equal strip; the level diode's 16 fingers with the clamp's finger in line; four integrator plates of 20.27 um under one vdd plate |
 | `bias_mirror` | 43.2 by 18.3 | 791 | one NMOS row (the 20 uA diode and its 14 uA mirror interdigitated) and one PMOS row (the degenerated diode and the 12 uA `dbias` branch, symmetric about the centre), dummies at each row's ends, the enable switches below and beside, the degeneration strips above |
 
 | block | wiring on its matched nets (fF), from `signoff extract signoff/NAME.toml NAME` (the comparator's from its sign-off's extraction) |
@@ -103,6 +117,8 @@ The matching test reads the DAC's array and the comparator's pair row from the G
 | ibias | input | 20 uA | bias current into the chip |
 | clk | input | 0 / vdd | 20 MHz calibration clock |
 | en | input | 0 / vdd | enable; while low the bias is off, the op-amp's gates are clamped, the DAC's cascode feed is open and the code is 100000 |
+| extend | input | 0 / vdd | range mode; the mean photocurrent is cancelled while `extend` and `done` are both high |
+| rssi | output | current, 0.3 to 0.7 V | a tenth of the cancelled mean photocurrent, into the monitor's input |
 | done | output | 0 / vdd | high once the trim search ends |
 | code[5:0] | output | 0 / vdd | trim code, read back for test |
 | vdd, vss | supply | 1.08 to 1.32 V | |
@@ -117,7 +133,8 @@ The matching test reads the DAC's array and the comparator's pair row from the G
 | bias_mirror | cells/bias_mirror.spice, layout/bias_mirror.py | 20 uA input diode on nbias, a degenerated PMOS diode on pbias (14 uA), 12 uA into the DAC's diode on dbias, enable switches |
 | trim_dac | cells/trim_dac.spice, layout/trim_dac.py | 63 units of 190.5 nA (2^k a bit) steered through a cascode level whose feed opens while `en` is low, the 63-unit reference diode on `dbias`, and a fixed 7 uA PMOS source degenerated by rppd with a filtered gate |
 | comparator | cells/comparator.spice, layout/comparator.py | gated preamplifier (16 um2 pair, 53 uA tail), StrongARM latch (4 um2 pair and cross-coupled NMOS), NAND SR latch |
-| cal_sar | rtl/cal_sar.sv | enable synchroniser, four settling cycles, six bit cycles, then done |
+| mean_cancel | cells/mean_cancel.spice, layout/mean_cancel.py | the range mode's loop: a symmetrical OTA in weak inversion (sense pair 2 : 5 fingers of 2/2 um, 75 nA tail) that holds `out`'s mean at ref + 24 to 34 mV, a 2.48 pF cap_cmim integrator on the source's gate, a ten-unit PMOS source into `in` degenerated by rppd with a one-unit copy on `rssi`, a park clamp set by a replica of the source, and switches that turn it all off while `cancel_on` is low |
+| cal_sar | rtl/cal_sar.sv | enable synchroniser, four settling cycles, six bit cycles, then done; `cancel_on` is `extend` and `done` |
 | anstil_analog, anstil | cells/anstil_analog.spice, cells/anstil.spice | the analog blocks; the blocks with the logic in ngspice's d_cosim, driven through the kit's sg13g2_buf_1 |
 
 Every MOS device is given with as=0, so the kit computes its junction areas from w and ng. One operating point at tt of the first cut's pair (24u/1u in 12 fingers) showed M1 with as = 5.16 pm2, ad = 4.56 pm2 and 4.4 fF of drain junction, as the kit's formula gives for 12 fingers. No block's schematic carries an estimated wire load, because the extraction of each drawn leaf brings its own. `anstil_analog` carries estimated loads on the nets between the blocks, until the blocks are placed together.
@@ -144,7 +161,7 @@ The records of the dynamic range and the calibration are make targets outside CI
 
 ## Logic
 
-`cal_sar` (`rtl/cal_sar.sv`) has its own bench, `benches/logic/cal_sar_bench.sv`, which runs in Verilator around a behavioural model of the loop (out - ref = Rf (Idark + Idac - 7 uA) + Vos, and a comparator with its own offset). Over 400 cases with fixed seeds (op-amp offsets of up to 25 mV, comparator offsets of up to 7 mV, dark currents of 0 to 2 uA, `en` at any phase of the clock, one case in ten aborted) it checks the final code against the code that an exact search reaches and against the best code within one LSB, `done` on the 13th rising edge after `en`, `en_cmp` from the 3rd to the 12th, the code held after `done`, and the code 100000 with `done` and `en_cmp` low while `en` is low. The reset test, `benches/logic/cal_sar_reset.sv`, runs in Icarus: it clocks with `en` low first, since the flops start unknown, and counts unknown or floating output bits at 21 points. `python3 -m anstil.logic_bench` builds and runs both (the bench `logic`, about 6 s timed by hand).
+`cal_sar` (`rtl/cal_sar.sv`) has its own bench, `benches/logic/cal_sar_bench.sv`, which runs in Verilator around a behavioural model of the loop (out - ref = Rf (Idark + Idac - 7 uA) + Vos, and a comparator with its own offset). Over 400 cases with fixed seeds (op-amp offsets of up to 25 mV, comparator offsets of up to 7 mV, dark currents of 0 to 2 uA, `en` at any phase of the clock, one case in ten aborted) it checks the final code against the code that an exact search reaches and against the best code within one LSB, `done` on the 13th rising edge after `en`, `en_cmp` from the 3rd to the 12th, the code held after `done`, and the code 100000 with `done` and `en_cmp` low while `en` is low. It checks `cancel_on` against `extend` and `done` at every edge, 0.1 ns after every change of `extend`, and 0.1 ns after `en` falls with no clock edge between, with `extend` changing before, during and after the search and, in about one case in four, with the clock stopped after `done`; 35,524 checks in all. The reset test, `benches/logic/cal_sar_reset.sv`, runs in Icarus: it clocks with `en` low first, since the flops start unknown, and counts unknown or floating output bits, `cancel_on` among them, at 21 points. `python3 -m anstil.logic_bench` builds and runs both (the bench `logic`, about 6 s timed by hand).
 
 ## OpenROAD flow of the logic
 
@@ -167,9 +184,10 @@ The records of the dynamic range and the calibration are make targets outside CI
 | derate | 0.95 early, 1.05 late, on cells and wires |
 | decision | 0.3 to 5 ns after the falling edge, while the comparator strobes |
 | en | asynchronous: at most 5 ns to the synchroniser, no hold check |
-| code, en_cmp, done | valid within 5 ns of the rising edge, 10 fF each |
+| extend | asynchronous level, driven by sg13g2_buf_1, no hold check; its path to `cancel_on` is held by `cancel_on`'s output delay |
+| code, en_cmp, done, cancel_on | valid within 5 ns of the rising edge, 10 fF each |
 
-The routed block has 100 cells without fill (21 flip-flops) on a die of 99.84 by 98.28 um. Both corners use the platform's one set of wire parasitics. The pins lie where the flow put them; their placement against the analog blocks is not done.
+The routed block has 104 cells without fill (21 flip-flops) on a die of 99.84 by 98.28 um. Both corners use the platform's one set of wire parasitics. The pins lie where the flow put them; their placement against the analog blocks is not done.
 
 ## Tools
 
@@ -194,7 +212,7 @@ The whole front end at typical (calibration, then the 10 MHz tone, on transistor
 
     make typical
 
-The layout of the four leaves (writes `build/layout/tia_core.gds`, `trim_dac.gds`, `comparator.gds` and `bias_mirror.gds`), and their pictures in `doc/`:
+The layout of the five leaves (writes `build/layout/tia_core.gds`, `trim_dac.gds`, `comparator.gds`, `bias_mirror.gds` and `mean_cancel.gds`), and their pictures in `doc/`:
 
     make layout
     make pictures
@@ -203,7 +221,7 @@ The tests (the layout and the co-simulation library from source, the unit tests,
 
     make check
 
-`.ci/run` installs what the tests need and then calls `make check`. The block benches outside the sign-off are `make comparator` (the comparator's signoff deck at the four corners without mismatch, on its extraction) and `make trim_dac` (the DAC's transfer on the schematic, since it reads named devices); `make logic` runs the logic's bench and reset test, and `make flow` the OpenROAD flow. `make crossings` runs each block's shortest bench once at the crossings of the ranges and writes `runs/crossings.md`, and `make records` writes the records of the model and the datasheet's curves. Both run outside CI.
+`.ci/run` installs what the tests need and then calls `make check`. The block benches outside the sign-off are `make comparator` (the comparator's signoff deck at the four corners without mismatch, on its extraction) and `make trim_dac` (the DAC's transfer on the schematic, since it reads named devices); `make logic` runs the logic's bench and reset test, and `make flow` the OpenROAD flow. `make crossings` runs each block's shortest bench once at the crossings of the ranges and writes `runs/crossings.md`, and `make records` writes the records of the model and the datasheet's curves. `make extend_function` runs the whole circuit with its logic into the range mode at typical and writes `runs/extend_function.txt`. All three run outside CI.
 
 ## Run times
 
