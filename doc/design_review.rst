@@ -181,7 +181,7 @@ A fifth review took the plan's section on the range extension and worked cases t
    * - RR2
      - From dark the gate first crosses the source's dead zone, 36 to 70 us in all.
      - high
-     - A replica of the source's ten units sets the park level, and a clamp through a matched diode holds the gate there, so the parked source carries tens of nanoamperes. When ``on`` rises the clamp takes the gate from vdd to the park level in well under a microsecond.
+     - A replica of the source's ten units sets the park level, and a clamp through a matched diode holds the gate there, so the parked source carries 10.8 to 20.7 nA at the locked corners. When ``on`` rises the clamp takes the gate from vdd towards the park level, and the settling after ``cancel_on`` rises with 70 uA present is one of the three steps of ``extend_settle`` (24.5 us at slow at most).
      - Row ``extend_settle`` (30 us, all three steps) at every corner in ``signoff run``.
    * - RR3
      - With the loop on, ``thd``, ``sat`` and ``function`` would judge the mode's operating point, not the one they claim.
@@ -192,7 +192,7 @@ A fifth review took the plan's section on the range extension and worked cases t
      - A thin-oxide integrating capacitor leaks as much as the transconductor supplies.
      - medium
      - The integrator is cap_cmim, four plates of 20.27 um (2.48 pF).
-     - Row ``extend_dark`` at every corner, and ``make crossings`` at ff, 1.32 V, 85 C with the parked current.
+     - Row ``extend_dark`` at every corner in ``signoff run``; ``make crossings`` now runs ``extend_dark`` with the parked current at every crossing, ff, 1.32 V, 85 C included, but was not run again in this stage (44 nA there on the schematic, design notes).
    * - RR5
      - New bias branches and ports would change closed cells.
      - medium
@@ -224,4 +224,4 @@ A fifth review took the plan's section on the range extension and worked cases t
      - The cal deck runs at a 5 ns ceiling with KLU and ``en`` at 10 ns: 37 % of the 0.1 ns deck's CPU over its eight corner runs, side by side, with every figure within a fiftieth of its tolerance (design notes, "The cal bench at 37 % of its CPU").
      - The side-by-side runs in the design notes; the CI time in the README.
 
-Of the lesser points, ``extend_pm`` shows the cancelling loop's stability at 10 and 80 uA; the loop's corner is in the design notes; the strapped macro is the next stage's; settling from the park at cold is in ``extend_settle``; the parked leakage is recorded at ff, 1.32 V, 85 C by ``make crossings``.
+Of the lesser points, ``extend_pm`` shows the cancelling loop's stability at 10 and 80 uA; the loop's corner is in the design notes; the strapped macro is the next stage's; settling from the park at cold is in ``extend_settle``; the parked leakage at ff, 1.32 V, 85 C is in ``make crossings``, not yet run with the mode.

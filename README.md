@@ -73,7 +73,7 @@ With the range mode on, the -40 dBc point of the 10 MHz tone lies at about 146 u
 
 The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted leaves give -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
 
-The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ff, 1.32 V, 85 C with best-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` on every leaf extracted (16:48 to 17:08 UTC; its report step was run again alone over the same logs after a repair to its parser, see the design notes). Every row is met there. The least phase margin is 52.4 degrees and the most noise 42.5 nA, both at ss, 1.08 V, 85 C with best-case passives, and the least saturation margin 16.2 mV at sf, 1.08 V, 85 C. The drawn DAC settles within 179.9 ns and the drawn comparator's offset lies between 0.56 and 0.85 mV without mismatch at every crossing. With `en` low the front end draws 2.85 uA at ff, 1.32 V, 85 C and 2.69 uA at ff, 1.08 V, 85 C, both with best-case passives, where the 2 uA row does not bind; `doc/design_notes.rst` says where it flows. `make noise_split` (`runs/noise_split.txt`) splits the noise by contributor at every corner and crossing.
+The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case passives; ff, 1.32 V, 85 C with best-case passives; ss, 1.32 V, -20 C; sf at 1.08 V and 85 C; fs at 1.08 V and -20 C) are in `runs/crossings.md`, made by `make crossings` on every leaf extracted (16:48 to 17:08 UTC; its report step was run again alone over the same logs after a repair to its parser, see the design notes). Every row is met there. The least phase margin is 52.4 degrees and the most noise 42.5 nA, both at ss, 1.08 V, 85 C with best-case passives, and the least saturation margin 16.2 mV at sf, 1.08 V, 85 C. The drawn DAC settles within 179.9 ns and the drawn comparator's offset lies between 0.56 and 0.85 mV without mismatch at every crossing. With `en` low the front end draws 2.85 uA at ff, 1.32 V, 85 C and 2.69 uA at ff, 1.08 V, 85 C, both with best-case passives, where the 2 uA row does not bind; `doc/design_notes.rst` says where it flows. `make noise_split` (`runs/noise_split.txt`) splits the noise by contributor at every corner and crossing. These records predate `mean_cancel`. `make crossings` now also runs `extend_dark` (with the parked source's current) and `extend_thd` at every crossing, but it was not run again in this stage.
 
 ## Layout
 
