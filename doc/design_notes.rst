@@ -543,6 +543,11 @@ swing (p-p)   slow (dBc)        cold (dBc)
 
 Interpolated, the -40 dBc point lies at about 146 uA p-p at slow and 162 uA p-p at cold, against about 63 and 69 uA p-p without the mode: 2.3 times the linear range at both. The target at slow is ref + 33.6 mV against the ideal run's 22 mV, which puts the crest about 12 mV nearer the top of the window. These runs were made on every leaf extracted, on the design of commit bc87498 (22:02 to 22:22 UTC, beside its CI run), and their 140 uA points equal that CI run's ``extend_thd``.
 
+The whole circuit into the mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make extend_function`` ran the whole circuit with its logic at tt on every leaf extracted (the design of commit bc87498, 22:02 to 22:23 UTC): the trim at dark left 1.30 mV of offset with ``done`` 640.5 ns after ``en``; ``cancel_on`` rose 0.58 ns after ``extend``, 1 us after ``en``; with an 80 uA mean from 2 us, ``out``'s mean sat 28.26 mV above ``ref`` at 29.5 to 30 us and ``rssi`` carried 7.573 uA; a 10 MHz tone of 140 uA p-p from 30 us then gave -47.09 dBc over its last four periods, ``out`` between 0.233 and 0.950 V (``runs/extend_function.txt``). It took about 21 minutes of CPU.
+
 Cal bench at 37 % of its CPU
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

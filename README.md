@@ -69,7 +69,7 @@ All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.tom
 | `sense_inputs_swapped` | the sense OTA's inputs swapped in `mean_cancel`, in the schematic and the drawing, so the cancelling loop's feedback is positive | `extend_dark` |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
 
-With the range mode on, the -40 dBc point of the 10 MHz tone lies at about 146 uA p-p at slow and 162 uA p-p at cold on the extracted leaves, against about 63 and 69 uA p-p without it (`signoff sim` of `extend_thd` at 140 to 190 uA p-p, in the design notes, "The range at slow and cold"). The whole circuit entering the mode with its logic is recorded by `make extend_function` in `runs/extend_function.txt`.
+With the range mode on, the -40 dBc point of the 10 MHz tone lies at about 146 uA p-p at slow and 162 uA p-p at cold on the extracted leaves, against about 63 and 69 uA p-p without it (`signoff sim` of `extend_thd` at 140 to 190 uA p-p, in the design notes, "The range at slow and cold"). The whole circuit with its logic at tt, trimmed at dark, then switched into the mode and settled on an 80 uA mean, holds `out`'s mean 28.26 mV above `ref` with 7.573 uA on `rssi`, and gives -47.09 dBc for 140 uA p-p (`make extend_function`, `runs/extend_function.txt`).
 
 The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted leaves give -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
 
