@@ -225,6 +225,6 @@ The tests (the layout and the co-simulation library from source, the unit tests,
 
 ## Run times
 
-The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 11 minutes 42 seconds of wall time on 2026-12-22 (22:27 to 22:39 UTC, commit e4ea295, nothing else running), of which the specification check of `signoff/anstil.toml` took 544 s and its four faults 41 s, and the comparator's 20 mismatch samples 71 s. In that run a `cal` run took 47.6 s of ngspice's elapsed time on average over its 48 runs (56.6 s at most), a `function` run 80.5 s and a `powerdown` run 67.0 s, all in one ngspice thread. The last stage's CI run took 639 s; the slowest machine met took 1.78 times as long as this one before (23.5 against 13.2 minutes), so this run would take about 21 minutes there, about a minute over the 20 that CI is allowed. The mode's benches, each timed once at tt before `mean_cancel` was drawn, took about 117 s of CPU for `extend_thd` (slow and cold only), 30 s for `extend_settle`, 10 s for `extend_off` and `extend_sat`, and 6 to 7 s for `extend_dark`, `extend_noise`, `extend_loop` and `rssi`, about 600 CPU-seconds over their 41 runs; the cal deck's new step and solver took about 770 CPU-seconds off the 48 cal runs. One run of the comparator's deck takes about 22 s of CPU at tt, one of `dac` about 5 s and one of `bias` about 1 s, and drawing the five layouts about 9 s of Magic and KLayout.
+The whole CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, took 11 minutes 42 seconds of wall time on 2026-12-22 (22:27 to 22:39 UTC, commit e4ea295, nothing else running), of which the specification check of `signoff/anstil.toml` took 544 s and its four faults 41 s, and the comparator's 20 mismatch samples 71 s. In that run a `cal` run took 47.6 s of ngspice's elapsed time on average over its 48 runs (56.6 s at most), a `function` run 80.5 s and a `powerdown` run 67.0 s, all in one ngspice thread. The last stage's CI run took 639 s; the slowest machine met took 1.78 times as long as this one before (23.5 against 13.2 minutes), so this run would take about 21 minutes there, about a minute over the 20 that CI is allowed. The mode's benches, each timed once at tt before `mean_cancel` was drawn, took about 117 s of CPU for `extend_thd` (slow and cold only), 30 s for `extend_settle`, 10 s for `extend_off` and `extend_sat`, and 6 to 7 s for `extend_dark`, `extend_noise`, `extend_loop` and `rssi`, about 600 CPU-seconds over their 41 runs; the cal deck's new step and solver took about 770 CPU-seconds off the 48 cal runs. One run of the comparator's deck takes about 22 s of CPU at tt, one of `dac` about 5 s and one of `bias` about 1 s; drawing the four earlier layouts took about 7 s of Magic and KLayout, and `mean_cancel`'s was not timed.
 
 The records outside CI took, with two ngspice runs at a time (four in `make views`), each target alone: `make dynamic_range` 6 min 53 s, `make calibration` 3 min 37 s, `make curves` 44 s, `make views` 1 min 35 s, `make noise_split` 29 s and `make crossings` 11 min 20 s (timed before the power-down bench and its crossing were added). The records of the current figures came from `make records` and `make crossings` run side by side on 8 cores, on every leaf extracted, which took 23 min 36 s and 19 min 39 s.
