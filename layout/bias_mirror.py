@@ -1,4 +1,4 @@
-from draw import ROOT, Mos, Tcl, necks, riser, snap, write_gds
+from draw import ROOT, Mos, Tcl, inverter_finger, necks, riser, snap, write_gds
 
 # DEVICE SIZES (one finger's width and length; from cells/bias_mirror.spice)
 NMOS_W, NMOS_L = 2.0, 1.0  # xmn_diode and xmn_pbias
@@ -320,25 +320,6 @@ def resistor(tcl, name, length, left, y):
         "far": snap(centre + length / 2 + RPPD_HEAD),
         "ring": snap(centre + length / 2 + RPPD_RING + 0.04),  # on the ring's right side
     }
-
-
-def inverter_finger(tcl, mos, side):
-    """Metal of an inverter finger drawn without vias: the drain strip (0) grown to Metal2 for a via,
-    the source strip (1) to the ring, and the gate through the open side of the ring (side 1 top, -1
-    bottom) to a Via1. Returns the edge of the gate's Metal2 pad that faces the device."""
-    drain, x, y = mos.strip(0), mos.x, mos.y
-    tcl.paint("m1", drain - 0.15, y - 0.105, drain + 0.15, y + 0.105)
-    # Taller towards the gate's exit, 0.18 um clear of its line and 0.19 um inside the ring: M1.d's area
-    tcl.paint("m1", drain - 0.24, y - side * 0.105, x - 0.31, y + side * 0.3)
-    # The unused gate pad on the other side widens for the same rule.
-    tcl.paint("m1", x - 0.3, y - side * 0.45, x + 0.3, y - side * 0.29)
-    tcl.paint("m2", drain - 0.24, y - 0.25, drain + 0.15, y + 0.25)
-    tcl.via("via1", drain, y)
-    tcl.paint("m1", mos.strip(1) - 0.15, y - 0.105, x + mos.hx, y + 0.105)
-    gate_end = y + side * 1.3
-    tcl.paint("m1", x - 0.13, y + side * 0.3, x + 0.13, gate_end)
-    tcl.via("via1", x, gate_end - side * 0.15)
-    return gate_end - side * 0.3
 
 
 def via_down(tcl, x, y):

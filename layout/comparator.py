@@ -1,4 +1,4 @@
-from draw import ROOT, Mos, Tcl, necks, snap, write_gds
+from draw import ROOT, Mos, Tcl, hbar, necks, snap, stack, to_ring, vbar, via, write_gds
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -71,36 +71,6 @@ class Device(Mos):
 
     def pin(self, side):
         return self.x + side * (self.hx + PIN)
-
-
-# DRAWING HELPERS
-def hbar(tcl, layer, x1, x2, y, width=WIRE):
-    tcl.paint(layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
-
-
-def vbar(tcl, layer, x, y1, y2, width=WIRE):
-    tcl.paint(layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-
-
-def via(tcl, level, x, y):
-    """One via between Metal`level` and the metal above, with both metals 0.05 um beyond it all round."""
-    tcl.via(f"via{level}", x, y)
-    for metal in (level, level + 1):
-        tcl.square(f"m{metal}", x, y, 0.15)
-
-
-def stack(tcl, x, y, low, high):
-    """Vias from Metal`low` up to Metal`high` at one point, with a pad on every metal between."""
-    for level in range(low, high):
-        via(tcl, level, x, y)
-    for level in range(low + 1, high):
-        tcl.square(f"m{level}", x, y, PAD / 2)
-
-
-def to_ring(tcl, mos, j, height=0.3):
-    """Metal1 from an outer strip to its ring's side, at the channel."""
-    side = -1 if j == 0 else 1
-    tcl.paint("m1", mos.strip(j), mos.y - height / 2, mos.x + side * mos.hx, mos.y + height / 2)
 
 
 def to_pin(tcl, mos, j):

@@ -172,3 +172,57 @@ def write_gds(tcl):
     if add_extblock(gds) == 0:
         raise SystemExit(f"no rppd in {gds} took EXTBlock")
     return gds
+
+
+# ROUTING HELPERS
+# Shared by the leaves drawn with thin wires and stacked vias (comparator, bias_mirror, mean_cancel).
+WIRE = 0.3
+PAD = 0.4  # metal around a via in a stack
+
+
+def hbar(tcl, layer, x1, x2, y, width=WIRE):
+    tcl.paint(layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+
+def vbar(tcl, layer, x, y1, y2, width=WIRE):
+    tcl.paint(layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def via(tcl, level, x, y):
+    """One via between Metal`level` and the metal above, with both metals 0.05 um beyond it all round."""
+    tcl.via(f"via{level}", x, y)
+    for metal in (level, level + 1):
+        tcl.square(f"m{metal}", x, y, 0.15)
+
+
+def stack(tcl, x, y, low, high):
+    """Vias from Metal`low` up to Metal`high` at one point, with a pad on every metal between."""
+    for level in range(low, high):
+        via(tcl, level, x, y)
+    for level in range(low + 1, high):
+        tcl.square(f"m{level}", x, y, PAD / 2)
+
+
+def to_ring(tcl, mos, j, height=0.3):
+    """Metal1 from an outer strip to its ring's side, at the channel."""
+    side = -1 if j == 0 else 1
+    tcl.paint("m1", mos.strip(j), mos.y - height / 2, mos.x + side * mos.hx, mos.y + height / 2)
+
+
+def inverter_finger(tcl, mos, side):
+    """Metal of an inverter finger drawn without vias: the drain strip (0) grown to Metal2 for a via,
+    the source strip (1) to the ring, and the gate through the open side of the ring (side 1 top, -1
+    bottom) to a Via1. Returns the edge of the gate's Metal2 pad that faces the device."""
+    drain, x, y = mos.strip(0), mos.x, mos.y
+    tcl.paint("m1", drain - 0.15, y - 0.105, drain + 0.15, y + 0.105)
+    # Taller towards the gate's exit, 0.18 um clear of its line and 0.19 um inside the ring: M1.d's area
+    tcl.paint("m1", drain - 0.24, y - side * 0.105, x - 0.31, y + side * 0.3)
+    # The unused gate pad on the other side widens for the same rule.
+    tcl.paint("m1", x - 0.3, y - side * 0.45, x + 0.3, y - side * 0.29)
+    tcl.paint("m2", drain - 0.24, y - 0.25, drain + 0.15, y + 0.25)
+    tcl.via("via1", drain, y)
+    tcl.paint("m1", mos.strip(1) - 0.15, y - 0.105, x + mos.hx, y + 0.105)
+    gate_end = y + side * 1.3
+    tcl.paint("m1", x - 0.13, y + side * 0.3, x + 0.13, gate_end)
+    tcl.via("via1", x, gate_end - side * 0.15)
+    return gate_end - side * 0.3
