@@ -1,10 +1,9 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from anstil.saturation import RAIL_SHARE, devices, least
+from anstil.saturation import RAIL_SHARE, devices, least, simulate
 from anstil.spice import NetlistError
 
 CHECKED = ("tia_core", "mean_cancel")
@@ -87,13 +86,7 @@ def main():
     front_end = Path("benches/extend_front_end.spice").resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     found = devices(netlist.read_text(), top.read_text(), front_end.read_text(), CHECKED)
-    (folder / "extend_sat.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, top, front_end, found))
-    run = subprocess.run(["ngspice", "-b", "extend_sat.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "extend_sat.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
-    if run.returncode or errors:
-        sys.exit(f"ngspice failed in {folder}/extend_sat.log: {errors[0] if errors else f'exit code {run.returncode}'}")
+    log = simulate(folder, "extend_sat", deck(os.environ["SIGNOFF_HEADER"], netlist, top, front_end, found))
     measured = margins(log, found, vdd)
     worst = least(measured)
     print(f"checked {len(measured) // len(POINTS)} biased devices; least margin at {worst[1]} at the tone's {worst[2]}")

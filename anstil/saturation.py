@@ -107,6 +107,18 @@ def least(measured):
     return min(measured, key=lambda entry: entry[0])
 
 
+def simulate(folder, name, deck):
+    """ngspice's log of the deck, written and run as name.sp in folder; any error or a non-zero exit fails."""
+    (folder / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
+    if run.returncode or errors:
+        raise NetlistError(f"ngspice failed in {folder}/{name}.log: {errors[0] if errors else f'exit code {run.returncode}'}")
+    return log
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -116,13 +128,7 @@ def main():
     found = devices(netlist.read_text(), top.read_text(), front_end.read_text())
     deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, top=top, front_end=front_end,
                         first=f"{PHOTOCURRENTS[0]:g}", points=control(found))
-    (folder / "sat.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "sat.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "sat.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
-    if run.returncode or errors:
-        sys.exit(f"ngspice failed in {folder}/sat.log: {errors[0] if errors else f'exit code {run.returncode}'}")
+    log = simulate(folder, "sat", deck)
     measured = margins(log, found, vdd)
     worst = least(measured)
     print(f"checked {len(measured) // len(PHOTOCURRENTS)} biased devices; least margin at {worst[1]} with {worst[2] * 1e6:g} uA")
