@@ -433,6 +433,11 @@ Asynchronous enable without an input delay
 
 ``check_setup`` warned that ``en`` had no input delay, since it carried only its bound (``set_max_delay 5 -ignore_clock_latency``). A zero input delay against ``clk`` names a clock for it. The bound still replaces the recovery check, and its hold check stays false, since the synchroniser times the release.
 
+A bound on extend took the output delay off it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``extend`` was first bounded as ``en`` is, with ``set_max_delay 5``. Its path ends at ``cancel_on``, whose output delay is 45 ns, and OpenSTA subtracted that from the 5 ns bound, which gave a setup slack of -40.38 ns. ``extend`` now has a zero input delay and no hold check, and the output delay of ``cancel_on`` alone holds the path to 4.75 ns; the routed flow gives 3.715 ns of setup slack, on ``done`` to ``cancel_on``.
+
 Power-down notes
 ----------------
 
@@ -597,6 +602,11 @@ Shorted dummies read as triode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first ``extend_sat`` on the drawn cell gave -91.8 mV: the pair row's inner dummies have drain, gate and source on one net, so Vds is zero whatever the bias. The saturation benches now leave out every device with its drain and source on one net, with a test on a small netlist. The least margin is the sense device at the tone's crest at cold, 1.2 mV on the extraction (2.6 mV before the off switches below were drawn) against 22 mV on the schematic.
+
+Command benches without the new leaf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``sat`` and ``model`` name the leaves that their netlist must hold, and the first ``signoff run`` with ``mean_cancel`` in ``anstil_analog`` left it out of both lists: each stopped with "xcancel ... is an instance of mean_cancel, which no file defines", so ``saturation`` and ``model_bw`` gave no value. Both lists, and the records' and the crossings' copies of them, now name ``mean_cancel``.
 
 Off-state nodes on leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
