@@ -41,20 +41,21 @@ xmp_rssi rssi gate rssi_tail vdd sg13_lv_pmos w=1.5u l=0.2u ng=2  ; one unit of 
 xrrssi vdd rssi_tail vss rppd w=0.5u l=19.2u  ; one strip of the source's
 
 * PARK CLAMP
-* A replica of the source's ten units sets park at the gate level where the source carries the replica's current. The clamp
-* follows park through a diode 16 times its strength, so the gate stops above park by about n kT/q ln 16 less the
-* log of the OTA's push, and the parked source leaks tens of nanoamperes.
+* A replica of the source's ten units sets park at the gate level where the source carries the replica's
+* current. The clamp follows park through a diode 16 times its strength, so the gate stops above park by about
+* n kT/q ln 16 less the log of the OTA's push, and the parked source leaks 11 to 21 nA.
 xmp_park_replica park park park_tail vdd sg13_lv_pmos w=1.5u l=0.2u ng=2 m=10
 xrpark vdd park_tail vss rppd w=0.5u l=19.2u m=10
 xmp_level level level park vdd sg13_lv_pmos w=4.8u l=2u ng=16  ; sixteen fingers of the clamp's
-xmn_level_sink level nbias level_switch vss sg13_lv_nmos w=0.3u l=10u  ; the tail's, so park follows the OTA's push at every corner
+xmn_level_sink level nbias level_switch vss sg13_lv_nmos w=0.3u l=10u  ; the tail's, so park tracks the OTA's push
 xsw_level level_switch on vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_clamp vss level gate vdd sg13_lv_pmos w=0.3u l=2u  ; one finger of the level diode
 
 * OFF STATE
 xsw_gate gate on vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; source off
 xsw_level_off level on vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; clamp off
-* The OTA's common source and the two sinks' switched nodes are held at vdd, so no node is left on leakage.
+* The OTA's common source and the two sinks' switched nodes are held at vdd, so that these three are not
+* left on leakage; the extraction still has others that are (see the design notes).
 xsw_common_off common on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsw_tail_off tail_switch on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsw_sink_off level_switch on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
