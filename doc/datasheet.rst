@@ -17,21 +17,21 @@ A Python model (``anstil/model.py``) computes the closed-loop transimpedance, th
 Ports
 -----
 
-=========  =========  ================  ================================================
+=========  =========  ================  ==================================================================================================
 pin        direction  level             function
-=========  =========  ================  ================================================
+=========  =========  ================  ==================================================================================================
 in         input      0.6 V             photodiode cathode
 out        output     0.6 to 0.85 V     transimpedance output to the slicer (100 fF)
 ref        input      0.6 V             reference, 200 ohm source
 ibias      input      20 uA             bias current into the chip
 clk        input      0 / vdd           20 MHz calibration clock
-en         input      0 / vdd           enable; bias off, gates clamped, code 100000 while low
+en         input      0 / vdd           enable; low at power-up (see Calibration sequence); bias off, gates clamped, code 100000 while low
 extend     input      0 / vdd           range mode, active once done is high
 rssi       output     0.3 to 0.7 V      a tenth of the cancelled mean photocurrent, as a current
 done       output     0 / vdd           high once the trim search ends
 code[5:0]  output     0 / vdd           trim code, read back for test
 vdd, vss   supply     1.08 to 1.32 V
-=========  =========  ================  ================================================
+=========  =========  ================  ==================================================================================================
 
 Operating conditions
 --------------------
@@ -62,6 +62,8 @@ hold           \-      ``done`` high 13 rising edges after ``en``, comparator of
 =============  ======  =====================================================================
 
 ``done`` rose 640 ns after ``en`` in the cal bench (tt, 0 uA dark, extracted leaves with the logic, in *check*). The residual offset is read exactly 1 us after ``en``.
+
+``en`` must be low at power-up and rise only once vdd is within 1.08 to 1.32 V and ``clk`` runs. The logic is reset only while ``en`` is low, so ``en`` tied to vdd leaves the code unknown: the flops start in any state, no search need run, and the offset after trim can miss the specification's 12 mV. With a slow supply ramp, even a cleared logic would search at a low supply.
 
 Results
 -------
@@ -448,7 +450,7 @@ All from *check*. The kit's slow and fast Liberty views lie beyond the specifica
 Range mode
 ----------
 
-With ``extend`` high and ``done`` high, ``cal_sar`` raises ``cancel_on`` and ``mean_cancel`` cancels the mean photocurrent at ``in``: a symmetrical OTA in weak inversion compares ``out`` with ``ref`` and integrates the difference on a 2.48 pF cap_cmim that is the gate of a degenerated PMOS source into ``in``. The loop holds ``out``'s mean at a target above ``ref`` set by the sense pair's 2 : 5 fingers, so a tone swings about the middle of the output's window instead of from ``ref`` upwards. Under about 5 uA of mean the source is parked just above its turn-on, and the front end is the front end without the mode. A tenth of the source's current leaves on ``rssi``. ``cancel_on`` falls at once with ``en``.
+With ``extend`` high and ``done`` high, ``cal_sar`` raises ``cancel_on`` and ``mean_cancel`` cancels the mean photocurrent at ``in``: a symmetrical OTA in weak inversion compares ``out`` with ``ref`` and integrates the difference on a 2.48 pF cap_cmim that is the gate of a degenerated PMOS source into ``in``. The loop holds ``out``'s DC mean at a target above ``ref`` set by the sense pair's 2 : 5 fingers, so a tone within the sense OTA's linear range swings about the middle of the output's window instead of from ``ref`` upwards. A larger held tone settles ``out``'s mean below ``ref``. Under about 5 uA of mean the source is parked just above its turn-on, and the front end is the front end without the mode. A tenth of the source's current leaves on ``rssi``. ``cancel_on`` falls at once with ``en``.
 
 All figures of the table are from the benches of the mode in the run *check*, on every leaf extracted, ``mean_cancel`` included, with ``cancel_on`` driven through a kit buffer and the code at 100000.
 
@@ -461,7 +463,7 @@ All figures of the table are from the benches of the mode in the run *check*, on
      - min
      - tt
      - max
-   * - THD, 140 uA p-p at 10 MHz on an 80 uA mean, 1.08 V (dBc), slow and cold
+   * - THD, 140 uA p-p at 10 MHz on an 80 uA mean, 1.08 V (dBc), slow and cold; read within 600 ns of the tone's start, and the held tone fails (below)
      - -40
      - -47.14 cold
      -
@@ -502,12 +504,14 @@ All figures of the table are from the benches of the mode in the run *check*, on
      - 3.32, -1.51
      - 3.86 cold, 0.3 V
 
+With the tone held, the mode fails its own THD row at 140 uA p-p on 80 uA at slow and cold. The sense OTA slews under a swing beyond its linear range and walks ``out``'s mean down until the troughs clip. The row's bench reads the tone's first 600 ns, before the loop has moved, so its figure is not the steady state. Run to 12 us, the same deck gives -25.68 dBc at cold and -27.78 dBc at slow over its last four periods, on every leaf extracted (the design notes, "The mode's THD was read before its loop moved").
+
 ==================================  ================================================================
 quantity                            value
 ==================================  ================================================================
-target, out's mean above ref        28.3 mV at tt, 33.7 slow, 24.4 cold, 24.0 fast, at 100 uA
+target, out's DC mean above ref     28.3 mV at tt, 33.7 slow, 24.4 cold, 24.0 fast, at 100 uA
 threshold                           the loop takes over between 5 and 10 uA of mean at every corner
-range                               0 to 120 uA of mean held at the target at every corner
+range                               0 to 120 uA of DC mean held at the target at every corner
 rssi transfer                       9.52 to 9.66 uA at 100 uA of mean, with rssi at 0.5 V
 loop corner                         20.5 kHz (slow, 10 uA) to 262 kHz (fast, 80 uA), ``extend_loop``
 ==================================  ================================================================

@@ -526,32 +526,35 @@ The first ``make crossings`` on every leaf extracted ran all its benches, but it
 Range mode notes
 ----------------
 
-The range mode, ``extend``, cancels the mean photocurrent at ``in`` once the trim is done. ``mean_cancel`` senses ``out`` against ``ref`` with a symmetrical OTA in weak inversion whose pair is two fingers against five of 2 by 2 um, so the loop holds ``out``'s mean at ref + n kT/q ln 2.5. The OTA's output is the gate of a ten-unit PMOS source into ``in``, held by a 2.48 pF cap_cmim integrator; each unit is 2 fingers of 1.5 by 0.2 um over its own 10 kohm rppd strip, and one more unit is the 1:10 copy on ``rssi``. A replica of the source's ten units sets the park level, and a clamp through a diode 16 times its strength stops the gate just above the source's turn-on. While ``cancel_on`` is low, switches hold the gate, the clamp's level, the OTA's common source and both sinks' switched nodes at vdd. ``cal_sar`` raises ``cancel_on`` while ``extend`` and ``done`` are both high, and clears it with ``en``.
+The range mode, ``extend``, cancels the mean photocurrent at ``in`` once the trim is done. ``mean_cancel`` senses ``out`` against ``ref`` with a symmetrical OTA in weak inversion whose pair is two fingers against five of 2 by 2 um, so the loop holds ``out``'s DC mean at ref + n kT/q ln 2.5. The OTA's output is the gate of a ten-unit PMOS source into ``in``, held by a 2.48 pF cap_cmim integrator; each unit is 2 fingers of 1.5 by 0.2 um over its own 10 kohm rppd strip, and one more unit is the 1:10 copy on ``rssi``. A replica of the source's ten units sets the park level, and a clamp through a diode 16 times its strength stops the gate just above the source's turn-on. While ``cancel_on`` is low, switches hold the gate, the clamp's level, the OTA's common source and both sinks' switched nodes at vdd. ``cal_sar`` raises ``cancel_on`` while ``extend`` and ``done`` are both high, and clears it with ``en``.
 
 The figures below are on the extraction of every leaf, ``mean_cancel`` included, at the locked corners, from the runs named in the README.
 
-The range at slow and cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+The mode's THD was read before its loop moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the mode on, a 10 MHz tone of 140 uA p-p on an 80 uA mean gives -42.78 dBc at slow and -47.14 dBc at cold (row ``extend_thd``, against -43.7 and -49.6 dBc with the mean held at ref + 22 mV by an ideal current). ``signoff sim signoff/anstil.toml extend_thd --corner slow,cold`` at 140, 150 and 160 uA p-p on 80 uA, and at 170, 180 and 190 uA p-p on 95 uA so that the photocurrent stays positive, gave:
+``extend_thd`` reads its 10 MHz tone of 140 uA p-p on an 80 uA mean 200 to 600 ns after the tone starts, and ``make extend_function`` 400 to 800 ns after, both before the cancelling loop has moved. With the tone held, the mode fails its own THD row at slow and cold. We ran the deck of ``extend_thd``, with KLU and its 50 ps step, to 12 us instead of 600 ns, on every leaf extracted: the decks that ``signoff sim signoff/anstil.toml extend_thd --corner slow,cold`` wrote on a copy of commit 97c8b73 with its transient taken to 12 us, run again in ngspice 45 directly with ``v(ref)`` added to the record, because ``signoff sim`` stops a run at 30 minutes and each took about 45 minutes of CPU (2026-12-23, 08:01 to 08:51 UTC). The table reads four periods ending at each window's end:
 
-============  ================  ================
-swing (p-p)   slow (dBc)        cold (dBc)
-============  ================  ================
-140 uA        -42.78            -47.14
-150 uA        -38.44            -45.06
-160 uA        -33.66            -40.87
-170 uA        -29.47            -35.79
-180 uA        -26.23            -30.85
-190 uA        -23.87            -27.16
-============  ================  ================
+==============  ==========  =========  ==============  ==========  =========  ==============
+after the tone  cold (dBc)  cold (mV)  cold out (V)    slow (dBc)  slow (mV)  slow out (V)
+==============  ==========  =========  ==============  ==========  =========  ==============
+0.2 to 0.6 us   -47.13      +0.2       0.211 to 0.988  -42.78      +16.6      0.226 to 1.004
+2.0 to 2.4 us   -45.95      -111.0     0.101 to 0.878  -45.14      -73.0      0.137 to 0.918
+4.0 to 4.4 us   -35.59      -216.9     0.016 to 0.766  -39.36      -167.4     0.050 to 0.821
+6.0 to 6.4 us   -26.69      -244.5     0.014 to 0.730  -32.23      -214.9     0.022 to 0.767
+11.6 to 12 us   -25.68      -249.3     0.014 to 0.724  -27.78      -232.1     0.020 to 0.746
+==============  ==========  =========  ==============  ==========  =========  ==============
 
-Interpolated, the -40 dBc point lies at about 146 uA p-p at slow and 162 uA p-p at cold, against about 63 and 69 uA p-p without the mode: 2.3 times the linear range at both. The target at slow is ref + 33.6 mV against the ideal run's 22 mV, which puts the crest about 12 mV nearer the top of the window. These runs were made on every leaf extracted, on the design of commit bc87498 (22:02 to 22:22 UTC, beside its CI run), and their 140 uA points equal that CI run's ``extend_thd``.
+The mV columns are ``out``'s mean less ``ref`` over each window. A smaller held tone walks too: 80 uA p-p on 60 uA at cold, the saturation row's tone, settles ``out``'s mean 112.4 mV below ``ref`` after 12 us, with ``out`` from 0.271 to 0.704 V and -77.1 dBc, since its troughs stay off vss (the same deck at cold, written with ``--at swing=80u --at mean=60u`` and run in the same way).
+
+Cause: the sense OTA in weak inversion (75 nA tail) sees ``out`` swing about 390 mV either side of its target, far beyond a weak-inversion pair's linear range. Its output current averaged over a period is then not zero with ``out`` centred on the target, so the integrator walks the source's gate down and ``out``'s mean with it, until the troughs clip at vss and that balances it. The loop's small-signal corner (20 to 262 kHz) says nothing about this.
+
+Fix: none yet. We withdrew the mode's THD range, its -40 dBc points and the whole circuit's THD in the mode. ``extend_thd`` still reads the first 600 ns and meets its row; ``signoff/pending`` lists the held tone.
 
 The whole circuit into the mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make extend_function`` ran the whole circuit with its logic at tt on every leaf extracted (the design of commit bc87498, 22:02 to 22:23 UTC): the trim at dark left 1.30 mV of offset with ``done`` 640.5 ns after ``en``; ``cancel_on`` rose 0.58 ns after ``extend``, 1 us after ``en``; with an 80 uA mean from 2 us, ``out``'s mean sat 28.26 mV above ``ref`` at 29.5 to 30 us and ``rssi`` carried 7.573 uA; a 10 MHz tone of 140 uA p-p from 30 us then gave -47.09 dBc over its last four periods, ``out`` between 0.233 and 0.950 V (``runs/extend_function.txt``). It took about 21 minutes of CPU.
+``make extend_function`` ran the whole circuit with its logic at tt on every leaf extracted (the design of commit bc87498, 22:02 to 22:23 UTC): the trim at dark left 1.30 mV of offset with ``done`` 640.5 ns after ``en``; ``cancel_on`` rose 0.58 ns after ``extend``, 1 us after ``en``; with an 80 uA mean from 2 us, ``out``'s mean sat 28.26 mV above ``ref`` at 29.5 to 30 us and ``rssi`` carried 7.573 uA; a 10 MHz tone of 140 uA p-p from 30 us was read 400 to 800 ns after it started, before the loop had moved, so the THD that ``runs/extend_function.txt`` holds is not the mode's steady state (see above). It took about 21 minutes of CPU.
 
 Cal bench at 37 % of its CPU
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -162,7 +162,7 @@ Of the lesser points, the comparator's project row at 7 mV and the DAC's settlin
 Review of the range extension and the range mode
 ------------------------------------------------
 
-A fifth review took the plan's section on the range extension and worked cases through it by reading and hand calculation (RR1 to RR5). A sixth took the revised section and the design as built after the fourth stage (MR1 to MR5). The mode was designed after both. The runs named ``signoff run`` are the whole sign-off of ``signoff/anstil.toml`` that ``make check`` makes, with every leaf, ``mean_cancel`` included, extracted.
+A fifth review took the plan's section on the range extension and worked cases through it by reading and hand calculation (RR1 to RR5). A sixth took the revised section and the design as built after the fourth stage (MR1 to MR5); MR6 came from a run of the built mode. The mode was designed after both. The runs named ``signoff run`` are the whole sign-off of ``signoff/anstil.toml`` that ``make check`` makes, with every leaf, ``mean_cancel`` included, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ A fifth review took the plan's section on the range extension and worked cases t
      - With the mean held at ref + 50 mV, a 120 uA p-p tone drives M6 30 to 80 mV into triode at 1.08 V and -20 C.
      - high
      - The target is ref + 24 to 34 mV (n kT/q ln 2.5 from the sense pair's 2 : 5 fingers), and the rows' tone is taken from the window: 140 uA p-p on 80 uA for THD, 80 uA p-p on 60 uA for saturation.
-     - Rows ``extend_thd`` (slow and cold) and ``extend_saturation`` (tt, cold, fast at 1.08 V, -20 C) in ``signoff run``.
+     - Rows ``extend_thd`` (slow and cold, read within 600 ns of the tone's start; the held tone fails, MR6) and ``extend_saturation`` (tt, cold, fast at 1.08 V, -20 C) in ``signoff run``.
    * - RR2
      - From dark the gate first crosses the source's dead zone, 36 to 70 us in all.
      - high
@@ -216,12 +216,17 @@ A fifth review took the plan's section on the range extension and worked cases t
    * - MR4
      - The model cannot give the mode's -40 dBc crossing.
      - medium
-     - Left to the model's stage; the transistors' crossing is in the design notes.
+     - Left to the model's stage. The transistors give none yet: the held tone fails the row at 140 uA p-p (MR6).
      - The model's stage.
    * - MR5
      - The cal bench had no measured saving, and CI would pass 20 minutes on the slowest machine.
      - medium
      - The cal deck runs at a 5 ns ceiling with KLU and ``en`` at 10 ns: 37 % of the 0.1 ns deck's CPU over its eight corner runs, side by side, with every figure within a fiftieth of its tolerance (design notes, "The cal bench at 37 % of its CPU").
      - The side-by-side runs in the design notes; the CI time in the README.
+   * - MR6
+     - Held 12 us, 140 uA p-p on 80 uA gives -25.7 dBc at cold and -27.8 at slow; ``extend_thd`` reads before the loop moves.
+     - high
+     - Open; the mode's THD range is withdrawn.
+     - Design notes; ``signoff/pending``.
 
 Of the lesser points, ``extend_pm`` shows the cancelling loop's stability at 10 and 80 uA; the loop's corner is in the design notes; the strapped macro is the next stage's; settling from the park at cold is in ``extend_settle``; the parked leakage at ff, 1.32 V, 85 C is in ``make crossings``, not yet run with the mode.

@@ -1,6 +1,6 @@
 # Anstil
 
-Anstil is a linear shunt-feedback transimpedance front end for the photodiode of a short-reach multimode VCSEL link. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A two-stage Miller op-amp holds the photodiode cathode at a 0.6 V reference, and a 5 kohm rppd resistor shunted by 200 fF of cap_cmim closes the loop, which gives 74 dBohm over more than 120 MHz. At enable, a successive-approximation search sets a 6-bit current DAC at the input so that the output sits on the reference while the laser is dark. After the search the comparator stops and the code is held. A range mode, `extend`, cancels the mean photocurrent at `in` once the trim is done, so that the tone's swing uses both halves of the output's window, and gives the cancelled current as a signal-strength output, `rssi`.
+Anstil is a linear shunt-feedback transimpedance front end for the photodiode of a short-reach multimode VCSEL link. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A two-stage Miller op-amp holds the photodiode cathode at a 0.6 V reference, and a 5 kohm rppd resistor shunted by 200 fF of cap_cmim closes the loop, which gives 74 dBohm over more than 120 MHz. At enable, a successive-approximation search sets a 6-bit current DAC at the input so that the output sits on the reference while the laser is dark. After the search the comparator stops and the code is held. A range mode, `extend`, cancels the mean photocurrent at `in` once the trim is done, so that a tone within its sense OTA's linear range swings about the middle of the output's window, and gives the cancelled current as a signal-strength output, `rssi`.
 
 The input pair is one row of 4 um fingers, interleaved A B B A with M1 at both ends and a dummy finger beyond each end, and Rf is six equal rppd strips in series with a grounded dummy strip at each end. The op-amp and its feedback network are drawn as one cell, `tia_core`, and the bias mirror, the trim DAC and the comparator as one cell each, by short scripts in `layout/` that drive Magic and the kit's device generators through one shared drawing module. Every bench of the front end simulates the extraction of all four.
 
@@ -41,7 +41,7 @@ The figures below come from the CI run of commit bc87498 (`.ci/run` in a fresh c
 | comparator's input offset, mean and 3 sigma (mV) | 12 or less (own row 7) | -5.72 | | 6.73 | tt | `comparator` extracted alone, 20 samples | |
 | DAC alone at full scale, settled to half an LSB after `en` (ns) | 1000 or less (own row 225) | 138.4 | 155.3 | 178.0 | slow | `trim_dac` extracted alone | |
 | `bias_mirror` alone, settled to 1% after `en` (ns) | 1000 or less (own row 225) | 66.7 | 80.4 | 95.8 | slow | `bias_mirror` extracted alone | |
-| range mode: THD, 140 uA p-p on an 80 uA mean at 1.08 V (dBc) | own row, -40 or less | -47.14 | | -42.78 | slow | extracted, slow and cold | |
+| range mode: THD, 140 uA p-p on an 80 uA mean at 1.08 V (dBc) | own row, -40 or less | -47.14 | | -42.78 | slow | extracted, slow and cold; read within 600 ns of the tone's start, and the held tone fails (below) | |
 | range mode: least Vds - Vdsat of `tia_core` and `mean_cancel` over 80 uA p-p on 60 uA, 1.08 V, -20 C (mV) | own row, 0 or more | 1.2 | 26.7 | 56.5 | cold | extracted | |
 | range mode: phase margin of the cancelling loop at 10 and 80 uA (deg) | own row, 60 or more | 77.7 | 80.2, 88.2 | 88.7 | fast, 80 uA | extracted | |
 | range mode: settling of `out`'s mean to 5 mV (us) | own row, 30 or less | 10.6 | 16.5 | 24.5 | slow | extracted | |
@@ -69,7 +69,7 @@ All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.tom
 | `sense_inputs_swapped` | the sense OTA's inputs swapped in `mean_cancel`, in the schematic and the drawing, so the cancelling loop's feedback is positive | `extend_dark` |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
 
-With the range mode on, the -40 dBc point of the 10 MHz tone lies at about 146 uA p-p at slow and 162 uA p-p at cold on the extracted leaves, against about 63 and 69 uA p-p without it (`signoff sim` of `extend_thd` at 140 to 190 uA p-p, in the design notes, "The range at slow and cold"). The whole circuit with its logic at tt, trimmed at dark, then switched into the mode and settled on an 80 uA mean, holds `out`'s mean 28.26 mV above `ref` with 7.573 uA on `rssi`, and gives -47.09 dBc for 140 uA p-p (`make extend_function`, `runs/extend_function.txt`).
+With the tone held, the range mode fails its own THD row at 140 uA p-p on 80 uA at slow and cold. The sense OTA slews under a swing beyond its linear range and walks `out`'s mean down until the troughs clip at vss. The row's bench reads the tone's first 600 ns, before the loop has moved, so its figure is not the steady state. The same deck run to 12 us gives -25.68 dBc at cold and -27.78 dBc at slow over its last four periods, with `out`'s mean 249 mV below `ref` at cold (design notes, "The mode's THD was read before its loop moved"), and `signoff/pending` lists it. The whole circuit with its logic at tt, trimmed at dark, then switched into the mode and settled on an 80 uA mean without a tone, holds `out`'s mean 28.26 mV above `ref` with 7.573 uA on `rssi` (`make extend_function`, `runs/extend_function.txt`); its tone is read 400 to 800 ns after it starts, also before the loop has moved.
 
 The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted leaves give -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
 
@@ -116,7 +116,7 @@ The matching test reads the DAC's array and the comparator's pair row from the G
 | ref | input | 0.6 V | reference, 200 ohm source |
 | ibias | input | 20 uA | bias current into the chip |
 | clk | input | 0 / vdd | 20 MHz calibration clock |
-| en | input | 0 / vdd | enable; while low the bias is off, the op-amp's gates are clamped, the DAC's cascode feed is open and the code is 100000 |
+| en | input | 0 / vdd | enable; while low the bias is off, the op-amp's gates are clamped, the DAC's cascode feed is open and the code is 100000. `en` must be low at power-up and rise only once vdd is within 1.08 to 1.32 V and `clk` runs. The logic is reset only while `en` is low, so `en` tied to vdd leaves the code unknown |
 | extend | input | 0 / vdd | range mode; the mean photocurrent is cancelled while `extend` and `done` are both high |
 | rssi | output | current, 0.3 to 0.7 V | a tenth of the cancelled mean photocurrent, into the monitor's input |
 | done | output | 0 / vdd | high once the trim search ends |
@@ -133,7 +133,7 @@ The matching test reads the DAC's array and the comparator's pair row from the G
 | bias_mirror | cells/bias_mirror.spice, layout/bias_mirror.py | 20 uA input diode on nbias, a degenerated PMOS diode on pbias (14 uA), 12 uA into the DAC's diode on dbias, enable switches |
 | trim_dac | cells/trim_dac.spice, layout/trim_dac.py | 63 units of 190.5 nA (2^k a bit) steered through a cascode level whose feed opens while `en` is low, the 63-unit reference diode on `dbias`, and a fixed 7 uA PMOS source degenerated by rppd with a filtered gate |
 | comparator | cells/comparator.spice, layout/comparator.py | gated preamplifier (16 um2 pair, 53 uA tail), StrongARM latch (4 um2 pair and cross-coupled NMOS), NAND SR latch |
-| mean_cancel | cells/mean_cancel.spice, layout/mean_cancel.py | the range mode's loop: a symmetrical OTA in weak inversion (sense pair 2 : 5 fingers of 2/2 um, 75 nA tail) that holds `out`'s mean at ref + 24 to 34 mV, a 2.48 pF cap_cmim integrator on the source's gate, a ten-unit PMOS source into `in` degenerated by rppd with a one-unit copy on `rssi`, a park clamp set by a replica of the source, and switches that turn it all off while `cancel_on` is low |
+| mean_cancel | cells/mean_cancel.spice, layout/mean_cancel.py | the range mode's loop: a symmetrical OTA in weak inversion (sense pair 2 : 5 fingers of 2/2 um, 75 nA tail) that holds `out`'s DC mean at ref + 24 to 34 mV (a held tone beyond its linear range settles `out`'s mean below `ref`), a 2.48 pF cap_cmim integrator on the source's gate, a ten-unit PMOS source into `in` degenerated by rppd with a one-unit copy on `rssi`, a park clamp set by a replica of the source, and switches that turn it all off while `cancel_on` is low |
 | cal_sar | rtl/cal_sar.sv | enable synchroniser, four settling cycles, six bit cycles, then done; `cancel_on` is `extend` and `done` |
 | anstil_analog, anstil | cells/anstil_analog.spice, cells/anstil.spice | the analog blocks; the blocks with the logic in ngspice's d_cosim, driven through the kit's sg13g2_buf_1 |
 
@@ -204,7 +204,7 @@ The routed block has 104 cells without fill (21 flip-flops) on a die of 99.84 by
 | Python 3 with NumPy, SciPy, pytest, klayout and matplotlib | the model, the THD, saturation and matching measurements, the flow's report reader, the records and the plots, and their tests |
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to the specification |
 
-`signoff` is a tool that the project needs: it is installed on the machine, and the project does not build or change it. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. `signoff/pending` lists every figure or part not yet met, and is empty now.
+`signoff` is a tool that the project needs: it is installed on the machine, and the project does not build or change it. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. `signoff/pending` lists every figure or part not yet met; it now holds one row, the range mode's THD with the tone held.
 
 ## Commands
 
