@@ -415,6 +415,11 @@ A search that ignored its last decision passed
 
 The logic bench first held the final code only to within one LSB of the best code. A copy of ``cal_sar`` whose last bit ignored the decision ended within that band and gave no failure. The bench now also holds the final code to the one an exact binary search reaches, the largest code that the comparator sees at or below zero, and the same copy gives 167 failures.
 
+en tied to vdd left the code unknown
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The documents gave ``en`` as the enable and said that the front end trims at enable, but not that ``en`` must start low, and the specification's "at power-up" invites a user to tie it to vdd. ``cal_sar`` clears its synchroniser only while ``en`` is low, and its state only through that synchroniser. In a short Icarus run of ``rtl/cal_sar.sv`` with ``en`` high from time zero and the clock running (2026-12-23, not kept in the project), ``code``, ``done`` and ``en_cmp`` were still unknown after 40 rising edges; one low pulse of ``en`` then gave a full search and ``done``, ending on code 22, the largest code at or below the run's crossing. The README and the datasheet now say that ``en`` must be low at power-up and rise only once vdd is in range and ``clk`` runs.
+
 Flow notes
 ----------
 

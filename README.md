@@ -69,7 +69,7 @@ All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.tom
 | `sense_inputs_swapped` | the sense OTA's inputs swapped in `mean_cancel`, in the schematic and the drawing, so the cancelling loop's feedback is positive | `extend_dark` |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
 
-With the tone held, the range mode fails its own THD row at 140 uA p-p on 80 uA at slow and cold. The sense OTA slews under a swing beyond its linear range and walks `out`'s mean down until the troughs clip at vss. The row's bench reads the tone's first 600 ns, before the loop has moved, so its figure is not the steady state. The same deck run to 12 us gives -25.68 dBc at cold and -27.78 dBc at slow over its last four periods, with `out`'s mean 249 mV below `ref` at cold (design notes, "The mode's THD was read before its loop moved"), and `signoff/pending` lists it. The whole circuit with its logic at tt, trimmed at dark, then switched into the mode and settled on an 80 uA mean without a tone, holds `out`'s mean 28.26 mV above `ref` with 7.573 uA on `rssi` (`make extend_function`, `runs/extend_function.txt`); its tone is read 400 to 800 ns after it starts, also before the loop has moved.
+With the tone held, the range mode fails its own THD row at 140 uA p-p on 80 uA at slow and cold. The sense OTA slews under a swing beyond its linear range and walks `out`'s mean down until the troughs clip at vss. The row's bench reads the tone's first 600 ns, before the loop has moved, so its figure is not the steady state. The same deck run to 12 us on the extracted leaves gives -25.68 dBc at cold and -27.78 dBc at slow over its last four periods, with `out`'s mean 249 mV below `ref` at cold (design notes, "The mode's THD was read before its loop moved"), and `signoff/pending` lists it. The whole circuit with its logic at tt, trimmed at dark, then switched into the mode and settled on an 80 uA mean without a tone, holds `out`'s mean 28.26 mV above `ref` with 7.573 uA on `rssi` (`make extend_function`, `runs/extend_function.txt`); its tone is read 400 to 800 ns after it starts, also before the loop has moved.
 
 The model's THD at the row's tone is 0.7 dB above the transistors' at tt and 0.6 dB above at cold, both at 1.08 V and -20 C (`runs/dynamic_range.csv`). At slow, at its own 85 C, the output has the least headroom: the model's gain halves at 45.5 uA p-p, and the extracted leaves give -59.7 dBc at the 40 uA tone and -52.7 dBc at 60 uA (the same record).
 
