@@ -242,7 +242,8 @@ def top_plate_tab(tcl, centre, side, direction):
     cx, cy = centre
     dx, dy = direction
     plate = side / 2 + 0.6
-    reach = plate + 0.21 + 0.6  # island centre beyond the plate's centre
+    # The plate is wide, so the island stands M5.e's 0.24 um from it, not M5.b's 0.21.
+    reach = plate + 0.24 + 0.6  # island centre beyond the plate's centre
     ix, iy = snap(cx + dx * reach), snap(cy + dy * reach)
     inner = side / 2 - 0.2
     if dx:
