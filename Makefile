@@ -13,12 +13,13 @@ all: cosim
 
 # TESTS AND SIGN-OFF
 # check is the project's test command: the layout and the co-simulation library from source, the unit
-# tests, then the whole sign-off of every configuration in signoff/.
+# tests, the space beside wide metal in every leaf, then the whole sign-off of every configuration in signoff/.
 test: layout
 	$(PYTHON) -m pytest -q tests
 
 check: cosim layout test
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	status=0; $(MAKE) --no-print-directory wide_space || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "no open row"; fi; exit $$status
 
 # WHOLE FRONT END AT TYPICAL
@@ -257,11 +258,15 @@ extend_function: cosim layout
 # Magic and the kit's generators draw each leaf, and KLayout adds EXTBlock over the rppd bodies.
 LEAVES := tia_core trim_dac comparator bias_mirror mean_cancel
 
-.PHONY: layout pictures
+.PHONY: layout pictures wide_space
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	$(PYTHON) layout/$*.py
+
+# Mn.e and Mn.f between two wide shapes, which the kit's deck does not report (signoff/pending).
+wide_space: layout
+	$(PYTHON) -m anstil.wide_space --report build/layout/wide_space.txt $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 
 # A picture of each leaf for the README and the datasheet, drawn from its GDS.
 pictures: layout

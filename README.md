@@ -200,11 +200,11 @@ The routed block has 104 cells without fill (21 flip-flops) on a die of 99.84 by
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models, rppd, cap_cmim, sg13g2_buf_1 |
 | Magic with the kit's device generators | draws each leaf from its script in `layout/`, and extracts it for LVS |
 | netgen | LVS of each drawn leaf |
-| KLayout, and its Python module | the kit's DRC deck; EXTBlock over the rppd bodies, the matching test and the layout pictures |
+| KLayout, and its Python module | the kit's DRC deck; EXTBlock over the rppd bodies, the matching test, the space beside wide metal and the layout pictures |
 | Python 3 with NumPy, SciPy, pytest, klayout and matplotlib | the model, the THD, saturation and matching measurements, the flow's report reader, the records and the plots, and their tests |
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to the specification |
 
-`signoff` is a tool that the project needs: it is installed on the machine, and the project does not build or change it. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. `signoff/pending` lists every figure or part not yet met; it now holds one row, the range mode's THD with the tone held.
+`signoff` is a tool that the project needs: it is installed on the machine, and the project does not build or change it. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. `signoff/pending` lists every figure or part not yet met; it now holds two rows: the range mode's THD with the tone held, and the kit's deck, which does not report Mn.e or Mn.f between two wide shapes, so that `make wide_space` (`python3 -m anstil.wide_space`) stands in for it.
 
 ## Commands
 
@@ -217,7 +217,7 @@ The layout of the five leaves (writes `build/layout/tia_core.gds`, `trim_dac.gds
     make layout
     make pictures
 
-The tests (the layout and the co-simulation library from source, the unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
+The tests (the layout and the co-simulation library from source, the unit tests, the space beside wide metal in every leaf (`make wide_space`, which writes `build/layout/wide_space.txt`), then `signoff run` on every configuration in `signoff/`, then the pending list):
 
     make check
 
