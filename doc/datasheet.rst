@@ -525,7 +525,7 @@ The target, threshold, range and transfer are from ``make mode_curve`` (``runs/m
 Layout
 ------
 
-Each leaf is drawn by its script in ``layout/``, clean in the kit's KLayout DRC deck and matched in netgen's LVS in its own configuration (*blocks*). The areas are each block's bounding box as ``NAME.area_um2`` of that run.
+Each leaf is drawn by its script in ``layout/``, clean in the kit's KLayout DRC deck and matched in netgen's LVS in its own configuration (*blocks*), and clean in the project's check of the space beside wide metal, which that deck leaves out between two wide shapes. The areas are each block's bounding box as ``NAME.area_um2`` of that run.
 
 ===============  =============  ==========  =======================================================================================
 block            size (um)      area (um2)  matching

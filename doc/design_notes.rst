@@ -466,7 +466,7 @@ The cal bench first found the time at which ``vcas`` reached 99% of its final va
 Drawn blocks notes
 ------------------
 
-These were met while drawing ``bias_mirror``, ``trim_dac`` and ``comparator`` with their scripts in ``layout/``, found by the kit's KLayout deck and the LVS match of ``signoff run --only drc,lvs`` on each block's own configuration, by the matching test, by each block's sign-off, and for the DAC's Metal5 islands by a space check outside the kit's deck.
+These were met while drawing ``bias_mirror``, ``trim_dac`` and ``comparator`` with their scripts in ``layout/``, found by the kit's KLayout deck and the LVS match of ``signoff run --only drc,lvs`` on each block's own configuration, by the matching test, and by each block's sign-off; the Metal5 islands beside the capacitor plates, in ``trim_dac`` and ``mean_cancel``, by a space check outside the kit's deck, now ``make wide_space``.
 
 Bent rppd extracted at the wrong length
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -493,10 +493,10 @@ Dummies not in the schematic
 
 The row-end dummies of every drawn block are devices that LVS must find in the schematic. ``bias_mirror`` now lists ``xmn_dummy``, ``xmp_dummy`` and ``xmp_isolation``, ``comparator`` the pair's end dummies on ``minus`` and the grounded load strips, and ``trim_dac`` each odd group's partner finger.
 
-Metal5 islands beside the DAC's capacitor plates
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Metal5 islands beside the capacitor plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each of the DAC's two capacitors brings its top plate down through a 1.2 um Metal5 island beside its Metal5 plate. The plate is wider than 0.39 um and runs 1.2 um along the island, so M5.e asks 0.24 um between them, not the 0.21 um of M5.b. ``top_plate_tab`` in ``layout/trim_dac.py`` sets the island 0.24 um from the plate. The kit's deck, as ``signoff run`` calls it, does not see this space: it checks M5.e between Metal5 and the wide part of Metal5, and reports no pair whose two shapes are both wide, as the island and the plate are. A KLayout space check of M5.e over the merged Metal5 of the built GDS, run by hand on 2026-12-24 and not part of CI, finds no pair under 0.24 um in ``trim_dac``. It finds one in ``mean_cancel``, drawn by ``layout/mean_cancel.py``: a 1.2 um island 0.21 um from the capacitors' Metal5 plate, near (43.65, 28.52), which that leaf still has.
+The capacitors of ``trim_dac`` and of ``mean_cancel``'s integrator bring their top plates down through a 1.2 um Metal5 island beside their Metal5 plate. The plate is wider than 0.39 um and runs 1.2 um along the island, so M5.e asks 0.24 um between them, not the 0.21 um of M5.b. Both leaves set the island 0.24 um from the plate: ``top_plate_tab`` in ``layout/trim_dac.py``, and ``ISLAND_GAP`` in ``layout/mean_cancel.py``. The kit's deck, as ``signoff run`` calls it, does not see this space: it checks Mn.e and Mn.f between the metal and its own wide part with shielding, and reports no pair whose two shapes are both wide, as the island and the plate are. ``make wide_space`` (``python3 -m anstil.wide_space``) runs the same separation without shielding over Metal1 to Metal5 of every leaf, and ``make check`` fails on any pair it finds; the planted fault ``island_beside_plate`` puts ``mean_cancel``'s island back at 0.21 um for it to find.
 
 The DAC's bias net too slow with its wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -44,6 +44,7 @@ TOP_MARGIN = 0.2  # MIM beyond TopMetal1
 TOP_PAD = 1.64  # least TopMetal1 width
 TOP_VIA = 0.62
 ISLAND = 1.2
+ISLAND_GAP = 0.24  # M5.e, not M5.b's 0.21: the plate is wide and runs 1.2 um along the island
 POLY_HEAD = 0.43  # rppd poly beyond each end of the body
 HEAD_VIA = 0.19  # rppd body end to its terminal's via
 STRIP_LIFT = 0.5  # tail buses to the strips' poly
@@ -262,8 +263,8 @@ def place(tcl):
     # The gate's column rises past the source row's right end, beside the capacitors' Metal5 plate.
     plate = PLATE_SIDE + 2 * PLATE_MARGIN
     array = 2 * plate + PLATE_GAP
-    gate_x = snap(max(array + PLATE_GAP + ISLAND / 2, row_left + row + 0.4))
-    cap_left = snap(gate_x - ISLAND / 2 - PLATE_GAP - array)
+    gate_x = snap(max(array + ISLAND_GAP + ISLAND / 2, row_left + row + 0.4))
+    cap_left = snap(gate_x - ISLAND / 2 - ISLAND_GAP - array)
     assert clamp.x - clamp.hx < gate_x < clamp.x + clamp.hx, "the gate's column passes the clamp's source"
     assert gate_x + ISLAND / 2 < right - SPINE - 0.3
     return dict(

@@ -57,7 +57,7 @@ The figures below come from the CI run of commit bc87498 (`.ci/run` in a fresh c
 
 The rows marked "own row" are the project's, beside the locked ones: in `signoff/anstil.toml`, `noise_margin` and `pm_margin` hold the design's margins, `powerdown` the current with `en` low and `vcas_recharge` the DAC's cascode level before the untrimmed reading; in the blocks' own configurations, `comparator_offset_budget` holds the comparator's 7 mV share of the offset budget, and `dac_settle_budget` and `bias_settle_budget` the settling that the first evaluation needs, 100 ns before it. The locked rows of the blocks, `comparator_offset`, `dac_settle` and `bias_settle`, take the specification's 12 mV and 1 us.
 
-All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.toml`, `signoff/bias_mirror.toml`, `signoff/trim_dac.toml` and `signoff/comparator.toml` finds zero errors in the kit's KLayout DRC deck and an LVS match in netgen on each drawn block, and its rows met on its extraction at every corner. `mean_cancel` has no configuration of its own (no locked file names it); `signoff run signoff/anstil.toml` checks its DRC, LVS and extraction. Seven planted faults are caught:
+All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.toml`, `signoff/bias_mirror.toml`, `signoff/trim_dac.toml` and `signoff/comparator.toml` finds zero errors in the kit's KLayout DRC deck and an LVS match in netgen on each drawn block, and its rows met on its extraction at every corner. `mean_cancel` has no configuration of its own (no locked file names it); `signoff run signoff/anstil.toml` checks its DRC, LVS and extraction. The kit's deck does not report Mn.e or Mn.f between two wide shapes, so `make check` also runs `make wide_space` over the five leaves, which finds no pair. Eight planted faults are caught:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -68,6 +68,7 @@ All five configurations end SIGNOFF PASS. `signoff run` of `signoff/tia_core.tom
 | `bit5_in_one_half` | the DAC's bit 5 gathered in the array's top half, in the drawing | the matching test, through `signoff/trim_dac.toml` |
 | `sense_inputs_swapped` | the sense OTA's inputs swapped in `mean_cancel`, in the schematic and the drawing, so the cancelling loop's feedback is positive | `extend_dark` |
 | `decision_inverted` | the comparator's decision read the wrong way round in `cal_sar` | `logic_bench`, 720 failed checks |
+| `island_beside_plate` | `mean_cancel`'s gate island 0.21 um from the integrator's Metal5 plate, M5.b's space where M5.e asks 0.24 um, in the drawing | `python3 -m anstil.wide_space`, through `signoff/anstil.toml`; the kit's deck does not report it |
 
 With the tone held, the range mode fails its own THD row at 140 uA p-p on 80 uA at slow and cold. The sense OTA slews under a swing beyond its linear range and walks `out`'s mean down until the troughs clip at vss. The row's bench reads the tone's first 600 ns, before the loop has moved, so its figure is not the steady state. The same deck run to 12 us on the extracted leaves gives -25.68 dBc at cold and -27.78 dBc at slow over its last four periods, with `out`'s mean 249 mV below `ref` at cold (design notes, "The mode's THD was read before its loop moved"), and `signoff/pending` lists it. The whole circuit with its logic at tt, trimmed at dark, then switched into the mode and settled on an 80 uA mean without a tone, holds `out`'s mean 28.26 mV above `ref` with 7.573 uA on `rssi` (`make extend_function`, `runs/extend_function.txt`); its tone is read 400 to 800 ns after it starts, also before the loop has moved.
 
@@ -83,7 +84,7 @@ The crossings of the ranges (ss, 1.08 V, 85 C and ff, 1.08 V, 85 C with best-cas
 
 The extracted wiring is 22.9 fF on `in` and 49.0 fF on `out` (`signoff extract signoff/tia_core.toml tia_core`).
 
-`layout/draw.py` holds what the five scripts share: the Magic batch call, boxes, vias, labels, the kit's generators and the EXTBlock that Magic leaves out over rppd. Each block below is clean in the kit's DRC deck and matches its schematic in LVS in its own configuration, and the areas are `NAME.area_um2` of its `signoff run`.
+`layout/draw.py` holds what the five scripts share: the Magic batch call, boxes, vias, labels, the kit's generators and the EXTBlock that Magic leaves out over rppd. Each block below is clean in the kit's DRC deck and in `make wide_space`, and matches its schematic in LVS in its own configuration, and the areas are `NAME.area_um2` of its `signoff run`.
 
 | block | size (um) | area (um2) | drawing |
 |---|---|---|---|
