@@ -66,7 +66,7 @@ def read_layout(path):
     return layout, tops[0]
 
 
-def _region(layout, top, layer):
+def merged_region(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
         return kdb.Region()
@@ -88,16 +88,16 @@ class Connectivity:
 
     def __init__(self, layout, top):
         self.dbu = layout.dbu
-        activ = _region(layout, top, ACTIV)
-        gat_poly = _region(layout, top, GAT_POLY)
-        self.resistor = _region(layout, top, POLY_RESISTOR)
+        activ = merged_region(layout, top, ACTIV)
+        gat_poly = merged_region(layout, top, GAT_POLY)
+        self.resistor = merged_region(layout, top, POLY_RESISTOR)
         # A resistor body is no conductor, and a gate splits the diffusion under it.
         self.poly = gat_poly - self.resistor
         self.gates = gat_poly & activ
         diffusion = activ - gat_poly
         self.diffusion = diffusion
         self.l2n = kdb.LayoutToNetlist(top.name, layout.dbu)
-        cont = _region(layout, top, CONT)
+        cont = merged_region(layout, top, CONT)
         self.l2n.register(diffusion, "diffusion")
         self.l2n.register(self.poly, "poly")
         self.l2n.register(cont, "cont")
@@ -106,7 +106,7 @@ class Connectivity:
             self.l2n.connect(conductor, cont)
         below = cont
         for number, (metal_layer, via_layer) in enumerate(zip(METALS, VIAS + [None])):
-            metal = _region(layout, top, metal_layer)
+            metal = merged_region(layout, top, metal_layer)
             labels = _labels(layout, top, metal_layer)
             self.l2n.register(metal, f"metal{number}")
             self.l2n.register(labels, f"label{number}")
@@ -114,7 +114,7 @@ class Connectivity:
             self.l2n.connect(below, metal)
             self.l2n.connect(metal, labels)
             if via_layer is not None:
-                below = _region(layout, top, via_layer)
+                below = merged_region(layout, top, via_layer)
                 self.l2n.register(below, f"via{number}")
                 self.l2n.connect(metal, below)
         self.l2n.extract_netlist()

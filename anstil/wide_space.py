@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from anstil.matching import MatchingError, read_layout
+from anstil.matching import MatchingError, merged_region, read_layout
 
 # KIT
 RULES_FILE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
@@ -39,15 +39,6 @@ def rules(pdk_root=None):
             except (KeyError, TypeError, ValueError) as error:
                 raise SpaceError(f"the rule table {path} has no usable {key}: {error!r}") from error
     return found
-
-
-def metal(layout, top, level):
-    index = layout.find_layer(*METALS[level])
-    if index is None:
-        return kdb.Region()
-    region = kdb.Region(top.begin_shapes_rec(index))
-    region.merge()
-    return region
 
 
 def pairs(region, space, width, run, dbu):
@@ -85,7 +76,7 @@ def check(path, table):
         layout, top = read_layout(path)
     except MatchingError as error:
         raise SpaceError(str(error)) from None
-    regions = {level: metal(layout, top, level) for level in METALS}
+    regions = {level: merged_region(layout, top, layer) for level, layer in METALS.items()}
     if all(region.is_empty() for region in regions.values()):
         raise SpaceError(f"{path} has no shape on Metal1 to Metal5")
     found = []
